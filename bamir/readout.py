@@ -1,0 +1,179 @@
+# =============================================================================
+# readout.py  readout bench, held calibration and readings at a corner
+# =============================================================================
+"""Readout bench of the whole circuit, run once per corner and mismatch sample.
+
+The calibration point is 27 C and 3.3 V with the corner's process and the
+sample's seed: both polarities with the excitation off, then both at 20 ohm.
+Readings at 10, 20 and 30 ohm follow at the corner's supply and temperature,
+each in both polarities, with the calibration held.  Each output is the
+differential filter output 3 us after the excitation starts.
+
+The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
+and SIGNOFF_TEMP.  Figures are printed as "name = value".
+"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+from bamir import calibration
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CAL_TEMP = 27.0
+CAL_VDD = 3.3
+READINGS_OHM = (10.0, 20.0, 30.0)
+JUDGED_OHM = (10.0, 30.0)
+WORKERS = int(os.environ.get("BAMIR_WORKERS", "4"))
+RELTOL = os.environ.get("BAMIR_RELTOL", "1e-4")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- header
+def header_at(text, temp, vdd):
+    """The corner's header moved to another temperature and supply."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
+    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text)
+    if temps != 1 or vdds != 1:
+        raise BenchError(f"header holds {temps} .temp and {vdds} vdd lines, expected one each")
+    return text
+
+
+# ---------------------------------------------------------------- one run
+DECK = """BAMIR readout run {name}
+.include {header}
+.include {netlist}
+.include {root}/cells/bamir_channel.spice
+.include {root}/cells/bamir_top.spice
+.include {root}/benches/bench_top.spice
+.option method=gear reltol={reltol}
+
+Vdd  vdd 0 {{vdd}}
+X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx={rtx} excite={excite} polarity={polarity}
+
+.control
+save v(vdc1p) v(vdc1n) v(vdc2p) v(vdc2n)
+tran 0.5n 3u 0 0.5n
+let last = length(time) - 1
+if abs(time[last] - 3u) > 1n
+  echo "run {name} stopped at $&time[last]"
+  quit 1
+end
+let d1 = v(vdc1p)[last] - v(vdc1n)[last]
+let d2 = v(vdc2p)[last] - v(vdc2n)[last]
+echo "result vdc1 = $&d1"
+echo "result vdc2 = $&d2"
+quit 0
+.endc
+.end
+"""
+
+RESULT = re.compile(r"^result (vdc[12]) = (\S+)\s*$", re.M)
+
+
+def spiceinit():
+    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {os.path.join(models, name)}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def parse_results(text, name):
+    found = dict(RESULT.findall(text))
+    if set(found) != {"vdc1", "vdc2"}:
+        raise BenchError(f"run {name}: outputs not found in the log")
+    try:
+        return {channel: float(value) for channel, value in found.items()}
+    except ValueError:
+        raise BenchError(f"run {name}: garbled output {found}")
+
+
+def simulate(work, name, header, netlist, rtx, excite, polarity):
+    folder = os.path.join(work, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(spiceinit())
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(DECK.format(name=name, header=header, netlist=netlist, root=ROOT, reltol=RELTOL,
+                            rtx=rtx, excite=excite, polarity=polarity))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as f:
+        f.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"run {name}: ngspice exit {result.returncode}, see {folder}/run.log")
+    return parse_results(result.stdout, name)
+
+
+# ---------------------------------------------------------------- whole bench
+def main():
+    try:
+        header = open(os.environ["SIGNOFF_HEADER"]).read()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        work = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, OSError, ValueError) as error:
+        print(f"readout: bench environment incomplete: {error}", file=sys.stderr)
+        return 2
+
+    cal_header = os.path.join(work, "header_cal.spice")
+    with open(cal_header, "w") as f:
+        f.write(header_at(header, CAL_TEMP, CAL_VDD))
+    at_cal_point = abs(temp - CAL_TEMP) < 1e-9 and abs(vdd - CAL_VDD) < 1e-9
+
+    # runs: (point, rtx, excite, polarity)
+    runs = {}
+    for polarity, tag in ((1, "straight"), (0, "reversed")):
+        runs[("offset", tag)] = (cal_header, 20, 0, polarity)
+        runs[("cal", tag)] = (cal_header, 20, 1, polarity)
+        for rtx in READINGS_OHM:
+            if rtx == calibration.R_CAL and at_cal_point:
+                continue
+            runs[(rtx, tag)] = (os.environ["SIGNOFF_HEADER"], rtx, 1, polarity)
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {
+            key: pool.submit(simulate, work, f"{key[0]}_{key[1]}".replace(".0", ""),
+                             hdr, netlist, rtx, excite, polarity)
+            for key, (hdr, rtx, excite, polarity) in runs.items()
+        }
+        try:
+            for key, future in futures.items():
+                results[key] = future.result()
+        except BenchError as error:
+            print(f"readout: {error}", file=sys.stderr)
+            return 1
+
+    def polarities(point):
+        return {tag: results[(point, tag)] for tag in calibration.POLARITIES}
+
+    offsets = polarities("offset")
+    readings = {rtx: polarities("cal" if (rtx == calibration.R_CAL and at_cal_point) else rtx)
+                for rtx in READINGS_OHM}
+    try:
+        gain, outcome = calibration.calibrate_and_read(offsets, polarities("cal"), readings)
+        worst = calibration.worst([outcome[r]["error_pct"] for r in JUDGED_OHM])
+    except calibration.CalibrationError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+
+    signals = calibration.channel_signals(polarities("cal"), offsets)
+    print(f"cal_vdc1_mv = {signals['vdc1'] * 1e3:.6g}")
+    print(f"cal_vdc2_mv = {signals['vdc2'] * 1e3:.6g}")
+    print(f"gain_coefficient = {gain:.6g}")
+    for rtx in READINGS_OHM:
+        print(f"reading_{rtx:g}_ohm = {outcome[rtx]['reading']:.6g}")
+        print(f"error_{rtx:g}_pct = {outcome[rtx]['error_pct']:.6g}")
+    print(f"error_pct = {abs(worst):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+BAMIR settle testbench, both filter outputs at 3 us against their final value
+* ============================================================================
+* settle.sp  filter settling after the excitation starts
+* ============================================================================
+.include cells/bamir_channel.spice
+.include cells/bamir_top.spice
+.include benches/bench_top.spice
+.option method=gear reltol=1e-4
+
+Vdd  vdd 0 {vdd}
+X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20
+
+.control
+save v(vdc1p) v(vdc1n) v(vdc2p) v(vdc2n)
+tran 0.5n 8u 0 0.5n
+let last = length(time) - 1
+if abs(time[last] - 8u) > 1n
+  echo "settle: run stopped at $&time[last]"
+  quit 1
+end
+let d1 = v(vdc1p) - v(vdc1n)
+let d2 = v(vdc2p) - v(vdc2n)
+
+* ---------------------------------------------------------------- final value
+* The final value is the mean over the last 0.5 us, a whole number of 2f periods.
+let final1 = 1e30
+let final2 = 1e30
+let at1 = 1e30
+let at2 = 1e30
+meas tran final1 avg d1 from=7.5u to=8u
+meas tran final2 avg d2 from=7.5u to=8u
+meas tran at1 find d1 at=3u
+meas tran at2 find d2 at=3u
+if abs(final1) > 1e29 or abs(final2) > 1e29 or abs(at1) > 1e29 or abs(at2) > 1e29
+  echo "settle: a measure was not found"
+  quit 1
+end
+if abs(final1) < 1e-3 or abs(final2) < 1e-3
+  echo "settle: an output carries no signal"
+  quit 1
+end
+
+* ---------------------------------------------------------------- error at 3 us
+let e1 = abs(at1 - final1)/abs(final1)*100
+let e2 = abs(at2 - final2)/abs(final2)*100
+let worst = e1
+if e2 > e1
+  let worst = e2
+end
+echo "vdc1_final = $&final1"
+echo "vdc2_final = $&final2"
+echo "error1_pct = $&e1"
+echo "error2_pct = $&e2"
+echo "error_pct = $&worst"
+quit 0
+.endc
+.end

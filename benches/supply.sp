@@ -1,0 +1,31 @@
+BAMIR supply testbench, idle current with the excitation on
+* ============================================================================
+* supply.sp  supply current of the whole readout
+* ============================================================================
+.include cells/bamir_channel.spice
+.include cells/bamir_top.spice
+.include benches/bench_top.spice
+.option method=gear reltol=1e-4
+
+Vdd  vdd 0 {vdd}
+X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20
+
+.control
+save i(vdd)
+tran 0.5n 1.5u 0 0.5n
+let last = length(time) - 1
+if abs(time[last] - 1.5u) > 1n
+  echo "supply: run stopped at $&time[last]"
+  quit 1
+end
+let idd_ma = 1e30
+meas tran idd_ma avg i(vdd) from=0.5u to=1.5u
+if abs(idd_ma) > 1e29
+  echo "supply: average not found"
+  quit 1
+end
+let idd = -idd_ma*1e3
+echo "idd_ma = $&idd"
+quit 0
+.endc
+.end
