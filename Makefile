@@ -44,7 +44,7 @@ mixer-linearity:
 
 # Readout at two simulator tolerances, to choose the one the error rows need.
 tolerance:
-	BAMIR_RELTOL=1e-3 signoff sim signoff/bamir.toml readout --corner tt --samples 0
+	BAMIR_RELTOL=1e-4 signoff sim signoff/bamir.toml readout --corner tt --samples 0
 	BAMIR_RELTOL=1e-5 signoff sim signoff/bamir.toml readout --corner tt --samples 0
 
 # The CMFB loop with its compensation weakened, in a copy of the tree.

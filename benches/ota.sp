@@ -6,19 +6,13 @@ BAMIR filter OTA loop margins, closed-loop f0 and bandwidth
 
 * ---------------------------------------------------------------- supply and bias
 Vdd    vdd    0      {vdd}
-Ibn    vdd    vbn    10u
-Ibp    vbp    0      10u
-XDN    vbn    vbn    0      0     sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XDP    vbp    vbp    vdd    vdd   sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Ecm    vcm_ref 0     vdd    0     0.5
+XREF   vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref                 bamir_ref
 
 * mixer rf and lo gates
-Vrf    rf     0      1.4
-Vlo    lo     0      2.15
-Rrfp   rf     rfp    100k
-Rrfn   rf     rfn    100k
-Rlop   lo     lop    100k
-Rlon   lo     lon    100k
+Rrfp   vcm_lo rfp    100k
+Rrfn   vcm_lo rfn    100k
+Rlop   vcm_hi lop    100k
+Rlon   vcm_hi lon    100k
 
 * ---------------------------------------------------------------- channel under test
 XMIX   vdd 0 rfp rfn lop lon mixp mixn vbn                bamir_mixer
@@ -138,9 +132,14 @@ end
 meas ac rel60 find gainrel at=60e6
 let f0_mhz = f3db/1e6
 let dc_gain = gain[0]
+let shift = mag((v(lsp) - v(lsn))/(v(lsip) - v(lsin)))
+let ls_gain = shift[0]
+let filter_gain = dc_gain/ls_gain
 let atten_60mhz_db = -20*log10(rel60)
 echo f0_mhz = $&f0_mhz
 echo dc_gain = $&dc_gain
+echo ls_gain = $&ls_gain
+echo filter_gain = $&filter_gain
 echo atten_60mhz_db = $&atten_60mhz_db
 
 * open-loop copy

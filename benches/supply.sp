@@ -18,13 +18,13 @@ if abs(time[last] - 1.5u) > 1n
   echo "supply: run stopped at $&time[last]"
   quit 1
 end
-let idd_ma = 1e30
-meas tran idd_ma avg i(vdd) from=0.5u to=1.5u
-if abs(idd_ma) > 1e29
+let idd_avg = 1e30
+meas tran idd_avg avg i(vdd) from=0.5u to=1.5u
+if abs(idd_avg) > 1e29
   echo "supply: average not found"
   quit 1
 end
-let idd = -idd_ma*1e3
+let idd = -idd_avg*1e3
 echo "idd_ma = $&idd"
 quit 0
 .endc

@@ -1,3 +1,60 @@
-* placeholder, replaced by the block design
+* ============================================================================
+* bamir_s2d.spice  phase-splitter converter with polarity crossbar
+* ============================================================================
 .subckt bamir_s2d vdd vss in rfp rfn lop lon pol pol_n vbp vcm_lo vcm_hi
+
+* ---------------------------------------------------------------- replica bias
+XM10 bias  vbp  vdd  vdd sg13_hv_pmos w=16u  l=2u   ng=2  as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; 2 Iu
+XM11 bias  bias rep  vss sg13_hv_nmos w=5.6u l=0.5u ng=1  as=1.9p  ad=1.9p  ps=11.88u pd=11.88u  ; XM1 density at 2 Iu
+XR11 rep   vss  vss  rppd w=1u l=152u b=0                                                       ; 16 R_S
+
+* ---------------------------------------------------------------- input coupling
+XC1  in    gate cap_cmim w=36u l=37u
+XR1  bias  gate vss  rhigh w=0.5u l=220u b=0                                                   ; 700 kohm, input high-pass near 140 kHz
+
+* ---------------------------------------------------------------- phase splitter
+XM1  drain gate source vss sg13_hv_nmos w=90u l=0.5u ng=20 as=30.6p ad=30.6p ps=193.6u pd=193.6u  ; 32 Iu, gm/ID 11
+XR2  vdd   drain  vss rppd w=2u l=19u b=0   ; R_D
+XR3  source vss   vss rppd w=2u l=19u b=0   ; R_S
+
+* ---------------------------------------------------------------- output coupling
+XC2  source rf_pos cap_cmim w=36u l=37u
+XC3  drain  rf_neg cap_cmim w=36u l=37u
+XC4  source lo_pos cap_cmim w=52u l=52u   ; 4 pF against the quad gate load
+XC5  drain  lo_neg cap_cmim w=52u l=52u
+XR4  vcm_lo rf_pos vss rhigh w=0.5u l=300u b=0   ; 1 Mohm, no DC current
+XR5  vcm_lo rf_neg vss rhigh w=0.5u l=300u b=0
+XR6  vcm_hi lo_pos vss rhigh w=0.5u l=300u b=0
+XR7  vcm_hi lo_neg vss rhigh w=0.5u l=300u b=0
+
+* ---------------------------------------------------------------- rf crossbar, held straight
+* The off branch stays in place so the rf outputs see the same crossbar load
+* as the lo outputs and both paths keep the same phase.
+XM20 rf_pos vdd  rfp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; minimum L, light gate load
+XM21 rf_pos vss  rfp vdd sg13_hv_pmos w=8u l=0.4u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM22 rf_neg vdd  rfn vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM23 rf_neg vss  rfn vdd sg13_hv_pmos w=8u l=0.4u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM24 rf_pos vss  rfn vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM25 rf_pos vdd  rfn vdd sg13_hv_pmos w=8u l=0.4u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM26 rf_neg vss  rfp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM27 rf_neg vdd  rfp vdd sg13_hv_pmos w=8u l=0.4u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ---------------------------------------------------------------- lo crossbar, set by pol
+XM30 lo_pos pol   lop vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM31 lo_pos pol_n lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; carries the lo path at vcm_hi
+XM32 lo_neg pol   lon vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM33 lo_neg pol_n lon vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+XM34 lo_pos pol_n lon vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM35 lo_pos pol   lon vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+XM36 lo_neg pol_n lop vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM37 lo_neg pol   lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+
+* ---------------------------------------------------------------- wire load
+Cw1  gate   vss 5f
+Cw2  drain  vss 15f
+Cw3  source vss 15f
+Cw4  lop    vss 10f
+Cw5  lon    vss 10f
+Cw6  rfp    vss 5f
+Cw7  rfn    vss 5f
 .ends bamir_s2d

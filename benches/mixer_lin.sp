@@ -1,0 +1,108 @@
+* mixer_lin - multiplier conversion gain against rf amplitude
+* ============================================================================
+* mixer_lin.sp  multiplier linearity over the rf amplitude range
+* ============================================================================
+
+* ---------------------------------------------------------------- supply and bias
+.param rf_amp = 0
+.param lo_amp = 71.4m
+.param freq   = 30e6
+
+Vdd   vdd  0   {vdd}
+Ibn   vdd  vbn 10u
+XMbn  vbn  vbn 0   0   sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Ibp   vbp  0   10u
+XMbp  vbp  vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Vlo   vcm_lo 0 1.4
+Vhi   vcm_hi 0 2.15
+Vpol  pol    0 {vdd}
+Vpoln pol_n  0 0
+
+* ---------------------------------------------------------------- sources, 50 ohm
+Vrf   rf_emf 0 dc 0 sin(0 {rf_amp} {freq})
+Rrf   rf_emf rf_in 50
+Vlos  lo_emf 0 dc 0 sin(0 {lo_amp} {freq})
+Rlos  lo_emf lo_in 50
+
+* ---------------------------------------------------------------- converters
+XSrf  vdd 0 rf_in rfp rfn open_lop open_lon pol pol_n vbp vcm_lo vcm_hi bamir_s2d
+XSlo  vdd 0 lo_in open_rfp open_rfn lop lon pol pol_n vbp vcm_lo vcm_hi bamir_s2d
+
+* ---------------------------------------------------------------- multiplier and level shifter
+XMix  vdd 0 rfp rfn lop lon outp outn vbn bamir_mixer
+XLs   vdd 0 outp outn lsp lsn vbn bamir_ls
+
+* ---------------------------------------------------------------- filter input load
+Rfp   lsp  fnode 20k
+Rfn   lsn  fnode 20k
+Cfp   lsp  0     1p
+Cfn   lsn  0     1p
+Vf    fnode 0    1.5
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+* excitation-off offset
+op
+let offset = v(outp) - v(outn)
+let offset_mv = 1000 * offset
+set offset_value = "$&offset"
+echo offset_mv = $&offset_mv
+
+* one transient per rf amplitude
+foreach label 62 71 83 100
+  if $label eq 62
+    set amplitude = 0.0625
+  end
+  if $label eq 71
+    set amplitude = 0.0714
+  end
+  if $label eq 83
+    set amplitude = 0.0833
+  end
+  if $label eq 100
+    set amplitude = 0.1
+  end
+  alterparam rf_amp = $amplitude
+  reset
+  tran 0.1n 3u 2u 0.1n
+  let difference = v(outp) - v(outn)
+  meas tran dc_out avg difference from=2u to=3u
+  let found = 0
+  if ( dc_out > -1e30 )
+    let found = 1
+  end
+  if ( found = 0 )
+    echo mixer_lin: no average at rf amplitude $amplitude
+    quit 1
+  end
+
+* An average over a window past the end of the run reads 0 without an error,
+* so the run must cover the window and the result must show a response.
+  let time_first = time[0]
+  let time_last  = time[length(time) - 1]
+  if ( time_first > 2.0001e-6 | time_last < 2.9999e-6 )
+    echo mixer_lin: transient does not cover the averaging window
+    quit 1
+  end
+  let gain = (dc_out - $offset_value) / $amplitude
+  if ( gain < 0.05 )
+    echo mixer_lin: no multiplier response at rf amplitude $amplitude
+    quit 1
+  end
+  set gain_$label = "$&gain"
+  echo gain_$label = $&gain
+end
+
+* flatness over the four amplitudes
+let gains = vector(4)
+let gains[0] = $gain_62
+let gains[1] = $gain_71
+let gains[2] = $gain_83
+let gains[3] = $gain_100
+let flatness = 100 * (vecmax(gains) - vecmin(gains)) / mean(gains)
+echo flatness_pct = $&flatness
+quit 0
+.endc
+.end

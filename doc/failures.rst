@@ -1,0 +1,127 @@
+==========================
+BAMIR design failures
+==========================
+
+Each failure met while the first cut was designed is listed with its cause
+and its fix, by block.
+
+1 Reference
+===========
+
+1.1 Unit current out of range at slow_cold
+   With 10 uA at tt the unit current fell to 7.3 uA at slow_cold, because
+   the rppd corner and temperature move it by about -17% and -12%. The core
+   resistor was shortened to 60 um, which gives 10.4 uA at slow_cold,
+   13.8 uA at tt and 19.3 uA at fast_hot.
+
+1.2 vcm_hi too high
+   The weak-inversion diode of the vcm_hi leg was first stacked on vcm_lo.
+   Body effect at a 1.4 V source raised its Vgs to about 1.0 V and vcm_hi to
+   2.70 V. The diode now sits in its own leg on a unit diode from vss, with
+   a small rppd margin.
+
+1.3 Core started without its start-up leg
+   In simulation the core started on its own during the supply ramp,
+   because vbp lagged vdd. The planted fault could not be caught. vbn is now
+   decoupled to vss and vbp to vdd, which holds both gate lines at their off
+   levels, so the core depends on the start-up leg.
+
+1.4 Start-up stalled at slow_cold
+   A start-up leg driven from a tap of the vcm_ref divider turned off at
+   vbn of about 0.5 V and left pA currents charging 2 pF. It was replaced by
+   a weak PMOS pull-up, a unit sink and an injector that pulls vbp down while
+   vbn is low.
+
+1.5 Ramp started from the forced point
+   With ``uic`` ngspice took the ``.nodeset`` values as initial conditions of
+   the transient, so vbp started at 1.8 V. An ``.ic`` of zero on the same
+   nodes starts the ramp from a dead reference.
+
+1.6 Failed operating point hidden by the transient fallback
+   With the fault applied the forced operating point failed and silently
+   became a transient operating point in the zero-current state. The start-up
+   testbench switches the fallback off (``optran``) and fails on a forced point
+   below 5 uA.
+
+2 Converter
+===========
+
+2.1 LO phase lag through the crossbar
+   At vcm_hi only the PMOS of each transmission gate conducts, so the LO path
+   lagged the rf path by 5 degrees. The LO crossbar PMOS was doubled and the
+   LO coupling capacitor raised to 4 pF, which leaves -3.3 to -4.4 degrees.
+
+2.2 Gain below target at fast_hot
+   The splitter gain is 0.707 to 0.710 at fast_hot against the 0.72 target.
+   Body effect sets the ceiling. Raising gm R_S from 10 to 13 moved the gain
+   by 0.0003 only, so it was left at 10. The gain is common to both channels.
+
+3 Multiplier
+============
+
+3.1 Low conversion gain with plain loads
+   The output common mode must stay 0.3 V above vcm_hi at 3.0 V, which
+   limited rppd loads to a 40 mV output at 100 mV rf. PMOS sources now carry
+   80% of the tail current, so the loads are five times larger.
+
+3.2 Compression from the PMOS sources
+   With a Vsd of 0.38 V against a Vdsat of 0.29 V the PMOS sources gave
+   0.83% compression. They were made 128u/1u, with a Vdsat of 0.18 V.
+
+3.3 Quad output conductance rectified the 2f swing
+   The 0.45 um quad has about 31 uS of output conductance against 42 uS of
+   load, which gave 0.23% compression. A 2 pF capacitor across the outputs
+   brought it to about 0.07%.
+
+3.4 A deeper weak-inversion quad unmasked rf-pair compression
+   Doubling the quad width removed an expansion that had been cancelling the
+   rf-pair compression (0.12% became 0.22%). Flatness has opposite signs at
+   slow_cold and fast_hot, so it is checked at both.
+
+3.5 rf-pair compression at fast_hot
+   With R_E = 10 kohm the compression was 0.15% at fast_hot. R_E = 14 kohm
+   (9% modulation) gives 0.087%, at about 25% less gain.
+
+4 Filter OTA
+============
+
+4.1 CMFB bypass capacitors had no effect
+   With a 1 Iu CMFB load and 52 kohm sense resistors the CM loop crossed
+   0 dB at 5.7 MHz, far below the sense pole, and removing the bypass
+   capacitors moved its margin by 1 degree. The CMFB share was raised to
+   2 Iu of 3 Iu per side and the sense resistors to 150 kohm with 0.5 pF
+   bypass, so the loop crosses at 8 to 12 MHz and the bypass is worth about
+   24 degrees.
+
+4.2 Unity-gain bandwidth too low with Cc = 1.3 pF
+   Riso loads the second stage at high frequency, which weakens the Miller
+   multiplication, and the bandwidth was 16 MHz with 20 pF beyond Riso.
+   Cc = 1.0 pF gives at least 24 MHz at every corner.
+
+4.3 Loop probe oriented the wrong way
+   The first probe read a loop gain of 0.5 at DC. The formula was checked on
+   an ideal two-pole loop. The probe's voltage source runs from the load side
+   to the OTA output, and the current is injected into the load-side node.
+
+4.4 f0 window wider than the passive corners allow
+   rppd and cap_cmim each move by about 10% at the corners, so f0 spreads by
+   a factor of 1.49, while the 0.85 to 1.2 MHz target allows 1.41. The lower
+   bound was kept, because settling depends on it, and f0 reaches 1.29 MHz at
+   fast_hot. The 60 dB at 60 MHz that the upper bound protects still holds.
+
+5 Testbenches
+=============
+
+5.1 A measure outside the simulated window read zero
+   ngspice's ``meas avg`` over a window beyond the stop time returns 0 with
+   no error. The linearity and start-up testbenches check that the transient
+   covers the window and that the result agrees with the last sample.
+
+5.2 Parameter pi undefined
+   ngspice does not define ``pi`` in ``.param`` expressions without a
+   compatibility mode, so the resonator's reactance failed to evaluate. The
+   testbench writes 2 pi as a number.
+
+5.3 Supply current printed twice
+   A measure named like the printed figure echoed its own raw value (in A,
+   negative) under the same name. The measure now has its own name.
