@@ -38,8 +38,8 @@ class BenchError(RuntimeError):
 # ---------------------------------------------------------------- header
 def header_at(text, temp, vdd):
     """The corner's header moved to another temperature and supply."""
-    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
-    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text)
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text)
+    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={vdd:g}", text)
     if temps != 1 or vdds != 1:
         raise BenchError(f"header holds {temps} .temp and {vdds} vdd lines, expected one each")
     return text
@@ -52,7 +52,7 @@ DECK = """BAMIR readout run {name}
 .include {root}/cells/bamir_channel.spice
 .include {root}/cells/bamir_top.spice
 .include {root}/benches/bench_top.spice
-.option method=gear reltol={reltol}
+.option method=trap reltol={reltol}
 
 Vdd  vdd 0 {{vdd}}
 X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx={rtx} excite={excite} polarity={polarity}

@@ -5,7 +5,7 @@ BAMIR function testbench, whole circuit at 20 ohm, both polarities
 .include cells/bamir_channel.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .param polarity = 1
 Vdd  vdd 0 {vdd}

@@ -5,7 +5,7 @@ BAMIR supply testbench, idle current with the excitation on
 .include cells/bamir_channel.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 Vdd  vdd 0 {vdd}
 X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20

@@ -123,4 +123,117 @@ in signoff/pending.
 2 Recorded runs
 ===============
 
-RESULTS_PLACEHOLDER
+The runs below were made outside CI on the first transistor cut. Each names
+its command.
+
+2.1 Multiplier linearity
+------------------------
+
+Conversion gain of one multiplier behind two converters, with the LO at
+71.4 mV and the bias from ideal 10 uA sources, is given in the following
+table (``make mixer-linearity``). The target is 0.1% flatness.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 62.5 mV
+     - 71.4 mV
+     - 83.3 mV
+     - 100 mV
+     - Flatness
+   * - tt
+     - 0.69672
+     - 0.69670
+     - 0.69667
+     - 0.69663
+     - 0.013%
+   * - slow_cold
+     - 0.79019
+     - 0.79034
+     - 0.79056
+     - 0.79095
+     - 0.095%
+   * - fast_hot
+     - 0.58693
+     - 0.58683
+     - 0.58668
+     - 0.58644
+     - 0.083%
+
+The gain expands at slow_cold and compresses at fast_hot, so both ends must
+be checked together. The margin at slow_cold is small.
+
+2.2 CMFB loop with weakened compensation
+----------------------------------------
+
+``make cmfb-weak`` shrinks the CM-sense bypass capacitors of the OTA from
+0.5 pF to 13.5 fF in a copy of the tree and runs the ota testbench at tt.
+The CMFB margin falls as given in the following table, so the probe opens
+the CMFB loop. The differential margin stays at 83 degrees or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Normal
+     - Weakened
+   * - 1 pF
+     - 77.9 deg
+     - 45.5 deg
+   * - 10 pF
+     - 68.1 deg
+     - 38.1 deg
+   * - 20 pF
+     - 70.3 deg
+     - 42.0 deg
+
+The lowest CMFB margin of the normal design over 1 to 20 pF is 67.1 degrees
+at fast_hot and 10 pF (``signoff run signoff/bamir.toml``), which confirms
+that the worst load lies between the two locked ones.
+
+2.3 Block gains
+---------------
+
+Converter gains to the rf and LO pins at 30 MHz, including the coupling and
+crossbar loss, and the phase difference between the two rf paths are given in
+the following table (``make block-gains``). The level-shifter gain into the
+filter comes from the ota testbench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rf gain (Vin)
+     - rf gain (Vout)
+     - LO gain
+     - rf path phase difference
+     - Level shifter
+   * - tt
+     - 0.698
+     - 0.697
+     - 0.621
+     - 0.24 deg
+     - 0.831
+   * - slow_cold
+     - 0.701
+     - 0.701
+     - 0.632
+     - 0.25 deg
+     - 0.825
+   * - fast_hot
+     - 0.690
+     - 0.690
+     - 0.604
+     - 0.24 deg
+     - 0.836
+
+2.4 Simulator tolerance
+-----------------------
+
+The readout at tt was run at reltol 1e-4, which CI uses, and at 1e-5
+(``make tolerance``). The worst error moved from 0.648% to 0.652% of reading,
+and one transient took 15 s and 17.5 s of CPU time. The integration method
+matters more than the tolerance. Gear integration at the same 0.5 ns step
+read an ideal readout 1.2% high (BAMIR design failures, section 5.4), so the
+testbenches use the trapezoidal method.

@@ -3,7 +3,10 @@ BAMIR design failures
 ==========================
 
 Each failure met while the first cut was designed is listed with its cause
-and its fix, by block.
+and its fix, by block. The figures come from block testbench runs at tt
+(unless a corner is named) on the versions of the cells that showed the
+failure, so no target reproduces them now. Items 5.4 and the converter
+headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
 
 1 Reference
 ===========
@@ -55,6 +58,14 @@ and its fix, by block.
    The splitter gain is 0.707 to 0.710 at fast_hot against the 0.72 target.
    Body effect sets the ceiling. Raising gm R_S from 10 to 13 moved the gain
    by 0.0003 only, so it was left at 10. The gain is common to both channels.
+
+2.3 Splitter in triode at fast_hot
+   The splitter was sized for a 10 uA unit current, but the reference gives
+   13.8 uA at tt and 19.3 uA at fast_hot, and the drop on R_D and R_S grows
+   with it. At fast_hot the splitter had 0.24 V across it, its gain fell to
+   0.53 and the calibrated error reached 4.6% of reading. The splitter now
+   runs at 32 Iu with a replica leg of 2 Iu into 16 R_S, which leaves 0.85 V
+   across it at fast_hot and brought the error to 0.5%.
 
 3 Multiplier
 ============
@@ -125,3 +136,11 @@ and its fix, by block.
 5.3 Supply current printed twice
    A measure named like the printed figure echoed its own raw value (in A,
    negative) under the same name. The measure now has its own name.
+
+5.4 Gear integration moved the channel ratio
+   With Gear integration and a 0.5 ns maximum step an ideal readout read
+   20.24 ohm at 20 ohm (tests/cases/standin_top.spice), because Gear's
+   numerical damping at 30 MHz (w h = 0.094) treats Vin and Vout differently.
+   Trapezoidal integration reads 20.000 ohm at the same step, so every
+   transient testbench uses it. The calibrated error at tt rose from 0.44% to
+   0.65% of reading with the change, which is the more accurate figure.
