@@ -93,6 +93,11 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    With R_E = 10 kohm the compression was 0.15% at fast_hot. R_E = 14 kohm
    (9% modulation) gives 0.087%, at about 25% less gain.
 
+3.6 DC output below target
+   The multiplier gives about 79 mV at 10 ohm against the 100 to 200 mV
+   target. A 1.3 times larger load raises the gain by about 25%, but moves the
+   slow_cold flatness to 0.122%, past the 0.1% target, so the load was kept.
+
 4 Filter OTA
 ============
 
