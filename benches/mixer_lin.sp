@@ -9,12 +9,7 @@
 .param freq   = 30e6
 
 Vdd   vdd  0   {vdd}
-Ibn   vdd  vbn 10u
-XMbn  vbn  vbn 0   0   sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibp   vbp  0   10u
-XMbp  vbp  vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-Vlo   vcm_lo 0 1.4
-Vhi   vcm_hi 0 2.15
+XRef  vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref bamir_ref
 Vpol  pol    0 {vdd}
 Vpoln pol_n  0 0
 
@@ -68,12 +63,9 @@ foreach label 62 71 83 100
   reset
   tran 0.1n 3u 2u 0.1n
   let difference = v(outp) - v(outn)
+  let dc_out = -1e31
   meas tran dc_out avg difference from=2u to=3u
-  let found = 0
-  if ( dc_out > -1e30 )
-    let found = 1
-  end
-  if ( found = 0 )
+  if ( dc_out < -1e30 )
     echo mixer_lin: no average at rf amplitude $amplitude
     quit 1
   end

@@ -42,7 +42,8 @@ in signoff/pending.
        current, which gave -1.1% to -5.9% reading error at 10 ohm.
      - serious
      - Quad in weak inversion (gm/ID 20 or more).
-     - Done: ``make mixer-linearity`` (section 2.1) and error_corners.
+     - ``make mixer-linearity`` (section 2.1) and error_corners. The
+       flatness target is missed at the reference's bias.
    * - DR4
      - Offsets drift after calibration by +29% and -22% at the temperature
        ends, about 6.8% reading error sigma at fast_hot.
@@ -55,8 +56,8 @@ in signoff/pending.
      - Compression and tail mismatch drift beyond the budget.
      - moderate
      - Compression below 0.1% at the Vin amplitude, tail sigma below 0.5%.
-     - Done: ``make mixer-linearity`` and error_corners. Tail mismatch is open
-       with error_mismatch.
+     - ``make mixer-linearity`` and error_corners, with the flatness target
+       missed. Tail mismatch is open with error_mismatch.
    * - DR6
      - A model fed only with corner parameters misses the drift between the
        calibration point and the corner.
@@ -130,8 +131,8 @@ its command.
 ------------------------
 
 Conversion gain of one multiplier behind two converters, with the LO at
-71.4 mV and the bias from ideal 10 uA sources, is given in the following
-table (``make mixer-linearity``). The target is 0.1% flatness.
+71.4 mV and the bias from bamir_ref, is given in the following table
+(``make mixer-linearity``). The target is 0.1% flatness.
 
 .. list-table::
    :header-rows: 1
@@ -143,26 +144,28 @@ table (``make mixer-linearity``). The target is 0.1% flatness.
      - 100 mV
      - Flatness
    * - tt
-     - 0.69672
-     - 0.69670
-     - 0.69667
-     - 0.69663
-     - 0.013%
+     - 0.64294
+     - 0.64328
+     - 0.64380
+     - 0.64468
+     - 0.27%
    * - slow_cold
-     - 0.79019
-     - 0.79034
-     - 0.79056
-     - 0.79095
-     - 0.095%
+     - 0.82665
+     - 0.82722
+     - 0.82809
+     - 0.82955
+     - 0.35%
    * - fast_hot
-     - 0.58693
-     - 0.58683
-     - 0.58668
-     - 0.58644
-     - 0.083%
+     - 0.45945
+     - 0.45961
+     - 0.45985
+     - 0.46025
+     - 0.17%
 
-The gain expands at slow_cold and compresses at fast_hot, so both ends must
-be checked together. The margin at slow_cold is small.
+The gain expands with rf amplitude at every corner, so the 0.1% target is
+missed. With ideal 10 uA bias lines the same cells stayed within 0.095%, so
+the expansion comes with the 13.8 uA unit current that the reference gives
+at tt (BAMIR design failures, section 3.7).
 
 2.2 CMFB loop with weakened compensation
 ----------------------------------------
@@ -170,7 +173,8 @@ be checked together. The margin at slow_cold is small.
 ``make cmfb-weak`` shrinks the CM-sense bypass capacitors of the OTA from
 0.5 pF to 13.5 fF in a copy of the tree and runs the ota testbench at tt.
 The CMFB margin falls as given in the following table, so the probe opens
-the CMFB loop. The differential margin stays at 83 degrees or more.
+the CMFB loop. The normal column comes from ``signoff run
+signoff/bamir.toml`` at tt. The differential margin stays at 83 degrees or more.
 
 .. list-table::
    :header-rows: 1

@@ -98,6 +98,14 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    target. A 1.3 times larger load raises the gain by about 25%, but moves the
    slow_cold flatness to 0.122%, past the 0.1% target, so the load was kept.
 
+3.7 Linearity recorded at the wrong bias
+   The linearity testbench first biased the cells from ideal 10 uA sources
+   and ideal vcm_lo and vcm_hi, and read 0.013% flatness at tt. The reference
+   gives 13.8 uA at tt, and with bamir_ref as the bias source the gain expands
+   by 0.27% at tt, 0.35% at slow_cold and 0.17% at fast_hot
+   (``make mixer-linearity``). The testbench now uses bamir_ref. The
+   multiplier has not been re-sized for the higher current yet.
+
 4 Filter OTA
 ============
 
