@@ -124,7 +124,7 @@ Other targets are listed in the following table.
 
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
 gm/ID tables, runs pytest and `signoff run signoff/bamir.toml`. One CI run
-took 269 s on this 8-core machine. A whole-circuit transient of 3 us takes about 15 s of
+took 316 s on this 8-core machine. A whole-circuit transient of 3 us takes about 15 s of
 CPU time at reltol 1e-4 and 17.5 s at 1e-5. The readout error at tt moved by
 0.004% of reading between the two tolerances (`make tolerance`), so CI uses
 1e-4. The transient testbenches integrate with the trapezoidal method at a
