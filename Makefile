@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
-        tolerance cmfb-weak clean
+        tolerance cmfb-weak single-polarity phase crossings layout clean
 
 all: gmid
 
@@ -52,13 +52,74 @@ tolerance:
 	BAMIR_RELTOL=1e-4 signoff sim signoff/bamir.toml readout --corner tt --samples 0
 	BAMIR_RELTOL=1e-5 signoff sim signoff/bamir.toml readout --corner tt --samples 0
 
-# The CMFB loop with its compensation weakened, in a copy of the tree.
+# The CMFB loop with its compensation weakened, in a copy of the tree. The
+# patch changes the schematic, so the schematic is simulated even where a
+# layout exists. The weakened loop is expected to miss its rows, so signoff's
+# exit status is not used, but every load must print its CMFB margin.
 cmfb-weak:
 	rm -rf build/cmfb_weak && mkdir -p build/cmfb_weak
 	git ls-files | tar -cf - -T - | tar -xf - -C build/cmfb_weak
 	cd build/cmfb_weak && patch -p1 < tests/cases/ota_cmfb_weak.patch
-	@# The weakened loop is expected to miss its rows, so the exit status is printed only.
-	-cd build/cmfb_weak && signoff sim signoff/bamir.toml ota --corner tt
+	-cd build/cmfb_weak && signoff sim -j 2 --schematic signoff/bamir.toml ota --corner tt > ota.log 2>&1
+	@cat build/cmfb_weak/ota.log
+	@sed -n 's/^ota \([^:]*\):.* \(pm_diff_deg=[^,]*\),.* \(pm_cm_deg=[^,]*\),.*/margin \1 \2 \3/p' build/cmfb_weak/ota.log
+	@runs=$$(grep -c '^ota ' build/cmfb_weak/ota.log); \
+	margins=$$(grep -c '^ota .* pm_cm_deg=[-0-9]' build/cmfb_weak/ota.log); \
+	[ $$runs -gt 0 ] && [ $$margins -eq $$runs ] || \
+	  { echo "cmfb-weak: $$margins of $$runs runs printed a CMFB margin"; exit 1; }
+
+# Readout errors per mismatch sample with both polarities (error_pct) and
+# with each polarity alone. error_mismatch is missed on some samples, so
+# signoff's exit status is not used, but every run must print all three.
+single-polarity:
+	@for corner in slow_cold fast_hot; do \
+	  BAMIR_WORKERS=2 signoff sim -j 1 --out build/single_polarity/$$corner signoff/bamir.toml readout \
+	    --corner $$corner --samples 5; \
+	  printf '%-20s %10s %19s %19s\n' run error_pct error_straight_pct error_reversed_pct; \
+	  samples=0; \
+	  for log in build/single_polarity/$$corner/spec/readout/*/command.log; do \
+	    run=$$(basename $$(dirname $$log)); \
+	    case $$run in *_sample_*) samples=$$((samples + 1));; esac; \
+	    both=$$(sed -n 's/^error_pct = //p' $$log); \
+	    straight=$$(sed -n 's/^error_straight_pct = //p' $$log); \
+	    reversed=$$(sed -n 's/^error_reversed_pct = //p' $$log); \
+	    [ -n "$$both" ] && [ -n "$$straight" ] && [ -n "$$reversed" ] || \
+	      { echo "single-polarity: $$run printed no errors"; exit 1; }; \
+	    printf '%-20s %10s %19s %19s\n' $$run $$both $$straight $$reversed; \
+	  done; \
+	  [ $$samples -eq 5 ] || { echo "single-polarity: $$samples of 5 samples ran at $$corner"; exit 1; }; \
+	done
+
+# Effective phase between the rf and LO paths, from 20 ohm read at X = +10
+# and -10 ohm with the calibration held.
+phase:
+	@mkdir -p build
+	BAMIR_WORKERS=2 signoff sim -j 1 --out build/phase benches/phase.toml phase \
+	  --corner tt,slow_cold,fast_hot | tee build/phase.log
+	@[ $$(grep -c '^phase .* phase_deg=[-0-9]' build/phase.log) -eq 3 ] || \
+	  { echo "phase: a corner printed no phase"; exit 1; }
+
+# Block testbenches and the function testbench at the crossings of supply,
+# temperature and passives. Missed rows are printed, and a testbench that
+# prints no figure fails the target once all have run.
+crossings:
+	@mkdir -p build/crossings; failed=""; \
+	for check in startup:current_pct gains:path_phase_deg mixer_lin:flatness_pct ota:pm_cm_deg function:raw_error_pct; do \
+	  bench=$${check%:*}; figure=$${check#*:}; \
+	  signoff sim -j 2 --out build/crossings/$$bench benches/crossings.toml $$bench \
+	    --corner slow_cold_3v6,fast_hot_3v0,slow_cold_bcs,fast_hot_wcs > build/crossings/$$bench.log 2>&1; \
+	  cat build/crossings/$$bench.log; \
+	  runs=$$(grep -c "^$$bench " build/crossings/$$bench.log); \
+	  printed=$$(grep "^$$bench " build/crossings/$$bench.log | grep -c " $$figure=[-0-9]"); \
+	  if [ $$runs -lt 4 ] || [ $$printed -ne $$runs ]; then \
+	    echo "crossings: $$bench printed $$figure in $$printed of $$runs runs"; failed="$$failed $$bench"; fi; \
+	done; \
+	[ -z "$$failed" ] || { echo "crossings: failed:$$failed"; exit 1; }
+
+# ---------------------------------------------------------------- layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bamir_core.py
+	klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

@@ -7,13 +7,19 @@ The calibration point is 27 C and 3.3 V with the corner's process and the
 sample's seed: both polarities with the excitation off, then both at 20 ohm.
 Readings at 10, 20 and 30 ohm follow at the corner's supply and temperature,
 each in both polarities, with the calibration held.  Each output is the
-differential filter output 3 us after the excitation starts.
+differential filter output 3 us after the excitation starts.  The same runs
+also give the error of each polarity read alone.
+
+With --phase the readings are replaced by 20 ohm at X = +10 and -10 ohm, set
+by C_TX, and the bench prints the effective phase between the rf and LO paths.
 
 The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
 and SIGNOFF_TEMP.  Figures are printed as "name = value".
 """
 
+import argparse
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -26,9 +32,14 @@ CAL_TEMP = 27.0
 CAL_VDD = 3.3
 READINGS_OHM = (10.0, 20.0, 30.0)
 JUDGED_OHM = (10.0, 30.0)
+PHASE_REACTANCE_OHM = 10.0
 WORKERS = int(os.environ.get("BAMIR_WORKERS", "4"))
 RELTOL = os.environ.get("BAMIR_RELTOL", "1e-4")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# resonator, equal to ltx and freq of bench_top.spice
+L_TX = 3e-6
+FREQ = 30e6
 
 
 class BenchError(RuntimeError):
@@ -45,17 +56,23 @@ def header_at(text, temp, vdd):
     return text
 
 
+def ctx_for(reactance):
+    """C_TX that gives Z_TX the reactance X in ohm at the excitation frequency."""
+    omega = 2 * math.pi * FREQ
+    return 1 / (omega * (omega * L_TX - reactance))
+
+
 # ---------------------------------------------------------------- one run
 DECK = """BAMIR readout run {name}
 .include {header}
 .include {netlist}
-.include {root}/cells/bamir_channel.spice
+.include {root}/cells/bamir_mfb.spice
 .include {root}/cells/bamir_top.spice
 .include {root}/benches/bench_top.spice
 .option method=trap reltol={reltol}
 
 Vdd  vdd 0 {{vdd}}
-X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx={rtx} excite={excite} polarity={polarity}
+X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx={rtx} excite={excite} polarity={polarity}{resonator}
 
 .control
 save v(vdc1p) v(vdc1n) v(vdc2p) v(vdc2n)
@@ -94,14 +111,15 @@ def parse_results(text, name):
         raise BenchError(f"run {name}: garbled output {found}")
 
 
-def simulate(work, name, header, netlist, rtx, excite, polarity):
+def simulate(work, name, header, netlist, rtx, excite, polarity, ctx=None):
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit())
     with open(os.path.join(folder, "run.sp"), "w") as f:
         f.write(DECK.format(name=name, header=header, netlist=netlist, root=ROOT, reltol=RELTOL,
-                            rtx=rtx, excite=excite, polarity=polarity))
+                            rtx=rtx, excite=excite, polarity=polarity,
+                            resonator=f" ctx={ctx:.6g}" if ctx else ""))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(result.stdout + result.stderr)
@@ -111,7 +129,12 @@ def simulate(work, name, header, netlist, rtx, excite, polarity):
 
 
 # ---------------------------------------------------------------- whole bench
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bamir.readout")
+    parser.add_argument("--phase", action="store_true",
+                        help="read 20 ohm at +X and -X and print the effective rf-to-LO phase")
+    args = parser.parse_args(argv)
+
     try:
         header = open(os.environ["SIGNOFF_HEADER"]).read()
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -127,22 +150,27 @@ def main():
         f.write(header_at(header, CAL_TEMP, CAL_VDD))
     at_cal_point = abs(temp - CAL_TEMP) < 1e-9 and abs(vdd - CAL_VDD) < 1e-9
 
-    # runs: (point, rtx, excite, polarity)
+    # runs: (point, rtx, excite, polarity, ctx)
     runs = {}
     for polarity, tag in ((1, "straight"), (0, "reversed")):
-        runs[("offset", tag)] = (cal_header, 20, 0, polarity)
-        runs[("cal", tag)] = (cal_header, 20, 1, polarity)
+        runs[("offset", tag)] = (cal_header, 20, 0, polarity, None)
+        runs[("cal", tag)] = (cal_header, 20, 1, polarity, None)
+        if args.phase:
+            for reactance in (PHASE_REACTANCE_OHM, -PHASE_REACTANCE_OHM):
+                runs[(f"x{reactance:+g}", tag)] = (os.environ["SIGNOFF_HEADER"], calibration.R_CAL, 1,
+                                                   polarity, ctx_for(reactance))
+            continue
         for rtx in READINGS_OHM:
             if rtx == calibration.R_CAL and at_cal_point:
                 continue
-            runs[(rtx, tag)] = (os.environ["SIGNOFF_HEADER"], rtx, 1, polarity)
+            runs[(rtx, tag)] = (os.environ["SIGNOFF_HEADER"], rtx, 1, polarity, None)
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {
             key: pool.submit(simulate, work, f"{key[0]}_{key[1]}".replace(".0", ""),
-                             hdr, netlist, rtx, excite, polarity)
-            for key, (hdr, rtx, excite, polarity) in runs.items()
+                             hdr, netlist, rtx, excite, polarity, ctx)
+            for key, (hdr, rtx, excite, polarity, ctx) in runs.items()
         }
         try:
             for key, future in futures.items():
@@ -155,11 +183,20 @@ def main():
         return {tag: results[(point, tag)] for tag in calibration.POLARITIES}
 
     offsets = polarities("offset")
+    if args.phase:
+        return print_phase(offsets, polarities("cal"), polarities(f"x{PHASE_REACTANCE_OHM:+g}"),
+                           polarities(f"x{-PHASE_REACTANCE_OHM:+g}"))
+
     readings = {rtx: polarities("cal" if (rtx == calibration.R_CAL and at_cal_point) else rtx)
                 for rtx in READINGS_OHM}
     try:
         gain, outcome = calibration.calibrate_and_read(offsets, polarities("cal"), readings)
         worst = calibration.worst([outcome[r]["error_pct"] for r in JUDGED_OHM])
+        single = {}
+        for polarity in calibration.POLARITIES:
+            _, alone = calibration.calibrate_and_read(offsets, polarities("cal"), readings,
+                                                      polarity=polarity)
+            single[polarity] = calibration.worst([alone[r]["error_pct"] for r in JUDGED_OHM])
     except calibration.CalibrationError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1
@@ -171,7 +208,27 @@ def main():
     for rtx in READINGS_OHM:
         print(f"reading_{rtx:g}_ohm = {outcome[rtx]['reading']:.6g}")
         print(f"error_{rtx:g}_pct = {outcome[rtx]['error_pct']:.6g}")
+    for polarity in calibration.POLARITIES:
+        print(f"error_{polarity}_pct = {single[polarity]:.6g}")
     print(f"error_pct = {abs(worst):.6g}")
+    return 0
+
+
+def print_phase(offsets, cal_outputs, plus_outputs, minus_outputs):
+    try:
+        gain = calibration.gain_coefficient(calibration.ratio(cal_outputs, offsets))
+        plus = calibration.reading(calibration.ratio(plus_outputs, offsets), gain)
+        minus = calibration.reading(calibration.ratio(minus_outputs, offsets), gain)
+        phase = calibration.effective_phase_deg(plus, minus, PHASE_REACTANCE_OHM)
+    except calibration.CalibrationError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+
+    print(f"gain_coefficient = {gain:.6g}")
+    print(f"reactance_ohm = {PHASE_REACTANCE_OHM:g}")
+    print(f"reading_plus_x_ohm = {plus:.6g}")
+    print(f"reading_minus_x_ohm = {minus:.6g}")
+    print(f"phase_deg = {phase:.6g}")
     return 0
 
 

@@ -7,11 +7,10 @@
 * sine that starts at zero is the excitation start (t = 0).
 
 .subckt bamir_bench vdd vss vdc1p vdc1n vdc2p vdc2n
-+ rtx=20 freq=30e6 excite=1 polarity=1 cload=10p
++ rtx=20 freq=30e6 excite=1 polarity=1 cload=10p ctx=9.4p
 
 * ---------------------------------------------------------------- resonator
 .param ltx  = 3u
-.param ctx  = 9.4p
 .param rl   = 50
 .param rsrc = 50
 .param vinpk = 0.1

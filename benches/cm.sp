@@ -2,7 +2,7 @@ BAMIR cm testbench, filter output common mode against its reference
 * ============================================================================
 * cm.sp  output common mode from 10 to 50 MHz
 * ============================================================================
-.include cells/bamir_channel.spice
+.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
 .option method=trap reltol=1e-4

@@ -2,7 +2,7 @@ BAMIR function testbench, whole circuit at 20 ohm, both polarities
 * ============================================================================
 * function.sp  uncalibrated reading at 20 ohm
 * ============================================================================
-.include cells/bamir_channel.spice
+.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
 .option method=trap reltol=1e-4

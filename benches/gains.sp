@@ -2,7 +2,7 @@ BAMIR block gains and channel phase at the excitation frequency
 * ============================================================================
 * gains.sp  converter gains and rf-to-LO phase
 * ============================================================================
-.include cells/bamir_channel.spice
+.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
 

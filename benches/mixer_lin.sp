@@ -4,6 +4,8 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- supply and bias
+.include cells/bamir_mfb.spice
+
 .param rf_amp = 0
 .param lo_amp = 71.4m
 .param freq   = 30e6
@@ -23,24 +25,24 @@ Rlos  lo_emf lo_in 50
 XSrf  vdd 0 rf_in rfp rfn open_lop open_lon pol pol_n vbp vcm_lo vcm_hi bamir_s2d
 XSlo  vdd 0 lo_in open_rfp open_rfn lop lon pol pol_n vbp vcm_lo vcm_hi bamir_s2d
 
-* ---------------------------------------------------------------- multiplier and level shifter
-XMix  vdd 0 rfp rfn lop lon outp outn vbn bamir_mixer
-XLs   vdd 0 outp outn lsp lsn vbn bamir_ls
-
-* ---------------------------------------------------------------- filter input load
-Rfp   lsp  fnode 20k
-Rfn   lsn  fnode 20k
-Cfp   lsp  0     1p
-Cfn   lsn  0     1p
-Vf    fnode 0    1.5
+* ---------------------------------------------------------------- core
+* Channel 1 of the core is measured. Both channels close their filters, and
+* channel 2's rf gates sit at vcm_lo.
+XCore vdd 0 vbn vbp vcm_ref lop lon rfp rfn rf2p rf2n
++     ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
++     fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n bamir_core
+Rrf2p vcm_lo rf2p 100k
+Rrf2n vcm_lo rf2n 100k
+XMfb1 0 ls1p ls1n sum1p sum1n fb1p fb1n vdc1p vdc1n bamir_mfb
+XMfb2 0 ls2p ls2n sum2p sum2n fb2p fb2n vdc2p vdc2n bamir_mfb
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(xcore.mix1p) v(xcore.mix1n)
 
 * excitation-off offset
 op
-let offset = v(outp) - v(outn)
+let offset = v(xcore.mix1p) - v(xcore.mix1n)
 let offset_mv = 1000 * offset
 set offset_value = "$&offset"
 echo offset_mv = $&offset_mv
@@ -62,7 +64,7 @@ foreach label 62 71 83 100
   alterparam rf_amp = $amplitude
   reset
   tran 0.1n 3u 2u 0.1n
-  let difference = v(outp) - v(outn)
+  let difference = v(xcore.mix1p) - v(xcore.mix1n)
   let dc_out = -1e31
   meas tran dc_out avg difference from=2u to=3u
   if ( dc_out < -1e30 )

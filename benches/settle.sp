@@ -2,7 +2,7 @@ BAMIR settle testbench, both filter outputs at 3 us against their final value
 * ============================================================================
 * settle.sp  filter settling after the excitation starts
 * ============================================================================
-.include cells/bamir_channel.spice
+.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
 .option method=trap reltol=1e-4

@@ -2,7 +2,7 @@ BAMIR supply testbench, idle current with the excitation on
 * ============================================================================
 * supply.sp  supply current of the whole readout
 * ============================================================================
-.include cells/bamir_channel.spice
+.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
 .option method=trap reltol=1e-4

@@ -11,7 +11,4 @@ XM2  vdd  inn  outn vss sg13_hv_nmos w=100u l=0.5u ng=20 as=34p ad=34p ps=213.6u
 XM3  outp vbn  vss  vss sg13_hv_nmos w=10u l=2u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u  ; 5 Iu
 XM4  outn vbn  vss  vss sg13_hv_nmos w=10u l=2u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 
-* ---------------------------------------------------------------- wire load
-Cw1  outp vss 10f
-Cw2  outn vss 10f
 .ends bamir_ls

@@ -40,13 +40,4 @@ XM13  erefd vcm_ref etail vdd  sg13_hv_pmos w=20u l=1u   ng=2  as=6.8p   ad=6.8p
 XM14  vcmc  vcmc    vss   vss  sg13_hv_nmos w=2u  l=2u   ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   ; mirror into XM5 and XM6
 XM15  erefd erefd   vss   vss  sg13_hv_nmos w=2u  l=2u   ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   ; matches XM14 drain
 
-* ---------------------------------------------------------------- wire load
-Cw1   d1    vss   8f
-Cw2   d2    vss   8f
-Cw3   outp  vss   15f
-Cw4   outn  vss   15f
-Cw5   vsen  vss   10f
-Cw6   tail  vss   5f
-Cw7   vcmc  vss   5f
-
 .ends bamir_ota

@@ -31,16 +31,19 @@ XR7   nbot    vss     vss  rppd  w=1u l=100u b=0
 XC3   vcm_ref vss     cap_cmim w=36u l=36u
 
 * ---------------------------------------------------------------- vcm_lo replica
-XM8   vcm_lo  vbp     vdd     vdd  sg13_hv_pmos w=8u  l=2u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  ; unit PMOS, Iu
-XM9   vcm_lo  vcm_lo  ntail   vss  sg13_hv_nmos w=5u  l=2u   ng=2 as=1.7p   ad=1.7p   ps=11.36u pd=11.36u  ; rf gate, Vov 0.35 V
-XR8   ntail   vss     vss  rppd  w=1u l=98u b=0                                                            ; tail sink Vds, 0.35 V
+* One rf device of bamir_mixer at Iu over one of its source resistors, so the
+* multiplier's rf pairs carry 2 Iu a side.
+XM8   vcm_lo  vbp     vdd     vdd  sg13_hv_pmos w=8u   l=2u   ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  ; unit PMOS, Iu
+XM9   vcm_lo  vcm_lo  ntail   vss  sg13_hv_nmos w=24u  l=0.5u ng=4  as=8.16p  ad=8.16p  ps=50.72u pd=50.72u  ; half an rf device
+XR8   ntail   vss     vss  rppd  w=1u l=110u b=0                                                             ; source resistor unit, 0.37 V
 XC4   vcm_lo  vss     cap_cmim w=45u l=45u
 
 * ---------------------------------------------------------------- vcm_hi replica
-XM10  vcm_hi  vbp     vdd     vdd  sg13_hv_pmos w=8u  l=2u   ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  ; unit PMOS, Iu
-XR9   vcm_hi  nquad   vss  rppd  w=1u l=36u b=0                                                            ; margin, 0.13 V
-XM11  nquad   nquad   nrf     vss  sg13_hv_nmos w=80u l=1u   ng=16 as=27.2p ad=27.2p ps=170.88u pd=170.88u ; quad, gm/ID 21
-XM12  nrf     nrf     vss     vss  sg13_hv_nmos w=2u  l=2u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   ; level under the quad
+* A quad device over 0.8 V, so the quad sources sit 0.45 V above the rf
+* sources and the rf pair stays 0.3 V out of triode.
+XM10  vcm_hi  vbp     vdd     vdd  sg13_hv_pmos w=8u   l=2u   ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u  ; unit PMOS, Iu
+XM11  vcm_hi  vcm_hi  nquad   vss  sg13_hv_nmos w=100u l=1u   ng=20 as=34p    ad=34p    ps=213.6u pd=213.6u  ; quad device
+XR9   nquad   vss     vss  rppd  w=1u l=225u b=0                                                             ; quad source level
 XC5   vcm_hi  vss     cap_cmim w=45u l=45u
 
 * ---------------------------------------------------------------- wire load

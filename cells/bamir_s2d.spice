@@ -6,7 +6,7 @@
 * ---------------------------------------------------------------- replica bias
 XM10 bias  vbp  vdd  vdd sg13_hv_pmos w=16u  l=2u   ng=2  as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; 2 Iu
 XM11 bias  bias rep  vss sg13_hv_nmos w=5.6u l=0.5u ng=1  as=1.9p  ad=1.9p  ps=11.88u pd=11.88u  ; XM1 density at 2 Iu
-XR11 rep   vss  vss  rppd w=1u l=152u b=0                                                       ; 16 R_S
+XR11 rep   vss  vss  rppd w=1u l=112u b=0                                                       ; 16 R_S
 
 * ---------------------------------------------------------------- input coupling
 XC1  in    gate cap_cmim w=36u l=37u
@@ -14,8 +14,8 @@ XR1  bias  gate vss  rhigh w=0.5u l=220u b=0                                    
 
 * ---------------------------------------------------------------- phase splitter
 XM1  drain gate source vss sg13_hv_nmos w=90u l=0.5u ng=20 as=30.6p ad=30.6p ps=193.6u pd=193.6u  ; 32 Iu, gm/ID 11
-XR2  vdd   drain  vss rppd w=2u l=19u b=0   ; R_D
-XR3  source vss   vss rppd w=2u l=19u b=0   ; R_S
+XR2  vdd   drain  vss rppd w=2u l=14u b=0   ; R_D, 0.8 V at tt, 1 V at fast_hot
+XR3  source vss   vss rppd w=2u l=14u b=0   ; R_S, gm R_S 9
 
 * ---------------------------------------------------------------- output coupling
 XC2  source rf_pos cap_cmim w=36u l=37u

@@ -12,13 +12,14 @@ from bamir import readout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STANDIN = os.path.join(ROOT, "tests", "cases", "standin_top.spice")
+RESONATOR = os.path.join(ROOT, "tests", "cases", "resonator.sp")
 CELL_INCLUDE = re.compile(r"(?m)^\.include cells/\S+\s*$")
 
 
 # ---------------------------------------------------------------- runner
 def run_deck(tmp_path, bench, params=None, extra=""):
-    """Run a testbench on the ideal readout; returns the printed figures and exit code."""
-    text = open(os.path.join(ROOT, "benches", bench + ".sp")).read()
+    """Run a testbench, or a deck path, on the ideal readout; returns the printed figures and exit code."""
+    text = open(bench if os.path.isabs(bench) else os.path.join(ROOT, "benches", bench + ".sp")).read()
     title, body = text.split("\n", 1)
     body = CELL_INCLUDE.sub("", body)
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
@@ -96,6 +97,31 @@ def test_supply_known_current(tmp_path):
     figures, code = run_deck(tmp_path, "supply")
     assert code == 0
     assert figures["idd_ma"] == pytest.approx(2.0, rel=1e-3)
+
+
+# ---------------------------------------------------------------- resonator reactance
+def test_ctx_at_resonance_known_answer():
+    # 1 / ((2 pi 30 MHz)^2 3 uH) = 9.3815 pF
+    assert readout.ctx_for(0.0) == pytest.approx(9.3815e-12, rel=1e-4)
+    assert readout.ctx_for(10.0) > readout.ctx_for(0.0) > readout.ctx_for(-10.0)
+
+
+@pytest.mark.parametrize("reactance", [10.0, -10.0])
+def test_resonator_reactance_follows_ctx(tmp_path, reactance):
+    # Vin / Vout = (R_TX + R_L + jX) / R_L = 1.4 +- 0.2j, with Vin held at 100 mV
+    figures, code = run_deck(tmp_path, RESONATOR, {"ctx": f"{readout.ctx_for(reactance):.6g}"})
+    assert code == 0
+    assert figures["ratio_real"] == pytest.approx(1.4, abs=1e-4)
+    assert figures["ratio_imag"] == pytest.approx(reactance / 50, abs=1e-4)
+    assert figures["vin_peak"] == pytest.approx(0.1, rel=0.005)
+
+
+def test_resonator_default_ctx_unchanged(tmp_path):
+    # The default 9.4 pF leaves X = 2 pi 30 MHz 3 uH - 1 / (2 pi 30 MHz 9.4 pF) = +1.107 ohm
+    figures, code = run_deck(tmp_path, RESONATOR, {"ctx": "9.4p"})
+    assert code == 0
+    assert figures["ratio_imag"] == pytest.approx(1.107 / 50, abs=1e-4)
+    assert figures["default_imag"] == pytest.approx(1.107 / 50, abs=1e-4)
 
 
 # ---------------------------------------------------------------- readout parsing

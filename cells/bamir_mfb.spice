@@ -1,8 +1,6 @@
 * ============================================================================
-* bamir_channel.spice  readout channel with MFB low-pass filter
+* bamir_mfb.spice  MFB low-pass network and output isolation
 * ============================================================================
-
-* ---------------------------------------------------------------- MFB network
 .subckt bamir_mfb vss inp inn sump sumn fbp fbn vdcp vdcn
 
 XR1P  inp   xp    vss   rppd w=2u l=142u b=0   ; 18.4k, the level shifter adds about 1.5k
@@ -29,13 +27,3 @@ Cw5   fbp   vss   10f
 Cw6   fbn   vss   10f
 
 .ends bamir_mfb
-
-* ---------------------------------------------------------------- channel
-.subckt bamir_channel vdd vss rfp rfn lop lon vdcp vdcn vbn vbp vcm_ref
-
-XMIX  vdd vss rfp rfn lop lon mixp mixn vbn                bamir_mixer
-XLS   vdd vss mixp mixn lsp lsn vbn                        bamir_ls
-XOTA  vdd vss sump sumn fbp fbn fbp fbn vcm_ref vbn vbp    bamir_ota
-XMFB  vss lsp lsn sump sumn fbp fbn vdcp vdcn              bamir_mfb
-
-.ends bamir_channel
