@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
-        tolerance cmfb-weak single-polarity phase crossings layout clean
+        tolerance cmfb-weak op-margins single-polarity phase crossings layout extract clean
 
 all: gmid
 
@@ -31,7 +31,7 @@ readout: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
@@ -67,6 +67,22 @@ cmfb-weak:
 	margins=$$(grep -c '^ota .* pm_cm_deg=[-0-9]' build/cmfb_weak/ota.log); \
 	[ $$runs -gt 0 ] && [ $$margins -eq $$runs ] || \
 	  { echo "cmfb-weak: $$margins of $$runs runs printed a CMFB margin"; exit 1; }
+
+# Channel offsets and multiplier load margins with the excitation off, per
+# corner and mismatch sample. Device probes need the schematic, which at DC
+# equals the extracted core.
+op-margins:
+	@signoff sim -j 4 --out build/op_margins signoff/bamir.toml op --schematic \
+	  --corner tt,slow_cold,fast_hot --samples 5 > build/op_margins.log 2>&1 || true
+	@printf '%-20s %9s %9s %9s %9s %9s\n' run mixer1_mv mixer2_mv filter1_mv filter2_mv margin_mv
+	@runs=0; for log in build/op_margins/spec/op/*/run.log; do \
+	  run=$$(basename $$(dirname $$log)); \
+	  values=$$(for name in mixer1_offset_mv mixer2_offset_mv filter1_offset_mv filter2_offset_mv load_margin_mv; do \
+	    sed -n "s/^$$name = \([-0-9.e+]*\)$$/\1/p" $$log; done); \
+	  [ $$(echo $$values | wc -w) -eq 5 ] || { echo "op-margins: $$run printed no figures"; exit 1; }; \
+	  printf '%-20s %9.1f %9.1f %9.1f %9.1f %9.1f\n' $$run $$values; runs=$$((runs + 1)); \
+	done; \
+	[ $$runs -eq 15 ] || { echo "op-margins: $$runs of 15 runs"; exit 1; }
 
 # Readout errors per mismatch sample with both polarities (error_pct) and
 # with each polarity alone. error_mismatch is missed on some samples, so
@@ -120,6 +136,17 @@ crossings:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bamir_core.py
 	klayout -zz -r layout/plot.py
+
+# Magic writes each finger as a device of its own, which made a whole-circuit
+# transient 2.7 times slower, so the netlist that the testbenches simulate has
+# its parallel fingers merged. signoff extract hands back the configured
+# netlist once one is set, so Magic's is taken through a copy of the
+# configuration without it.
+extract: layout $(PYTHON)
+	mkdir -p build/extracted
+	sed '/^extracted/d' signoff/bamir_core.toml > build/extracted/magic.toml
+	signoff extract build/extracted/magic.toml bamir_core
+	$(PYTHON) -m bamir.fingers build/extracted/bamir_core.spice build/extracted/bamir_core_merged.spice
 
 clean:
 	rm -rf build

@@ -5,16 +5,18 @@
 
 The calibration point is 27 C and 3.3 V with the corner's process and the
 sample's seed: both polarities with the excitation off, then both at 20 ohm.
-Readings at 10, 20 and 30 ohm follow at the corner's supply and temperature,
+Readings at 10 and 30 ohm follow at the corner's supply and temperature,
 each in both polarities, with the calibration held.  Each output is the
-differential filter output 3 us after the excitation starts.  The same runs
-also give the error of each polarity read alone.
+differential filter output 3 us after the excitation starts, or the
+operating point with the excitation off.  The same runs also give the error
+of each polarity read alone.
 
 With --phase the readings are replaced by 20 ohm at X = +10 and -10 ohm, set
 by C_TX, and the bench prints the effective phase between the rf and LO paths.
 
-The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
-and SIGNOFF_TEMP.  Figures are printed as "name = value".
+The sign-off tool sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and
+the header carries the corner's supply and temperature.  Figures are printed
+as "name = value".
 """
 
 import argparse
@@ -30,8 +32,7 @@ from bamir import calibration
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CAL_TEMP = 27.0
 CAL_VDD = 3.3
-READINGS_OHM = (10.0, 20.0, 30.0)
-JUDGED_OHM = (10.0, 30.0)
+READINGS_OHM = (10.0, 30.0)
 PHASE_REACTANCE_OHM = 10.0
 WORKERS = int(os.environ.get("BAMIR_WORKERS", "4"))
 RELTOL = os.environ.get("BAMIR_RELTOL", "1e-4")
@@ -75,21 +76,36 @@ Vdd  vdd 0 {{vdd}}
 X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx={rtx} excite={excite} polarity={polarity}{resonator}
 
 .control
-save v(vdc1p) v(vdc1n) v(vdc2p) v(vdc2n)
-tran 0.5n 3u 0 0.5n
-let last = length(time) - 1
-if abs(time[last] - 3u) > 1n
-  echo "run {name} stopped at $&time[last]"
-  quit 1
-end
-let d1 = v(vdc1p)[last] - v(vdc1n)[last]
-let d2 = v(vdc2p)[last] - v(vdc2n)[last]
+save v(vdc1p) v(vdc1n) v(vdc2p) v(vdc2n) v(x1.xtop.vbn)
+{analysis}
 echo "result vdc1 = $&d1"
 echo "result vdc2 = $&d2"
 quit 0
 .endc
 .end
 """
+
+# The output 3 us after a transient starts from the operating point.
+TRANSIENT = """tran 0.5n 3u 0 0.5n
+let last = length(time) - 1
+if abs(time[last] - 3u) > 1n
+  echo "run {name} stopped at $&time[last]"
+  quit 1
+end
+let d1 = v(vdc1p)[last] - v(vdc1n)[last]
+let d2 = v(vdc2p)[last] - v(vdc2n)[last]"""
+
+# With the excitation off the output never leaves the operating point, so
+# the operating point alone is taken, with no transient fallback to hide a
+# failed one and a check that the reference runs.
+OPERATING_POINT = """optran 1 1 1 0 0 0
+op
+if v(x1.xtop.vbn) < 0.5
+  echo "run {name}: reference in its zero-current state"
+  quit 1
+end
+let d1 = v(vdc1p) - v(vdc1n)
+let d2 = v(vdc2p) - v(vdc2n)"""
 
 RESULT = re.compile(r"^result (vdc[12]) = (\S+)\s*$", re.M)
 
@@ -117,9 +133,10 @@ def simulate(work, name, header, netlist, rtx, excite, polarity, ctx=None):
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit())
     with open(os.path.join(folder, "run.sp"), "w") as f:
+        analysis = (TRANSIENT if excite else OPERATING_POINT).format(name=name)
         f.write(DECK.format(name=name, header=header, netlist=netlist, root=ROOT, reltol=RELTOL,
                             rtx=rtx, excite=excite, polarity=polarity,
-                            resonator=f" ctx={ctx:.6g}" if ctx else ""))
+                            resonator=f" ctx={ctx:.6g}" if ctx else "", analysis=analysis))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(result.stdout + result.stderr)
@@ -139,16 +156,13 @@ def main(argv=None):
         header = open(os.environ["SIGNOFF_HEADER"]).read()
         netlist = os.environ["SIGNOFF_NETLIST"]
         work = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, OSError, ValueError) as error:
+    except (KeyError, OSError) as error:
         print(f"readout: bench environment incomplete: {error}", file=sys.stderr)
         return 2
 
     cal_header = os.path.join(work, "header_cal.spice")
     with open(cal_header, "w") as f:
         f.write(header_at(header, CAL_TEMP, CAL_VDD))
-    at_cal_point = abs(temp - CAL_TEMP) < 1e-9 and abs(vdd - CAL_VDD) < 1e-9
 
     # runs: (point, rtx, excite, polarity, ctx)
     runs = {}
@@ -161,8 +175,6 @@ def main(argv=None):
                                                    polarity, ctx_for(reactance))
             continue
         for rtx in READINGS_OHM:
-            if rtx == calibration.R_CAL and at_cal_point:
-                continue
             runs[(rtx, tag)] = (os.environ["SIGNOFF_HEADER"], rtx, 1, polarity, None)
 
     results = {}
@@ -187,16 +199,15 @@ def main(argv=None):
         return print_phase(offsets, polarities("cal"), polarities(f"x{PHASE_REACTANCE_OHM:+g}"),
                            polarities(f"x{-PHASE_REACTANCE_OHM:+g}"))
 
-    readings = {rtx: polarities("cal" if (rtx == calibration.R_CAL and at_cal_point) else rtx)
-                for rtx in READINGS_OHM}
+    readings = {rtx: polarities(rtx) for rtx in READINGS_OHM}
     try:
         gain, outcome = calibration.calibrate_and_read(offsets, polarities("cal"), readings)
-        worst = calibration.worst([outcome[r]["error_pct"] for r in JUDGED_OHM])
+        worst = calibration.worst([outcome[r]["error_pct"] for r in READINGS_OHM])
         single = {}
         for polarity in calibration.POLARITIES:
             _, alone = calibration.calibrate_and_read(offsets, polarities("cal"), readings,
                                                       polarity=polarity)
-            single[polarity] = calibration.worst([alone[r]["error_pct"] for r in JUDGED_OHM])
+            single[polarity] = calibration.worst([alone[r]["error_pct"] for r in READINGS_OHM])
     except calibration.CalibrationError as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -12,8 +12,9 @@
 
 Vdd   vdd  0   {vdd}
 XRef  vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref bamir_ref
-Vpol  pol    0 {vdd}
-Vpoln pol_n  0 0
+.param polarity = 1
+Vpol  pol    0 {vdd*polarity}
+Vpoln pol_n  0 {vdd*(1-polarity)}
 
 * ---------------------------------------------------------------- sources, 50 ohm
 Vrf   rf_emf 0 dc 0 sin(0 {rf_amp} {freq})
@@ -40,14 +41,9 @@ XMfb2 0 ls2p ls2n sum2p sum2n fb2p fb2n vdc2p vdc2n bamir_mfb
 set num_threads=1
 save v(xcore.mix1p) v(xcore.mix1n)
 
-* excitation-off offset
-op
-let offset = v(xcore.mix1p) - v(xcore.mix1n)
-let offset_mv = 1000 * offset
-set offset_value = "$&offset"
-echo offset_mv = $&offset_mv
-
-* one transient per rf amplitude
+* One transient per rf amplitude and polarity. The gain is the half-difference
+* of the two polarities, so offsets cancel as in the readout, including the
+* part that appears only with the LO running.
 foreach label 62 71 83 100
   if $label eq 62
     set amplitude = 0.0625
@@ -62,25 +58,29 @@ foreach label 62 71 83 100
     set amplitude = 0.1
   end
   alterparam rf_amp = $amplitude
-  reset
-  tran 0.1n 3u 2u 0.1n
-  let difference = v(xcore.mix1p) - v(xcore.mix1n)
-  let dc_out = -1e31
-  meas tran dc_out avg difference from=2u to=3u
-  if ( dc_out < -1e30 )
-    echo mixer_lin: no average at rf amplitude $amplitude
-    quit 1
-  end
+  foreach polarity 1 0
+    alterparam polarity = $polarity
+    reset
+    tran 0.1n 3u 2u 0.1n
+    let difference = v(xcore.mix1p) - v(xcore.mix1n)
+    let dc_out = -1e31
+    meas tran dc_out avg difference from=2u to=3u
+    if ( dc_out < -1e30 )
+      echo mixer_lin: no average at rf amplitude $amplitude
+      quit 1
+    end
 
 * An average over a window past the end of the run reads 0 without an error,
-* so the run must cover the window and the result must show a response.
-  let time_first = time[0]
-  let time_last  = time[length(time) - 1]
-  if ( time_first > 2.0001e-6 | time_last < 2.9999e-6 )
-    echo mixer_lin: transient does not cover the averaging window
-    quit 1
+* so the run must cover the window.
+    let time_first = time[0]
+    let time_last  = time[length(time) - 1]
+    if ( time_first > 2.0001e-6 | time_last < 2.9999e-6 )
+      echo mixer_lin: transient does not cover the averaging window
+      quit 1
+    end
+    set dc_$polarity = "$&dc_out"
   end
-  let gain = (dc_out - $offset_value) / $amplitude
+  let gain = ($dc_1 - $dc_0) / (2 * $amplitude)
   if ( gain < 0.05 )
     echo mixer_lin: no multiplier response at rf amplitude $amplitude
     quit 1

@@ -15,16 +15,16 @@ XR3  src_b  vss  vss rppd w=1u l=110u b=0
 XR4  src_b  vss  vss rppd w=1u l=110u b=0
 
 * ---------------------------------------------------------------- quad bleed
-* A quarter of each rf current comes from a PMOS source, so the quad carries
-* 1.5 Iu a pair. Its offset current falls with its current while the rf
+* Part of each rf current comes from a PMOS source, so the quad carries
+* 1.25 Iu a pair. Its offset current falls with its current while the rf
 * signal current does not. A mismatch between the two bleeds splits evenly in
 * a balanced quad and leaves no output offset. More bleed raises the tail
 * impedance and compresses the gain at slow_cold.
-XM9  tail_a vbp  vdd vdd sg13_hv_pmos w=4u   l=2u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   ; Iu/2
-XM10 tail_b vbp  vdd vdd sg13_hv_pmos w=4u   l=2u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XM9  tail_a vbp  vdd vdd sg13_hv_pmos w=6u   l=2u   ng=1  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u  ; 0.75 Iu
+XM10 tail_b vbp  vdd vdd sg13_hv_pmos w=6u   l=2u   ng=1  as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 
 * ---------------------------------------------------------------- lo quad
-XM3  outn   lop  tail_a vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    ps=213.6u pd=213.6u  ; 0.75 Iu, gm/ID 20 at fast_hot
+XM3  outn   lop  tail_a vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    ps=213.6u pd=213.6u  ; 0.63 Iu, gm/ID 21 at fast_hot
 XM4  outp   lon  tail_a vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    ps=213.6u pd=213.6u
 XM5  outn   lon  tail_b vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    ps=213.6u pd=213.6u
 XM6  outp   lop  tail_b vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    ps=213.6u pd=213.6u
@@ -34,12 +34,16 @@ XM6  outp   lop  tail_b vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    p
 * diodes for the common mode and the rppd pair is the differential load.
 * The output common mode is vdd less one Vsg, which holds each PMOS a
 * threshold out of triode whatever its mismatch.
-XM7  outp   cmid vdd  vdd sg13_hv_pmos w=40u  l=2u   ng=4  as=13.6p  ad=13.6p  ps=82.72u pd=82.72u  ; 1.5 Iu
+XM7  outp   cmid vdd  vdd sg13_hv_pmos w=40u  l=2u   ng=4  as=13.6p  ad=13.6p  ps=82.72u pd=82.72u  ; 1.25 Iu
 XM8  outn   cmid vdd  vdd sg13_hv_pmos w=40u  l=2u   ng=4  as=13.6p  ad=13.6p  ps=82.72u pd=82.72u
 XR5  outp   cmid vss  rppd w=1u l=220u b=0   ; 57k a side
 XR6  outn   cmid vss  rppd w=1u l=220u b=0
 
 * ---------------------------------------------------------------- 2f pre-filter
-XC1  outp   outn cap_cmim w=12u l=12u        ; 0.22p, 6 MHz with the loads
+* The two capacitors meet at cmid, so they also close the PMOS gates to the
+* outputs at high frequency. A single capacitor across the outputs left the
+* common-mode loop through cmid with 37 degrees of margin at 27 MHz.
+XC1  outp   cmid cap_cmim w=17u l=17u        ; 0.43p, 0.22p across, 6 MHz with the loads
+XC2  outn   cmid cap_cmim w=17u l=17u
 
 .ends bamir_mixer

@@ -2,7 +2,7 @@
 BAMIR design failures
 ==========================
 
-Each failure met while the first cut was designed is listed with its cause
+Each failure met while the design was developed is listed with its cause
 and its fix, by block. The figures come from block testbench runs at tt
 (unless a corner is named) on the versions of the cells that showed the
 failure, so no target reproduces them now. Items 5.4 and the converter
@@ -67,6 +67,15 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    runs at 32 Iu with a replica leg of 2 Iu into 16 R_S, which leaves 0.85 V
    across it at fast_hot and brought the error to 0.5%.
 
+2.4 Splitter in triode at fast_hot and 3.0 V
+   The crossing of the ff process and 85 C with a 3.0 V supply left 0.34 V
+   across the splitter, because the drop on R_D and R_S grows with the unit
+   current. The calibrated error reached 2.98% of reading there. R_D and R_S
+   were shortened from 19 um to 14 um with the replica resistor, which leaves
+   about 1 V across the splitter and gives 0.04% at the same crossing
+   (``signoff sim benches/crossings.toml readout --corner fast_hot_3v0``).
+   The converter gain fell from 0.69 to 0.67 with gm R_S.
+
 3 Multiplier
 ============
 
@@ -105,6 +114,52 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    by 0.27% at tt, 0.35% at slow_cold and 0.17% at fast_hot
    (``make mixer-linearity``). The testbench now uses bamir_ref. The
    multiplier has not been re-sized for the higher current yet.
+
+3.8 Tail sinks expanded the gain
+   The NMOS tail sinks of the rf pair sat 40 to 60 mV above their saturation
+   voltage, so their output conductance moved with the 70 mV source swing.
+   Driven from ideal sources at 1 MHz and 30 MHz alike, the rf pair alone
+   expanded by 0.27% from 62.5 to 100 mV, and the expansion grew with the
+   degeneration resistor. An ideal tail current removed it. The sinks were
+   replaced by rppd source resistors to vss, whose current is set by a
+   replica leg in bamir_ref.
+
+3.9 Load current set by a difference of mirrored currents
+   The PMOS bleed sources carried 8 Iu of the 10 Iu tails, so mirror
+   mismatch moved the load current by tens of percent, the output common
+   mode by up to 90 mV and the bleeds' headroom from 0.28 to 0.41 V at
+   slow_cold. The channel with less headroom lost gain in the cold and
+   error_mismatch reached 5.69%. The loads are now PMOS diodes for the common
+   mode through the rppd load pair, which holds each PMOS about a threshold
+   out of triode on every sample (``make op-margins``).
+
+3.10 Quad output conductance as large as the load
+   A 0.45 um quad device had 40 uS of output conductance at 66 uA, and two of
+   them loaded each output against 42 uS of load, so the gain followed the
+   quad's DIBL. The quad was made 1 um long.
+
+3.11 Quad offset against the signal
+   With 2 Iu in each quad pair, the quad offset at the multiplier output had
+   a sigma of about 25 mV against 156 mV of signal, which would put the
+   filter output offset near 80 mV. A PMOS bleed now feeds each quad tail, so
+   the quad carries less current while the rf signal current is unchanged.
+
+3.12 Too much bleed compressed the gain at slow_cold
+   With 1 Iu of bleed a side (1 Iu in each quad pair) the flatness from 62.5
+   to 100 mV was 0.126% at slow_cold, and 1.25 Iu gave 0.15%, because the
+   quad's source impedance rises as its current falls and the tail node's
+   capacitance takes a current-dependent share of the signal. The bleed was
+   set to Iu/2, which gives 0.100%.
+
+3.13 A large 2f capacitor slowed the output
+   The 2 pF across the outputs of the first cut put a pole near 1 MHz with
+   the larger loads of the new multiplier. It was reduced to 0.22 pF, which
+   leaves the pole near 6 MHz.
+
+3.14 vcm_hi raised by body effect in a stacked replica
+   A replica leg that stacked a quad diode on the vcm_lo node put vcm_hi at
+   2.1 V, because the quad diode's source sat at 1.2 V. The quad diode now
+   stands on its own rppd resistor, which puts vcm_hi near 1.6 V at tt.
 
 4 Filter OTA
 ============
@@ -157,3 +212,65 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    Trapezoidal integration reads 20.000 ohm at the same step, so every
    transient testbench uses it. The calibrated error at tt rose from 0.44% to
    0.65% of reading with the change, which is the more accurate figure.
+
+5.5 Operating point of the whole circuit failed
+   With gmin and source stepping off the operating point of the whole
+   circuit did not converge. The op testbench allows both, keeps the
+   transient fallback off, starts the reference from a ``.nodeset`` and fails
+   when vbn shows the zero-current state.
+
+5.6 Mismatch samples follow the netlist
+   The same seed draws other values once devices are renamed or renumbered,
+   so the filter offsets on the five samples changed from up to 76 mV to up
+   to 32 mV when the blocks moved into bamir_core. Every mismatch figure in
+   the documents names the netlist that made it.
+
+5.7 A crash read like a missed row
+   ``signoff sim`` exits 1 for a missed row and for a crash alike. Each make
+   target that records a run therefore checks that every run printed its
+   figure.
+
+6 Layout
+========
+
+6.1 ThickGateOx spacing between PCells
+   Neighbouring PCells' ThickGateOx shapes were 0.06 um apart (TGO.e, 46
+   hits). One ThickGateOx rectangle now covers all MOS rows.
+
+6.2 Via pads wider than their buses
+   0.4 um via pads on 0.3 um Metal2 buses left notches (M2.b). Buses are as
+   wide as the pads, and supply buses along a tie are 0.8 um.
+
+6.3 Via cuts off the grid
+   Cuts came out 0.185 or 0.195 um wide (V1.a) because the corners of an
+   off-grid centre were snapped one by one. The centre is snapped first.
+
+6.4 Tie vias too close to supply vias
+   A tie's own vias sat too close to the supply vias above it (V1.b). They
+   were removed, because the supply lines land on the tie's Metal1.
+
+6.5 NWell and ThickGateOx short of the ntap
+   At the PMOS source row's ntap1 the NWell reached 0.5 um and the
+   ThickGateOx 0.1 um beyond the tie (NW.e1, TGO.a). Both now reach 1.0 um.
+
+6.6 Supply trunks shorted
+   After the supply trunks were widened to 1 um, a second trunk table put
+   them back on a 1 um pitch and vdd touched vss. DRC was clean, because both
+   are on one layer, and LVS reported the two ports shorted. The script keeps
+   a single trunk table.
+
+6.7 Tie row drawn in the wrong place
+   A new start parameter of the row helper shadowed a local of the gate bar
+   code, so every row's tie was drawn at the wrong x. LVS still matched,
+   because ties are wires, and only the latch-up rules of the DRC deck (LU.a,
+   LU.b) found it. The parameter was renamed, and an XOR against the previous
+   GDS showed the other rows unchanged.
+
+6.8 Source node capacitance
+   The first multiplier floorplan put 38 fF on each rf source node, 17 fF of
+   it coupling between src_a and src_b. Placing the source resistor array
+   beside the rf pair brought each node to 19 fF with 2.4 fF of coupling.
+
+6.9 Lopsided coupling between tails and outputs
+   The first bus order gave 35 fF from tail_a to mixn against 6 fF from
+   tail_b to mixp. The order mixp, tail_a, tail_b, mixn balances the halves.

@@ -298,7 +298,7 @@ for index, (drain, out) in enumerate((("d1", "outp"), ("d2", "outn"))):
 MOS_SIZES = {
     "rf":    ("n",   48.0,  0.5,   8),       # XM1 XM2
     "quad":  ("n",  100.0,  1.0,  20),       # XM3 to XM6
-    "bleed": ("p",    4.0,  2.0,   1),       # XM9 XM10
+    "bleed": ("p",    6.0,  2.0,   1),       # XM9 XM10
     "load":  ("p",   40.0,  2.0,   4),       # XM7 XM8
 }
 #              w      l    segments
@@ -306,7 +306,7 @@ RES_SIZES = {
     "source": (1.0, 110.0,  2),              # XR1 to XR4
     "load":   (1.0, 220.0,  4),              # XR5 XR6
 }
-CAP_SIDE = 12.0                              # XC1
+CAP_SIDE = 17.0                              # XC1 XC2
 SEGMENT  = 55.0
 
 
@@ -424,23 +424,29 @@ def res_lines(net, levels=res_below):
     return [entry for entry in buses if entry[0] == net and abs(entry[1] - levels[net]) < 1e-6]
 
 
-# XC1 above the rf pair, top plate (TopMetal1) on mixp and bottom plate
-# (Metal5) on mixn, strapped straight across to their trunks.
-cap_left, cap_bottom = array_end + 5.0, rf_row["top"] + 2.0
-pcell("cmim", cap_left, cap_bottom, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
-plates = {"mixp": ("TopMetal1", cap_bottom + CAP_SIDE - 3.0, 6, 1.64), "mixn": ("Metal5", cap_bottom + 3.0, 5, 1.0)}
-for net, (layer, strap, high, width) in plates.items():
-    wire(layer, cap_left + CAP_SIDE / 2, strap, trunks[net], strap, width)
-    via(trunks[net], strap, 3, high)
+# XC1 and XC2 above the rf pair, mirrored about the cmid trunk, where their
+# bottom plates (Metal5) abut. Each top plate (TopMetal1) drops to a landing
+# 2 um out from that trunk and jogs back in to its output trunk, because the
+# output trunks are too close for two TopMetal1 landings side by side.
+cap_landing = rf_row["top"] + 2.0
+cap_bottom = cap_landing + 2.5
+for side, net in ((-1, "mixp"), (1, "mixn")):
+    centre = trunks["cmid"] + side * (0.6 + CAP_SIDE / 2)
+    pcell("cmim", centre - CAP_SIDE / 2, cap_bottom, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
+    landing = trunks["cmid"] + 2.0 * side
+    wire("Metal3", trunks[net], cap_landing, landing, cap_landing)
+    via(landing, cap_landing, 3, 6)
+    wire("TopMetal1", landing, cap_landing, landing, cap_bottom + 3.0, 1.64)
+via(trunks["cmid"], cap_bottom + 1.0, 3, 5)
 
 for net in ("mixp", "mixn"):
     trunk(net, [lines["shifter"][("gate", net)]] + [mixer[row][("sd", net)] for row in ("loads", "quad_low", "quad_high")]
-          + res_lines(net), reach=[plates[net][1]])
+          + res_lines(net), reach=[cap_landing])
 for net in ("tail_a", "tail_b"):
     trunk(net, [mixer[row][("sd", net)] for row in mixer])
 for net in ("src_a", "src_b"):
     trunk(net, [mixer["rf"][("sd", net)]] + res_lines(net))
-trunk("cmid", [mixer["loads"][("gate", "cmid")]] + res_lines("cmid"))
+trunk("cmid", [mixer["loads"][("gate", "cmid")]] + res_lines("cmid"), reach=[cap_bottom + 1.0])
 trunk("vdd", [lines["shifter"][("sd", "vdd")], mixer["loads"][("sd", "vdd")]])
 trunk("vss", [lines["shifter"][("sd", "vss")]] + [mixer[row][("sd", "vss")] for row in ("quad_low", "quad_high", "rf")]
       + res_lines("vss") + res_lines("vss", res_above))
