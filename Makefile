@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
-        tolerance cmfb-weak op-margins single-polarity phase crossings layout extract clean
+        tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings layout extract clean
 
 all: gmid
 
@@ -68,21 +68,30 @@ cmfb-weak:
 	[ $$runs -gt 0 ] && [ $$margins -eq $$runs ] || \
 	  { echo "cmfb-weak: $$margins of $$runs runs printed a CMFB margin"; exit 1; }
 
-# Channel offsets and multiplier load margins with the excitation off, per
+# Channel offsets, multiplier load margins and quad gm/ID with the excitation off, per
 # corner and mismatch sample. Device probes need the schematic, which at DC
 # equals the extracted core.
 op-margins:
 	@signoff sim -j 4 --out build/op_margins signoff/bamir.toml op --schematic \
 	  --corner tt,slow_cold,fast_hot --samples 5 > build/op_margins.log 2>&1 || true
-	@printf '%-20s %9s %9s %9s %9s %9s\n' run mixer1_mv mixer2_mv filter1_mv filter2_mv margin_mv
+	@printf '%-20s %9s %9s %9s %9s %9s %9s\n' run mixer1_mv mixer2_mv filter1_mv filter2_mv margin_mv quad_gmid
 	@runs=0; for log in build/op_margins/spec/op/*/run.log; do \
 	  run=$$(basename $$(dirname $$log)); \
 	  values=$$(for name in mixer1_offset_mv mixer2_offset_mv filter1_offset_mv filter2_offset_mv load_margin_mv; do \
 	    sed -n "s/^$$name = \([-0-9.e+]*\)$$/\1/p" $$log; done); \
-	  [ $$(echo $$values | wc -w) -eq 5 ] || { echo "op-margins: $$run printed no figures"; exit 1; }; \
-	  printf '%-20s %9.1f %9.1f %9.1f %9.1f %9.1f\n' $$run $$values; runs=$$((runs + 1)); \
+	  [ $$(echo $$values | wc -w) -eq 6 ] || { echo "op-margins: $$run printed no figures"; exit 1; }; \
+	  printf '%-20s %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f\n' $$run $$values; runs=$$((runs + 1)); \
 	done; \
 	[ $$runs -eq 15 ] || { echo "op-margins: $$runs of 15 runs"; exit 1; }
+
+# Peaking of the multiplier's output common mode, which shows the damping of
+# the PMOS load loop through cmid.
+mixer-cm:
+	@signoff sim -j 3 --out build/mixer_cm signoff/bamir.toml mixcm --corner tt,slow_cold,fast_hot \
+	  > build/mixer_cm.log 2>&1 || true
+	@cat build/mixer_cm.log
+	@[ $$(grep -c '^mixcm .* cm_peaking_db=[-0-9]' build/mixer_cm.log) -eq 3 ] || \
+	  { echo "mixer-cm: a corner printed no peaking"; exit 1; }
 
 # Readout errors per mismatch sample with both polarities (error_pct) and
 # with each polarity alone. error_mismatch is missed on some samples, so

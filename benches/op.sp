@@ -59,6 +59,23 @@ if margin > 999
   quit 1
 end
 echo "load_margin_mv = $&margin"
+
+* ---------------------------------------------------------------- quad inversion
+* gm/ID of each quad device, the lowest of the eight.
+let quad_gm_id = 1e3
+foreach mixer xmix1 xmix2
+  foreach device xm3 xm4 xm5 xm6
+    let this = @n.x1.xtop.xcore.{$mixer}.{$device}.nsg13_hv_nmos[gm]/@n.x1.xtop.xcore.{$mixer}.{$device}.nsg13_hv_nmos[ids]
+    if this < quad_gm_id
+      let quad_gm_id = this
+    end
+  end
+end
+if quad_gm_id > 999
+  echo "op: no quad gm/ID measured"
+  quit 1
+end
+echo "quad_gm_id = $&quad_gm_id"
 quit 0
 .endc
 .end

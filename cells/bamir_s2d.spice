@@ -42,14 +42,15 @@ XM27 rf_neg vdd  rfp vdd sg13_hv_pmos w=8u l=0.4u  ng=1 as=2.72p ad=2.72p ps=16.
 * ---------------------------------------------------------------- lo crossbar, set by pol
 * The narrow NMOS is deliberate. The crossbar's resistance into the quad gates
 * delays the LO by about as much as the multiplier's tail nodes delay the rf
-* current, so a wider switch would move the effective phase to -5 degrees.
-XM30 lo_pos pol   lop vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* current. A 4u switch put the effective phase near -2 degrees, a 2u one at
+* +1.7 degrees at slow_cold with the drawn core.
+XM30 lo_pos pol   lop vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XM31 lo_pos pol_n lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XM32 lo_neg pol   lon vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM32 lo_neg pol   lon vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XM33 lo_neg pol_n lon vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XM34 lo_pos pol_n lon vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM34 lo_pos pol_n lon vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XM35 lo_pos pol   lon vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XM36 lo_neg pol_n lop vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM36 lo_neg pol_n lop vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XM37 lo_neg pol   lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
 * ---------------------------------------------------------------- wire load
