@@ -24,7 +24,7 @@ gmid: $(PYTHON)
 	$(PYTHON) -m bamir.gmid build/gmid
 
 # ---------------------------------------------------------------- main job
-readout: $(PYTHON)
+readout: $(PYTHON) extract
 	signoff sim signoff/bamir.toml readout --corner tt --samples 0
 
 # ---------------------------------------------------------------- tests
@@ -37,18 +37,18 @@ signoff: extract
 check: test signoff
 
 # ---------------------------------------------------------------- recorded runs
-mixer-linearity:
+mixer-linearity: extract
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/bamir.toml mixer_lin --corner $$corner --samples 0 || exit 1; \
 	done
 
-block-gains:
+block-gains: extract
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/bamir.toml gains --corner $$corner || exit 1; \
 	done
 
 # Readout at two simulator tolerances, to choose the one the error rows need.
-tolerance:
+tolerance: extract
 	BAMIR_RELTOL=1e-4 signoff sim signoff/bamir.toml readout --corner tt --samples 0
 	BAMIR_RELTOL=1e-5 signoff sim signoff/bamir.toml readout --corner tt --samples 0
 
@@ -77,7 +77,7 @@ op-margins:
 	@printf '%-20s %9s %9s %9s %9s %9s %9s\n' run mixer1_mv mixer2_mv filter1_mv filter2_mv margin_mv quad_gmid
 	@runs=0; for log in build/op_margins/spec/op/*/run.log; do \
 	  run=$$(basename $$(dirname $$log)); \
-	  values=$$(for name in mixer1_offset_mv mixer2_offset_mv filter1_offset_mv filter2_offset_mv load_margin_mv; do \
+	  values=$$(for name in mixer1_offset_mv mixer2_offset_mv filter1_offset_mv filter2_offset_mv load_margin_mv quad_gm_id; do \
 	    sed -n "s/^$$name = \([-0-9.e+]*\)$$/\1/p" $$log; done); \
 	  [ $$(echo $$values | wc -w) -eq 6 ] || { echo "op-margins: $$run printed no figures"; exit 1; }; \
 	  printf '%-20s %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f\n' $$run $$values; runs=$$((runs + 1)); \
@@ -86,7 +86,7 @@ op-margins:
 
 # Peaking of the multiplier's output common mode, which shows the damping of
 # the PMOS load loop through cmid.
-mixer-cm:
+mixer-cm: extract
 	@signoff sim -j 3 --out build/mixer_cm signoff/bamir.toml mixcm --corner tt,slow_cold,fast_hot \
 	  > build/mixer_cm.log 2>&1 || true
 	@cat build/mixer_cm.log
@@ -96,7 +96,7 @@ mixer-cm:
 # Readout errors per mismatch sample with both polarities (error_pct) and
 # with each polarity alone. error_mismatch is missed on some samples, so
 # signoff's exit status is not used, but every run must print all three.
-single-polarity:
+single-polarity: extract
 	@for corner in slow_cold fast_hot; do \
 	  BAMIR_WORKERS=2 signoff sim -j 1 --out build/single_polarity/$$corner signoff/bamir.toml readout \
 	    --corner $$corner --samples 5; \
@@ -117,7 +117,7 @@ single-polarity:
 
 # Effective phase between the rf and LO paths, from 20 ohm read at X = +10
 # and -10 ohm with the calibration held.
-phase:
+phase: extract
 	@mkdir -p build
 	BAMIR_WORKERS=2 signoff sim -j 1 --out build/phase benches/phase.toml phase \
 	  --corner tt,slow_cold,fast_hot | tee build/phase.log
@@ -127,7 +127,7 @@ phase:
 # Block testbenches and the function testbench at the crossings of supply,
 # temperature and passives. Missed rows are printed, and a testbench that
 # prints no figure fails the target once all have run.
-crossings:
+crossings: extract
 	@mkdir -p build/crossings; failed=""; \
 	for check in startup:current_pct gains:path_phase_deg mixer_lin:flatness_pct ota:pm_cm_deg function:raw_error_pct; do \
 	  bench=$${check%:*}; figure=$${check#*:}; \

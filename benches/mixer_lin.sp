@@ -61,7 +61,7 @@ foreach label 62 71 83 100
   foreach polarity 1 0
     alterparam polarity = $polarity
     reset
-    tran 0.1n 3u 2u 0.1n
+    tran 0.25n 3u 2u 0.25n
     let difference = v(xcore.mix1p) - v(xcore.mix1n)
     let dc_out = -1e31
     meas tran dc_out avg difference from=2u to=3u
