@@ -72,17 +72,19 @@ cmfb-weak:
 # corner and mismatch sample. Device probes need the schematic, which at DC
 # equals the extracted core.
 op-margins:
+	@signoff sim -j 3 --out build/op_margins_nominal signoff/bamir.toml op --schematic \
+	  --corner tt,slow_cold,fast_hot --samples 0 > build/op_margins.log 2>&1 || true
 	@signoff sim -j 4 --out build/op_margins signoff/bamir.toml op --schematic \
-	  --corner tt,slow_cold,fast_hot --samples 5 > build/op_margins.log 2>&1 || true
+	  --corner tt,slow_cold,fast_hot --samples 5 >> build/op_margins.log 2>&1 || true
 	@printf '%-20s %9s %9s %9s %9s %9s %9s\n' run mixer1_mv mixer2_mv filter1_mv filter2_mv margin_mv quad_gmid
-	@runs=0; for log in build/op_margins/spec/op/*/run.log; do \
+	@runs=0; for log in build/op_margins_nominal/spec/op/*/run.log build/op_margins/spec/op/*/run.log; do \
 	  run=$$(basename $$(dirname $$log)); \
 	  values=$$(for name in mixer1_offset_mv mixer2_offset_mv filter1_offset_mv filter2_offset_mv load_margin_mv quad_gm_id; do \
-	    sed -n "s/^$$name = \([-0-9.e+]*\)$$/\1/p" $$log; done); \
+	    sed -n "s/^$$name = \([-0-9.eE+]*\)$$/\1/p" $$log; done); \
 	  [ $$(echo $$values | wc -w) -eq 6 ] || { echo "op-margins: $$run printed no figures"; exit 1; }; \
 	  printf '%-20s %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f\n' $$run $$values; runs=$$((runs + 1)); \
 	done; \
-	[ $$runs -eq 15 ] || { echo "op-margins: $$runs of 15 runs"; exit 1; }
+	[ $$runs -eq 18 ] || { echo "op-margins: $$runs of 18 runs"; exit 1; }
 
 # Peaking of the multiplier's output common mode, which shows the damping of
 # the PMOS load loop through cmid.

@@ -9,8 +9,8 @@ The plan was reviewed before design by reviewers who had only the
 specification and the plan. A second reading of the plan added case R2.1.
 The table below gives each failing case, its severity, the fix and the test
 or run that covers it. "Done" means the test or run exists and was run on
-the first transistor cut. "Open" names the part that will cover it and stands
-in signoff/pending.
+the design with the drawn core. "Open" names the part that will cover it and
+stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,28 +36,28 @@ in signoff/pending.
      - cmp and cmn are tied to the OTA outputs in the channel, and the probe
        sits between each output and everything it drives. A measure that
        finds no crossing fails the testbench.
-     - Done: ota_pm_common_mode, and ``make cmfb-weak`` (section 2.2).
+     - Done: ota_pm_common_mode, and ``make cmfb-weak`` (section 4.2).
    * - DR3
      - A strong-inversion quad's gain follows the square root of the steered
        current, which gave -1.1% to -5.9% reading error at 10 ohm.
      - serious
      - Quad in weak inversion (gm/ID 20 or more).
-     - ``make mixer-linearity`` (section 2.1) and error_corners. The
-       flatness target is missed at the reference's bias.
+     - Done: ``make mixer-linearity`` (section 4.1), the quad gm/ID printed
+       by ``make op-margins`` (section 4.6), and error_corners.
    * - DR4
      - Offsets drift after calibration by +29% and -22% at the temperature
        ends, about 6.8% reading error sigma at fast_hot.
      - serious
      - LO polarity reversal on pol and pol_n, reading taken as half the
        difference of the two polarities.
-     - Reversal built and used by the function and readout testbenches.
-       Open: the single-polarity comparison comes with the mismatch run.
+     - Done: error_mismatch, and ``make single-polarity`` (section 4.5),
+       which reads the same runs with one polarity alone.
    * - DR5
      - Compression and tail mismatch drift beyond the budget.
      - moderate
      - Compression below 0.1% at the Vin amplitude, tail sigma below 0.5%.
-     - ``make mixer-linearity`` and error_corners, with the flatness target
-       missed. Tail mismatch is open with error_mismatch.
+     - Done: ``make mixer-linearity`` and error_mismatch. The rf pair now
+       has no tail sink, and its current is set by rppd source resistors.
    * - DR6
      - A model fed only with corner parameters misses the drift between the
        calibration point and the corner.
@@ -71,7 +71,7 @@ in signoff/pending.
      - Level shifter at least 0.75, converter 0.72 to 0.80 with gm R_S of 8 or
        more.
      - Done: the gains testbench prints the converter gains and the ota
-       testbench the level-shifter gain (section 2.3).
+       testbench the level-shifter gain (section 4.8).
    * - DR8
      - Offset-sized quads needed 1.1 to 1.5 mA per converter, 4.4 to 5.2 mA
        in all.
@@ -84,8 +84,9 @@ in signoff/pending.
      - serious
      - Allocation signed at 2 sigma, phase drift after calibration at most
        0.5 degree, 2.3% in all.
-     - The gains testbench prints the rf path phase difference per corner.
-       Open: the model's phase print, with the model.
+     - The gains testbench prints the rf path phase difference per corner,
+       and ``make phase`` the effective phase (section 4.4). Open: the
+       model's phase print, with the model.
    * - DR10
      - band_error is out of reach at 10 and 50 MHz (cos(phi) 0.04, 2f ripple,
        converter input capacitance).
@@ -111,7 +112,8 @@ in signoff/pending.
      - Faults aim at short testbenches, the tolerance is chosen once outside
        CI.
      - Done: CI wall time and the tolerance comparison are recorded in the
-       README.
+       README. The simulated core netlist has its fingers merged, which made
+       a whole-circuit transient 2.7 times faster.
    * - R2.1
      - Behind Riso the capacitive part of the load admittance peaks where
        w Riso C = 1, so the lowest margin can lie between 1 and 20 pF.
@@ -119,20 +121,141 @@ in signoff/pending.
      - The ota testbench also runs at 2, 5 and 10 pF, held to the same limits
        in own rows.
      - Done: ota_pm_differential_between_loads and
-       ota_pm_common_mode_between_loads (section 2.2).
+       ota_pm_common_mode_between_loads (section 4.2).
 
-2 Recorded runs
+2 Review of the first transistor cut
+====================================
+
+The first transistor cut was read as netlists and waveforms, with CI run on a
+clean clone and the operating points of the mismatch samples taken at
+slow_cold. Its cases are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The multiplier's load current was the difference of two mirrored
+       currents, so mirror mismatch moved its headroom from 0.28 to 0.41 V at
+       slow_cold, and error_mismatch reached 5.69%.
+     - serious
+     - The loads are PMOS diodes for the common mode through the rppd load
+       pair (BAMIR design failures, section 3.9).
+     - Done: error_mismatch, and the load margins of ``make op-margins``
+       (section 4.6), at least 581 mV on every sample.
+   * - R3.2
+     - Filter output offsets up to 242 mV against a 96 mV signal at 20 ohm.
+     - moderate
+     - A PMOS bleed at the quad tails lowers the quad current, which carries
+       the offset, while the rf signal current stays (failures, sections
+       3.11 and 3.12).
+     - ``make op-margins`` (section 4.6): at most 38.9 mV on the 15 samples,
+       against the 50 mV target. Case M1 shows that a larger set of samples
+       will hold channels above 50 mV.
+   * - R3.3
+     - Multiplier expansion of 0.17 to 0.35% set most of the 0.65% error at
+       tt.
+     - moderate
+     - The tail sinks that caused it are gone (failures, section 3.8).
+     - Done: ``make mixer-linearity`` (section 4.1) and error_typical.
+   * - R3.4
+     - A reading off resonance errs by about X tan(phase) between the rf and
+       LO paths, and only X = 1.1 ohm was tested.
+     - moderate
+     - The LO crossbar NMOS is sized so that its lag matches the
+       multiplier's rf tail lag.
+     - Done: ``make phase`` (section 4.4), at most 0.9 degree.
+   * - R3.5
+     - ``make cmfb-weak`` ignored the testbench's exit status.
+     - minor
+     - The target fails when a run printed no CMFB margin.
+     - Done: the target itself (section 4.2).
+
+3 Review of the multiplier redesign
+===================================
+
+The redesigned multiplier and reference moved the gain split (the
+multiplier's conversion gain rose from 0.64 to about 1.4), so they were read
+against the specification by a reviewer who had no part in them, on the
+schematic and on the extracted core. Its cases are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The filter output offset target of 50 mV is missed on a share of
+       channels, not only on one outlier. Each quad pair gives 14 V/V of
+       threshold mismatch at the multiplier output, about 20 mV sigma there
+       and 29 to 38 mV sigma at the filter, so 8 to 18% of channels exceed
+       50 mV.
+     - moderate
+     - The bleed was raised from Iu/2 to 0.75 Iu, which lowers the quad
+       current by a sixth. Halving the sigma needs four times the quad area,
+       which the LO path can't drive, so the target stays missed for a share
+       of channels. The worst sample at 10 ohm moves the filter output by
+       165 mV of its 450 mV range, and the offsets cancel in the reading.
+     - ``make op-margins`` (section 4.6).
+   * - M2
+     - The common-mode loop of the PMOS loads through cmid had 37 degrees of
+       margin at 26 to 31 MHz, and the output common mode carried 32 mV pp
+       of ripple at slow_cold.
+     - moderate
+     - The output capacitor is split into two, from each output to cmid,
+       which gives about 80 degrees.
+     - ``make mixer-cm`` (section 4.3): the output common-mode peaking fell
+       from 11 dB to 2.7 dB.
+   * - M3
+     - The LO path lagged the rf path at the converter outputs by 3.4 to 5.3
+       degrees, against the 1 degree target.
+     - moderate
+     - The proposed fix, a 32u LO crossbar NMOS, moved the effective phase to
+       -5.3 degrees, because the multiplier's tail nodes delay the rf
+       current by more than the converter delays the LO. The NMOS was
+       narrowed to 2.5u instead.
+     - ``make phase`` (section 4.4).
+   * - M4
+     - The quad gm/ID target of 20 was met with no margin at fast_hot (19.8
+       on one sample).
+     - minor
+     - The larger bleed lowers the quad current, which gives 20.6 at
+       fast_hot.
+     - ``make op-margins`` (section 4.6).
+   * - M5
+     - The linearity testbench subtracted the offset with the excitation off,
+       which differs from the offset with the LO running by up to 15 mV, so
+       it could not judge mismatch samples.
+     - minor
+     - The gain is the half-difference of both polarities.
+     - ``make mixer-linearity``.
+
+4 Recorded runs
 ===============
 
-The runs below were made outside CI on the first transistor cut. Each names
-its command.
+The runs below were made outside CI on the design with the drawn core. Each
+names its command and says whether the core was simulated extracted (the
+finger-merged netlist of ``make extract``) or as the schematic.
 
-2.1 Multiplier linearity
+4.1 Multiplier linearity
 ------------------------
 
-Conversion gain of one multiplier behind two converters, with the LO at
-71.4 mV and the bias from bamir_ref, is given in the following table
-(``make mixer-linearity``). The target is 0.1% flatness.
+The conversion gain of channel 1's multiplier in the extracted core, behind
+two converters, with the LO at 71.4 mV and the bias from bamir_ref, is given
+in the following table (``make mixer-linearity`` at the three corners, and
+``make crossings`` at the four crossings). Each gain is the half-difference
+of the two LO polarities divided by the rf amplitude. The target is 0.1%
+flatness from 62.5 to 100 mV.
 
 .. list-table::
    :header-rows: 1
@@ -144,37 +267,62 @@ Conversion gain of one multiplier behind two converters, with the LO at
      - 100 mV
      - Flatness
    * - tt
-     - 0.64294
-     - 0.64328
-     - 0.64380
-     - 0.64468
-     - 0.27%
+     - 1.28491
+     - 1.28477
+     - 1.28457
+     - 1.28425
+     - 0.051%
    * - slow_cold
-     - 0.82665
-     - 0.82722
-     - 0.82809
-     - 0.82955
-     - 0.35%
+     - 1.50432
+     - 1.50405
+     - 1.50366
+     - 1.50301
+     - 0.087%
    * - fast_hot
-     - 0.45945
-     - 0.45961
-     - 0.45985
-     - 0.46025
-     - 0.17%
+     - 1.02378
+     - 1.02375
+     - 1.02371
+     - 1.02365
+     - 0.013%
+   * - ss, -20 C, 3.6 V, wcs
+     - 1.53745
+     - 1.53719
+     - 1.53681
+     - 1.53618
+     - 0.083%
+   * - ff, 85 C, 3.0 V, bcs
+     - 0.99016
+     - 0.99013
+     - 0.99009
+     - 0.99004
+     - 0.013%
+   * - ss, -20 C, 3.0 V, bcs
+     - 1.30806
+     - 1.30791
+     - 1.30768
+     - 1.30733
+     - 0.056%
+   * - ff, 85 C, 3.6 V, wcs
+     - 1.19636
+     - 1.19623
+     - 1.19605
+     - 1.19577
+     - 0.049%
 
-The gain expands with rf amplitude at every corner, so the 0.1% target is
-missed. With ideal 10 uA bias lines the same cells stayed within 0.095%, so
-the expansion comes with the 13.8 uA unit current that the reference gives
-at tt (BAMIR design failures, section 3.7).
+The target is met at every corner and crossing, the worst being 0.087% at
+slow_cold. The gain now falls slightly with amplitude, where the first cut's
+rose by 0.17 to 0.35% (case R3.3). The crossings were run at the same
+0.25 ns step as the corners (BAMIR design failures, section 5.10).
 
-2.2 CMFB loop with weakened compensation
+4.2 CMFB loop with weakened compensation
 ----------------------------------------
 
 ``make cmfb-weak`` shrinks the CM-sense bypass capacitors of the OTA from
-0.5 pF to 13.5 fF in a copy of the tree and runs the ota testbench at tt.
-The CMFB margin falls as given in the following table, so the probe opens
-the CMFB loop. The normal column comes from ``signoff run
-signoff/bamir.toml`` at tt. The differential margin stays at 83 degrees or more.
+0.5 pF to 13.5 fF in a copy of the tree and runs the ota testbench at tt
+with the core as the schematic. The CMFB margin falls as given in the
+following table, so the probe opens the CMFB loop. The normal column comes
+from ``signoff sim --schematic signoff/bamir.toml ota`` at tt. The
+differential margin of the weakened copy stays at 83 degrees or more.
 
 .. list-table::
    :header-rows: 1
@@ -183,61 +331,422 @@ signoff/bamir.toml`` at tt. The differential margin stays at 83 degrees or more.
      - Normal
      - Weakened
    * - 1 pF
-     - 77.9 deg
-     - 45.5 deg
+     - 78.6 deg
+     - 47.6 deg
+   * - 2 pF
+     - 75.6 deg
+     - 45.1 deg
+   * - 5 pF
+     - 70.4 deg
+     - 40.8 deg
    * - 10 pF
-     - 68.1 deg
-     - 38.1 deg
+     - 68.7 deg
+     - 40.2 deg
    * - 20 pF
-     - 70.3 deg
-     - 42.0 deg
+     - 70.9 deg
+     - 44.2 deg
 
-The lowest CMFB margin of the normal design over 1 to 20 pF is 67.1 degrees
-at fast_hot and 10 pF (``signoff run signoff/bamir.toml``), which confirms
-that the worst load lies between the two locked ones.
+The lowest CMFB margin over the loads lies at 10 pF, between the two locked
+loads, at every corner of the same run.
 
-2.3 Block gains
+4.3 Multiplier output common mode
+---------------------------------
+
+``make mixer-cm`` drives both rf inputs of the extracted core in common mode
+and prints the common-mode gain to the multiplier outputs at 1 MHz and its
+peaking above it. The PMOS loads are diodes for the common mode through
+cmid, and the peaking shows the damping of that loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 MHz
+     - Peaking
+   * - tt
+     - 0.411
+     - 2.70 dB
+   * - slow_cold
+     - 0.410
+     - 2.49 dB
+   * - fast_hot
+     - 0.410
+     - 2.93 dB
+
+With a single capacitor from cmid to ground the peaking was 11 dB (case M2).
+
+4.4 Effective phase between the rf and LO paths
+-----------------------------------------------
+
+``make phase`` calibrates at 20 ohm and resonance, then reads 20 ohm with
+C_TX moved so that X is +10 and -10 ohm at 30 MHz, with the core extracted.
+A phase error p between the paths reads R + X tan(p), so
+p = atan((R(+X) - R(-X)) / 2X). The figures are given in the following
+table. The target is 1 degree or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reading at X = +10 ohm
+     - Reading at X = -10 ohm
+     - Effective phase
+   * - tt
+     - 20.062 ohm
+     - 19.923 ohm
+     - -0.40 deg
+   * - slow_cold
+     - 19.857 ohm
+     - 20.114 ohm
+     - +0.74 deg
+   * - fast_hot
+     - 20.151 ohm
+     - 19.853 ohm
+     - -0.85 deg
+
+The LO crossbar NMOS width sets the LO lag. The same run at other widths
+gave the following phases (tt, slow_cold, fast_hot): 2 um +0.31, +1.74 and
+-0.41 degrees; 3 um -0.96, -0.01 and -1.23 degrees. The 2.5 um of the
+design is the only one of the three that meets the target at every corner.
+At 20 ohm and X = 10 ohm the worst phase moves a reading by 0.15 ohm, 0.74%
+of reading.
+
+4.5 Single polarity
+-------------------
+
+``make single-polarity`` takes the readout at slow_cold and fast_hot, at the
+nominal point and on the five mismatch samples of error_mismatch, with the
+core extracted, and reads each run with both polarities and with each
+polarity alone under the same calibration. The worst error at 10 and 30 ohm
+is given in the following table, in percent of reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Both polarities
+     - Straight only
+     - Reversed only
+   * - slow_cold
+     - 0.151
+     - -0.154
+     - -0.147
+   * - slow_cold sample 1
+     - 0.178
+     - 0.995
+     - -0.852
+   * - slow_cold sample 2
+     - 0.129
+     - -7.87
+     - 7.40
+   * - slow_cold sample 3
+     - 0.461
+     - -2.14
+     - 1.28
+   * - slow_cold sample 4
+     - 0.199
+     - -3.07
+     - 2.66
+   * - slow_cold sample 5
+     - 0.314
+     - 10.66
+     - -10.66
+   * - fast_hot
+     - 0.184
+     - 0.172
+     - 0.195
+   * - fast_hot sample 1
+     - 0.426
+     - 5.90
+     - -5.21
+   * - fast_hot sample 2
+     - 0.401
+     - 13.96
+     - -13.21
+   * - fast_hot sample 3
+     - 0.166
+     - 6.83
+     - -6.53
+   * - fast_hot sample 4
+     - 0.381
+     - 1.44
+     - -1.34
+   * - fast_hot sample 5
+     - 0.336
+     - -8.52
+     - 9.69
+
+A single polarity misses error_mismatch on 7 of 10 samples, by up to
+14% of reading, while both polarities stay within 0.47%. The offsets that
+cancel between the polarities are the ones of case M1.
+
+4.6 Operating points
+--------------------
+
+``make op-margins`` takes the operating point with the excitation off, with
+the core as the schematic (its device probes need the schematic, and at DC
+the extracted core has the same devices), at the three corners and on five
+mismatch samples at each. It prints each channel's multiplier output offset
+and filter output offset, the smallest saturation margin (Vds - Vdsat) of
+the multipliers' load devices, and the smallest gm/ID of the quads. The
+block targets are a margin of at least 100 mV and a filter offset of at most
+50 mV. The table is given below, in mV except for gm/ID.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Multiplier 1
+     - Multiplier 2
+     - Filter 1
+     - Filter 2
+     - Load margin
+     - Quad gm/ID
+   * - tt
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 688.4
+     - 25.2
+   * - tt sample 1
+     - -4.5
+     - -3.6
+     - -15.3
+     - -0.2
+     - 687.2
+     - 25.0
+   * - tt sample 2
+     - 9.7
+     - -19.7
+     - 25.4
+     - -25.7
+     - 681.3
+     - 24.9
+   * - tt sample 3
+     - 15.8
+     - 1.8
+     - 32.1
+     - 11.3
+     - 678.6
+     - 25.2
+   * - tt sample 4
+     - 10.1
+     - 23.1
+     - 35.9
+     - 35.7
+     - 677.6
+     - 25.1
+   * - tt sample 5
+     - 13.0
+     - -1.6
+     - 18.7
+     - -8.5
+     - 678.0
+     - 25.3
+   * - slow_cold
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 776.8
+     - 29.8
+   * - slow_cold sample 1
+     - -6.2
+     - -3.0
+     - -17.9
+     - 1.1
+     - 774.7
+     - 29.6
+   * - slow_cold sample 2
+     - 9.1
+     - -19.5
+     - 23.3
+     - -26.7
+     - 769.8
+     - 29.4
+   * - slow_cold sample 3
+     - 15.5
+     - 1.8
+     - 30.4
+     - 10.0
+     - 767.3
+     - 29.8
+   * - slow_cold sample 4
+     - 10.7
+     - 21.9
+     - 34.0
+     - 33.7
+     - 766.7
+     - 29.7
+   * - slow_cold sample 5
+     - 12.6
+     - -1.6
+     - 18.6
+     - -8.0
+     - 766.6
+     - 30.0
+   * - fast_hot
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 592.9
+     - 20.8
+   * - fast_hot sample 1
+     - -2.1
+     - -4.5
+     - -11.5
+     - -2.1
+     - 591.1
+     - 20.6
+   * - fast_hot sample 2
+     - 10.6
+     - -20.5
+     - 27.9
+     - -25.3
+     - 585.4
+     - 20.6
+   * - fast_hot sample 3
+     - 16.3
+     - 1.9
+     - 33.8
+     - 12.7
+     - 582.8
+     - 20.7
+   * - fast_hot sample 4
+     - 9.4
+     - 25.0
+     - 37.5
+     - 38.9
+     - 581.1
+     - 20.7
+   * - fast_hot sample 5
+     - 13.8
+     - -1.6
+     - 19.8
+     - -8.9
+     - 582.2
+     - 20.9
+
+Every run meets both targets: the largest filter offset is 38.9 mV
+(fast_hot, sample 4) and the smallest load margin 581 mV (fast_hot, sample
+4). Case M1 shows that a larger set of samples will hold channels above
+50 mV. The quad gm/ID stays at 20.6 or more.
+
+4.7 Crossings
+-------------
+
+``make crossings`` runs each block testbench and the function testbench at
+four crossings of the ranges, with the core extracted: slow_cold at 3.6 V
+(ss, -20 C, wcs passives), fast_hot at 3.0 V (ff, 85 C, bcs passives), ss
+at -20 C and 3.0 V with bcs passives, and ff at 85 C and 3.6 V with wcs
+passives. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up current
+     - rf gain (Vin)
+     - rf path phase difference
+     - Multiplier flatness
+     - Lowest differential margin
+     - Lowest CMFB margin
+     - Filter f0
+     - Uncalibrated error at 20 ohm
+   * - ss, -20 C, 3.6 V, wcs
+     - 100.0% (10.7 uA)
+     - 0.677
+     - 0.28 deg
+     - 0.083%
+     - 77.4 deg (2 pF)
+     - 63.9 deg (10 pF)
+     - 0.85 MHz
+     - 0.36%
+   * - ff, 85 C, 3.0 V, bcs
+     - 100.0% (18.9 uA)
+     - 0.653
+     - 0.23 deg
+     - 0.013%
+     - 74.4 deg (2 pF)
+     - 60.5 deg (10 pF)
+     - 1.25 MHz
+     - 0.52%
+   * - ss, -20 C, 3.0 V, bcs
+     - 100.0% (14.5 uA)
+     - 0.660
+     - 0.22 deg
+     - 0.056%
+     - 74.3 deg (2 pF)
+     - 60.7 deg (10 pF)
+     - 1.27 MHz
+     - 0.02%
+   * - ff, 85 C, 3.6 V, wcs
+     - 100.0% (13.6 uA)
+     - 0.676
+     - 0.30 deg
+     - 0.049%
+     - 77.3 deg (2 pF)
+     - 63.7 deg (10 pF)
+     - 0.84 MHz
+     - 0.73%
+
+Every block works at every crossing, and the rows that these testbenches
+hold are met there. The converter's splitter went into triode at the ff,
+85 C and 3.0 V crossing before its resistors were resized, so that case
+stays as the row error_fast_hot_low_supply of signoff/bamir.toml. f0 above
+the 1.2 MHz target at the bcs crossings is the case of BAMIR design
+failures, section 4.4; the attenuation at 60 MHz that the bound protects
+stays at 64.8 dB or more.
+
+4.8 Block gains
 ---------------
 
 Converter gains to the rf and LO pins at 30 MHz, including the coupling and
-crossbar loss, and the phase difference between the two rf paths are given in
-the following table (``make block-gains``). The level-shifter gain into the
-filter comes from the ota testbench.
+crossbar loss, and the phase difference between the two rf paths are given
+in the following table (``make block-gains``, core extracted). The
+level-shifter gain into the filter comes from the ota testbench of
+``make check``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - rf gain (Vin)
-     - rf gain (Vout)
      - LO gain
+     - LO gain (dummy)
      - rf path phase difference
      - Level shifter
    * - tt
-     - 0.698
-     - 0.697
-     - 0.621
-     - 0.24 deg
-     - 0.831
+     - 0.669
+     - 0.552
+     - 0.579
+     - 0.26 deg
+     - LSTT
    * - slow_cold
-     - 0.701
-     - 0.701
-     - 0.632
-     - 0.25 deg
-     - 0.825
+     - 0.672
+     - 0.562
+     - 0.589
+     - 0.28 deg
+     - LSSC
    * - fast_hot
-     - 0.690
-     - 0.690
-     - 0.604
-     - 0.24 deg
-     - 0.836
+     - 0.663
+     - 0.537
+     - 0.565
+     - 0.23 deg
+     - LSFH
 
-2.4 Simulator tolerance
+The converter gain misses the 0.72 target of the plan (BAMIR design
+failures, section 2.4). The gain cancels in the channel ratio, and the
+multiplier's larger conversion gain makes up the signal.
+
+4.9 Simulator tolerance
 -----------------------
 
-The readout at tt was run at reltol 1e-4, which CI uses, and at 1e-5
-(``make tolerance``). The worst error moved from 0.648% to 0.652% of reading,
-and one transient took 15 s and 17.5 s of CPU time. The integration method
-matters more than the tolerance. Gear integration at the same 0.5 ns step
-read an ideal readout 1.2% high (BAMIR design failures, section 5.4), so the
-testbenches use the trapezoidal method.
+The readout at tt, core extracted, was run at reltol 1e-4, which CI uses,
+and at 1e-5 (``make tolerance``). The worst error at 10 and 30 ohm moved
+from 0.0660% to 0.0642% of reading. The integration method matters more
+than the tolerance. Gear integration at the same 0.5 ns step read an ideal
+readout 1.2% high (BAMIR design failures, section 5.4), so the testbenches
+use the trapezoidal method.

@@ -76,6 +76,15 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    (``signoff sim benches/crossings.toml readout --corner fast_hot_3v0``).
    The converter gain fell from 0.69 to 0.67 with gm R_S.
 
+2.5 A faster LO crossbar moved the effective phase the wrong way
+   The LO path lagged the rf path by 3.4 to 5.3 degrees at the converter
+   outputs, so the LO crossbar NMOS was widened from 4u to 32u. The effective
+   phase from ``make phase`` went from -2.1 to -5.3 degrees at tt instead,
+   because the multiplier's tail nodes delay the rf current by more than the
+   converter delays the LO. The NMOS was narrowed to 2.5u, which gives -0.9
+   to +0.7 degrees with the drawn core. With 2u the drawn core reached +1.7
+   degrees at slow_cold.
+
 3 Multiplier
 ============
 
@@ -149,7 +158,9 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    to 100 mV was 0.126% at slow_cold, and 1.25 Iu gave 0.15%, because the
    quad's source impedance rises as its current falls and the tail node's
    capacitance takes a current-dependent share of the signal. The bleed was
-   set to Iu/2, which gives 0.100%.
+   set to Iu/2 (0.100%). Once the output capacitors ran to cmid (section
+   3.15) the same bench read 0.072%, and the bleed was raised to 0.75 Iu
+   (0.083%), both on the schematic with single-polarity gains.
 
 3.13 A large 2f capacitor slowed the output
    The 2 pF across the outputs of the first cut put a pole near 1 MHz with
@@ -160,6 +171,14 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    A replica leg that stacked a quad diode on the vcm_lo node put vcm_hi at
    2.1 V, because the quad diode's source sat at 1.2 V. The quad diode now
    stands on its own rppd resistor, which puts vcm_hi near 1.6 V at tt.
+
+3.15 Common-mode loop of the loads with little margin
+   With one capacitor across the outputs, the PMOS loads' loop through cmid
+   had 37 degrees of margin at 26 to 31 MHz, and the output common mode
+   carried 32 mV pp of ripple at slow_cold. The capacitor is now two, from
+   each output to cmid, which closes the PMOS gates to the outputs at high
+   frequency. The peaking of the output common mode against an rf common
+   mode fell from 11 dB to 2.7 dB (``make mixer-cm``).
 
 4 Filter OTA
 ============
@@ -229,6 +248,36 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    ``signoff sim`` exits 1 for a missed row and for a crash alike. Each make
    target that records a run therefore checks that every run printed its
    figure.
+
+5.8 Whole run of 46 minutes with the drawn core
+   Magic writes every finger as a device of its own, so the extracted core
+   held 530 MOS against 60 in the schematic, and a 3 us whole-circuit
+   transient took 98 s instead of 15 s. ``signoff run signoff/bamir.toml``
+   took 46 minutes. bamir/fingers.py merges parallel fingers into
+   multi-finger devices (36 s a transient, the channel ratio unchanged within
+   0.002%), the readout takes its excitation-off outputs from the operating
+   point, and it reads 10 and 30 ohm only. The same run then took 14
+   minutes.
+
+5.9 signoff extract handed back the configured netlist
+   Once the configuration named the merged netlist as the extraction,
+   ``signoff extract`` wrote that netlist back instead of Magic's, and failed
+   on a fresh tree where it did not exist yet. ``make extract`` takes Magic's
+   netlist through a copy of the configuration without the extracted key.
+
+5.10 Linearity testbench timed out at slow_cold
+   The linearity testbench runs eight 3 us transients, and at a 0.1 ns
+   maximum step slow_cold had not finished after 30 minutes, nor had the
+   two ss crossings. The step is now 0.25 ns, still over 130 points a
+   period at 30 MHz, and the testbench has a 90 minute limit. slow_cold
+   then took 15 minutes on one thread, and the flatness at the ff crossings
+   moved by less than 0.0001% against the 0.1 ns step.
+
+5.11 Nominal operating points printed no figures
+   ``make op-margins`` read the figures with a pattern that knew only a
+   lower-case exponent, which the mismatch samples happened to print. The
+   nominal runs print an upper-case one, so the target stopped with "printed
+   no figures" rather than passing them by. The pattern takes both cases.
 
 6 Layout
 ========

@@ -17,7 +17,10 @@ cancels in the ratio. Every bias comes from a constant-gm reference.
 
 ## 1 Block diagram
 
-The signal path and the bias lines are shown below.
+The signal path and the bias lines are shown below. The two multipliers,
+level shifters and filter OTAs are one drawn cell, bamir_core, mirrored
+about its centre line. The reference, the converters, the LO dummy load and
+the MFB networks stay schematic.
 
 ```
  50 ohm        L_TX  C_TX  R_TX
@@ -27,29 +30,47 @@ The signal path and the bias lines are shown below.
      bamir_s2d (in)             bamir_s2d (out) <-- pol, pol_n
    rf |    lo -> dummy           rf |    lo
       |                             |     +--------------------+
-      v                             v     |                    |
-  bamir_mixer <-- lo ---------------|-----+                    |
-      |  rf = vin, lo = vout    bamir_mixer <-- lo ------------+
-      |                             |  rf = vout, lo = vout
-  bamir_ls                      bamir_ls
-  bamir_ota + MFB -> Riso       bamir_ota + MFB -> Riso
+ +----|-----------------------------|-----|--------------------|---+
+ |    v          bamir_core         v     |                    |   |
+ |  bamir_mixer <-- lo -------------|-----+                    |   |
+ |    |  rf = vin, lo = vout    bamir_mixer <-- lo ------------+   |
+ |    |                             |  rf = vout, lo = vout        |
+ |  bamir_ls                      bamir_ls                         |
+ |  bamir_ota                     bamir_ota                        |
+ +----|-----------------------------|------------------------------+
+   bamir_mfb -> Riso             bamir_mfb -> Riso
    vdc1p, vdc1n                  vdc2p, vdc2n
 
  bamir_ref -> vbn, vbp, vcm_lo, vcm_hi, vcm_ref to every block
 ```
 
-The blocks are listed in the following table. Each leaf is one subcircuit
+Each multiplier runs its rf pair into rppd source resistors with no tail
+sink, feeds part of the rf current to the quad from a PMOS bleed, and loads
+the weak-inversion quad with PMOS sources that are diodes for the common mode
+through the rppd load pair. bamir_ref sets the rf gates and the quad gates
+from replica legs of these devices.
+
+The blocks are listed in the following table. Each block is one subcircuit
 in cells/, with the reason for each size beside the device.
 
 | Block | File | Ports |
 |---|---|---|
 | reference | cells/bamir_ref.spice | vdd vss vbn vbp vcm_lo vcm_hi vcm_ref |
 | converter | cells/bamir_s2d.spice | vdd vss in rfp rfn lop lon pol pol_n vbp vcm_lo vcm_hi |
-| multiplier | cells/bamir_mixer.spice | vdd vss rfp rfn lop lon outp outn vbn |
+| multiplier | cells/bamir_mixer.spice | vdd vss rfp rfn lop lon outp outn vbp |
 | level shifter | cells/bamir_ls.spice | vdd vss inp inn outp outn vbn |
 | filter OTA | cells/bamir_ota.spice | vdd vss inp inn outp outn cmp cmn vcm_ref vbn vbp |
-| channel | cells/bamir_channel.spice | vdd vss rfp rfn lop lon vdcp vdcn vbn vbp vcm_ref |
+| drawn core | cells/bamir_core.spice | vdd vss vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n out1p out1n out2p out2n cm1p cm1n cm2p cm2n |
+| MFB network | cells/bamir_mfb.spice | vss inp inn sump sumn fbp fbn vdcp vdcn |
 | top | cells/bamir_top.spice | vdd vss vin vout pol pol_n vdc1p vdc1n vdc2p vdc2n |
+
+The core's OTA outputs (outNp, outNn) and CM-sense inputs (cmNp, cmNn) are
+separate ports, which the top level ties together, so a loop probe can sit
+between them. The core is drawn by layout/bamir_core.py (`make layout`,
+56,168 um2). The picture below is build/gds/bamir_core.png, which
+layout/plot.py writes from the GDS, copied into doc/.
+
+![bamir_core layout](doc/bamir_core_layout.png)
 
 The top pins are listed in the following table.
 
@@ -66,67 +87,99 @@ The calibration coefficients are held off chip, since BAMIR has no logic.
 
 ## 2 Results
 
-The results of the first transistor cut are given in the following table.
-Every figure comes from `signoff run signoff/bamir.toml` on the schematic
-(transistors, estimated wire loads, no layout), worst over tt, slow_cold and
-fast_hot and, for the mismatch row, over five fixed-seed samples at slow_cold
-and fast_hot.
+Every row of both configurations is given in the following table. The
+extracted column comes from `signoff run` on each configuration in the CI
+run recorded in section 4, which simulates the drawn core from its
+extracted, finger-merged netlist. The schematic column comes from `signoff
+sim --schematic signoff/bamir.toml BENCH --corner tt,slow_cold,fast_hot
+--samples 5`, with the core simulated as the schematic (transistors, no wire
+loads). Each figure is the worst over the row's corners: tt, slow_cold and
+fast_hot unless the row names one, and for error_mismatch five fixed-seed
+samples at slow_cold and fast_hot each.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Extracted core | Schematic core | Status |
 |---|---|---|---|---|
-| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.33% | tt | met |
-| function_corners | at most 10% | 0.50% | slow_cold | met |
-| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.65% | tt | met |
-| error_corners | at most 3% | 0.69% | fast_hot | met |
-| error_mismatch | at most 3% | 5.69% | slow_cold, sample 5 | unmet (3 of 10 samples) |
-| settling, 3 us after the excitation starts | at most 0.1% | 0.0028% | tt | met |
-| output_common_mode, 10 to 50 MHz | at most 50 mV | 4.3 mV | fast_hot, 30 MHz | met |
-| ota_pm_differential, 1 and 20 pF | at least 55 deg | 80.6 deg | fast_hot, 1 pF | met |
-| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 69.9 deg | fast_hot, 20 pF | met |
-| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 78.5 deg | fast_hot, 2 pF | met |
-| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 67.1 deg | fast_hot, 10 pF | met |
-| reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998% | tt, 1 us | met |
-| supply_current | at most 3.8 mA | 2.79 mA | tt | met |
-| model_agreement | at most 1% | not built | | open |
-| band_error (stretch, model) | at most 5% | not built | | open |
-| noise_sigma (stretch, model) | at most 0.1 ohm | not built | | open |
+| function_typical, uncalibrated error at 20 ohm | at most 10% | EXT_function_typical | 0.19%, tt | met |
+| function_corners | at most 10% | EXT_function_corners | 0.33%, fast_hot | met |
+| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | EXT_error_typical | 0.090%, tt | met |
+| error_corners | at most 3% | EXT_error_corners | 0.20%, fast_hot | met |
+| error_mismatch | at most 3% | EXT_error_mismatch | 0.67%, fast_hot sample 1 | met |
+| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | EXT_error_fast_hot_low_supply | 0.16%, fast_hot at 3.0 V | met |
+| settling, 3 us after the excitation starts | at most 0.1% | EXT_settling | 0.0022%, tt | met |
+| output_common_mode, 10 to 50 MHz | at most 50 mV | EXT_output_common_mode | 5.5 mV, fast_hot, 30 MHz | met |
+| ota_pm_differential, 1 and 20 pF | at least 55 deg | EXT_ota_pm_differential | 80.7 deg, fast_hot, 1 pF | met |
+| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | EXT_ota_pm_common_mode | 70.8 deg, fast_hot, 20 pF | met |
+| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | EXT_ota_pm_differential_between_loads | 78.6 deg, fast_hot, 2 pF | met |
+| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | EXT_ota_pm_common_mode_between_loads | 67.9 deg, fast_hot, 10 pF | met |
+| reference_startup, 1 us and 1 ms ramps | 95 to 105% | EXT_reference_startup | 99.998%, tt | met |
+| supply_current | at most 3.8 mA | EXT_supply_current | 2.33 mA, tt | met |
+| bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | CORE_ota_pm_differential | not run on the schematic | met |
+| model_agreement | at most 1% | not built | not built | open |
+| band_error (stretch, model) | at most 5% | not built | not built | open |
+| noise_sigma (stretch, model) | at most 0.1 ohm | not built | not built | open |
 
-The last two rows of the OTA are the project's own. They hold the loads
-between the locked 1 and 20 pF, where Riso puts the lowest margin. The
-mismatch residual of the worst sample is about +0.55 ohm at every R_TX. Open
-items are listed in signoff/pending, which CI prints. The design review cases
+The two between-loads rows and error_fast_hot_low_supply are the project's
+own. The first two hold the loads between the locked 1 and 20 pF, where
+Riso puts the lowest margin, and the third holds the crossing of the ff
+process, 85 C and 3.0 V, where the converter once failed. The drawn core
+(signoff/bamir_core.toml) has DRC with zero errors and LVS matched in the
+same run, and its planted fault, a crossed quad gate, fails LVS. Open items
+are listed in signoff/pending, which CI prints.
+
+Block targets of the plan that no row holds are recorded in
+doc/design_review.rst, section 4. They are met except for three: the
+converter gain is 0.65 to 0.68 against 0.72 to 0.80, f0 of the filter
+reaches 1.25 MHz at fast_hot and 1.27 MHz at the crossing of ss, -20 C and
+bcs passives against 1.2 MHz, and the filter output offset
+target of 50 mV, met by all 15 mismatch samples (38.9 mV at most), will be
+missed by a share of channels (case M1). The effective phase between the rf
+and LO paths is at most 0.85 degree (`make phase`), so a reading at X = 10
+ohm off resonance moves by at most 0.74% at 20 ohm. The design review cases
 and the runs that cover them are in doc/design_review.rst, and the failures
 met during design are in doc/failures.rst.
 
 ## 3 Use
 
-The sign-off tool `signoff` must be installed, with ngspice 45 and the IHP
-SG13G2 PDK under $PDK_ROOT. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list.
+The sign-off tool `signoff` must be installed, with ngspice 45, KLayout,
+Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the pending list.
 
 Two commands do all set-up:
 
-    make readout    # whole circuit at tt: calibrated readings at 10, 20 and 30 ohm
+    make readout    # whole circuit at tt: calibrated readings at 10 and 30 ohm
     make check      # pytest, then signoff run on each configuration in signoff/
 
-Other targets are listed in the following table.
+Both draw the core and extract it first. The testbenches simulate the
+extracted core with its parallel fingers merged by bamir/fingers.py, because
+Magic writes every finger as a device of its own.
+
+Other targets are listed in the following table. Their results are recorded
+in doc/design_review.rst, section 4.
 
 | Target | Function |
 |---|---|
 | make gmid | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid |
-| make mixer-linearity | conversion gain against rf amplitude at each corner |
-| make block-gains | converter gains and rf path phase at each corner |
+| make layout | bamir_core GDS and PNG into build/gds |
+| make extract | Magic's netlist of the core and its finger-merged copy into build/extracted |
+| make mixer-linearity | multiplier conversion gain against rf amplitude at each corner |
+| make block-gains | converter gains and rf and LO path phases at each corner |
+| make mixer-cm | peaking of the multiplier's output common mode at each corner |
+| make op-margins | channel offsets, multiplier load margins and quad gm/ID per mismatch sample |
+| make single-polarity | readout errors per mismatch sample, both polarities and each alone |
+| make phase | effective phase between the rf and LO paths, from readings at X = +10 and -10 ohm |
+| make crossings | block testbenches and the function testbench at the crossings of the ranges |
 | make cmfb-weak | ota testbench with the CMFB compensation weakened, in a copy |
 | make tolerance | readout at tt at reltol 1e-4 and 1e-5 |
 
 ## 4 Verification time
 
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
-gm/ID tables, runs pytest and `signoff run signoff/bamir.toml`. One CI run
-took 316 s on this 8-core machine. A whole-circuit transient of 3 us takes about 15 s of
-CPU time at reltol 1e-4 and 17.5 s at 1e-5. The readout error at tt moved by
-0.004% of reading between the two tolerances (`make tolerance`), so CI uses
-1e-4. The transient testbenches integrate with the trapezoidal method at a
-0.5 ns maximum step, which reads an ideal readout exactly (BAMIR design failures,
-section 5.4).
+gm/ID tables, runs pytest, draws and extracts the core and runs `signoff
+run` on both configurations. WALLTIME
+
+The transient testbenches integrate with the trapezoidal method at a 0.5 ns
+maximum step, which reads an ideal readout exactly (BAMIR design failures,
+section 5.4). The readout at tt with the core extracted gave a worst error
+of 0.0660% at reltol 1e-4 and 0.0642% at 1e-5 (`make tolerance`), so CI
+runs at 1e-4.
