@@ -706,8 +706,8 @@ stays at 64.8 dB or more.
 Converter gains to the rf and LO pins at 30 MHz, including the coupling and
 crossbar loss, and the phase difference between the two rf paths are given
 in the following table (``make block-gains``, core extracted). The
-level-shifter gain into the filter comes from the ota testbench of
-``make check``.
+level-shifter gain into the filter comes from the ota testbench of the CI
+run recorded in the README, section 4.
 
 .. list-table::
    :header-rows: 1
@@ -723,19 +723,19 @@ level-shifter gain into the filter comes from the ota testbench of
      - 0.552
      - 0.579
      - 0.26 deg
-     - LSTT
+     - 0.825
    * - slow_cold
      - 0.672
      - 0.562
      - 0.589
      - 0.28 deg
-     - LSSC
+     - 0.815
    * - fast_hot
      - 0.663
      - 0.537
      - 0.565
      - 0.23 deg
-     - LSFH
+     - 0.833
 
 The converter gain misses the 0.72 target of the plan (BAMIR design
 failures, section 2.4). The gain cancels in the channel ratio, and the

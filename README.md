@@ -99,21 +99,21 @@ samples at slow_cold and fast_hot each.
 
 | Row | Limit | Extracted core | Schematic core | Status |
 |---|---|---|---|---|
-| function_typical, uncalibrated error at 20 ohm | at most 10% | EXT_function_typical | 0.19%, tt | met |
-| function_corners | at most 10% | EXT_function_corners | 0.33%, fast_hot | met |
-| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | EXT_error_typical | 0.090%, tt | met |
-| error_corners | at most 3% | EXT_error_corners | 0.20%, fast_hot | met |
-| error_mismatch | at most 3% | EXT_error_mismatch | 0.67%, fast_hot sample 1 | met |
-| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | EXT_error_fast_hot_low_supply | 0.16%, fast_hot at 3.0 V | met |
-| settling, 3 us after the excitation starts | at most 0.1% | EXT_settling | 0.0022%, tt | met |
-| output_common_mode, 10 to 50 MHz | at most 50 mV | EXT_output_common_mode | 5.5 mV, fast_hot, 30 MHz | met |
-| ota_pm_differential, 1 and 20 pF | at least 55 deg | EXT_ota_pm_differential | 80.7 deg, fast_hot, 1 pF | met |
-| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | EXT_ota_pm_common_mode | 70.8 deg, fast_hot, 20 pF | met |
-| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | EXT_ota_pm_differential_between_loads | 78.6 deg, fast_hot, 2 pF | met |
-| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | EXT_ota_pm_common_mode_between_loads | 67.9 deg, fast_hot, 10 pF | met |
-| reference_startup, 1 us and 1 ms ramps | 95 to 105% | EXT_reference_startup | 99.998%, tt | met |
-| supply_current | at most 3.8 mA | EXT_supply_current | 2.33 mA, tt | met |
-| bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | CORE_ota_pm_differential | not run on the schematic | met |
+| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.41%, tt | 0.19%, tt | met |
+| function_corners | at most 10% | 0.51%, fast_hot | 0.33%, fast_hot | met |
+| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.066%, tt | 0.090%, tt | met |
+| error_corners | at most 3% | 0.18%, fast_hot | 0.20%, fast_hot | met |
+| error_mismatch | at most 3% | 0.46%, slow_cold sample 3 | 0.67%, fast_hot sample 1 | met |
+| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.19%, fast_hot at 3.0 V | 0.16%, fast_hot at 3.0 V | met |
+| settling, 3 us after the excitation starts | at most 0.1% | 0.0031%, fast_hot | 0.0022%, tt | met |
+| output_common_mode, 10 to 50 MHz | at most 50 mV | 5.8 mV, fast_hot, 30 MHz | 5.5 mV, fast_hot, 30 MHz | met |
+| ota_pm_differential, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF | met |
+| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.3 deg, fast_hot, 20 pF | 70.8 deg, fast_hot, 20 pF | met |
+| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 74.8 deg, fast_hot, 2 pF | 78.6 deg, fast_hot, 2 pF | met |
+| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.0 deg, fast_hot, 10 pF | 67.9 deg, fast_hot, 10 pF | met |
+| reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
+| supply_current | at most 3.8 mA | 2.33 mA, tt | 2.33 mA, tt | met |
+| bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF, the same testbench as ota_pm_differential | met |
 | model_agreement | at most 1% | not built | not built | open |
 | band_error (stretch, model) | at most 5% | not built | not built | open |
 | noise_sigma (stretch, model) | at most 0.1 ohm | not built | not built | open |
@@ -165,7 +165,7 @@ in doc/design_review.rst, section 4.
 | make mixer-linearity | multiplier conversion gain against rf amplitude at each corner |
 | make block-gains | converter gains and rf and LO path phases at each corner |
 | make mixer-cm | peaking of the multiplier's output common mode at each corner |
-| make op-margins | channel offsets, multiplier load margins and quad gm/ID per mismatch sample |
+| make op-margins | channel offsets, multiplier load margins and quad gm/ID per corner and mismatch sample |
 | make single-polarity | readout errors per mismatch sample, both polarities and each alone |
 | make phase | effective phase between the rf and LO paths, from readings at X = +10 and -10 ohm |
 | make crossings | block testbenches and the function testbench at the crossings of the ranges |
@@ -176,7 +176,12 @@ in doc/design_review.rst, section 4.
 
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
 gm/ID tables, runs pytest, draws and extracts the core and runs `signoff
-run` on both configurations. WALLTIME
+run` on both configurations. Its last run, on a clean clone with an empty
+HOME, took 1149 s of wall time (19 minutes) from `make gmid` to the end of
+`make check`, and 139 CPU minutes on 8 cores. It ended in SIGNOFF OPEN for
+signoff/bamir.toml, with model_agreement the only open row, and SIGNOFF PASS
+for signoff/bamir_core.toml. The Results table in section 2 comes from that
+run.
 
 The transient testbenches integrate with the trapezoidal method at a 0.5 ns
 maximum step, which reads an ideal readout exactly (BAMIR design failures,
