@@ -352,9 +352,11 @@ loads, at every corner of the same run.
 4.3 Multiplier output common mode
 ---------------------------------
 
-``make mixer-cm`` drives both rf inputs of the extracted core in common mode
-and prints the common-mode gain to the multiplier outputs at 1 MHz and its
-peaking above it. The PMOS loads are diodes for the common mode through
+``make mixer-cm`` drives the rf inputs of channel 1 of the extracted core in
+common mode and prints the common-mode gain to its multiplier outputs at
+1 MHz and the peak of that gain from 100 kHz to 1 GHz against it. About
+3 dB of the peak comes from the drive itself, which rises to 10 MHz
+through the source capacitance. The PMOS loads are diodes for the common mode through
 cmid, and the peaking shows the damping of that loop.
 
 .. list-table::
