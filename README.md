@@ -177,8 +177,8 @@ in doc/design_review.rst, section 4.
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
 gm/ID tables, runs pytest, draws and extracts the core and runs `signoff
 run` on both configurations. Its last run, on a clean clone with an empty
-HOME, took 1149 s of wall time (19 minutes) from `make gmid` to the end of
-`make check`, and 139 CPU minutes on 8 cores. It ended in SIGNOFF OPEN for
+HOME, took 1183 s of wall time (20 minutes) from `make gmid` to the end of
+`make check`, and 141 CPU minutes on 8 cores. It ended in SIGNOFF OPEN for
 signoff/bamir.toml, with model_agreement the only open row, and SIGNOFF PASS
 for signoff/bamir_core.toml. The Results table in section 2 comes from that
 run.
