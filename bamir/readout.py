@@ -145,6 +145,37 @@ def simulate(work, name, header, netlist, rtx, excite, polarity, ctx=None):
     return parse_results(result.stdout, name)
 
 
+# ---------------------------------------------------------------- run plan
+def plan_runs(header, cal_header, readings, phase=False):
+    """{(point, polarity): (header, rtx, excite, polarity pin, ctx)} of one readout."""
+    runs = {}
+    for polarity, tag in ((1, "straight"), (0, "reversed")):
+        runs[("offset", tag)] = (cal_header, calibration.R_CAL, 0, polarity, None)
+        runs[("cal", tag)] = (cal_header, calibration.R_CAL, 1, polarity, None)
+        if phase:
+            for reactance in (PHASE_REACTANCE_OHM, -PHASE_REACTANCE_OHM):
+                runs[(f"x{reactance:+g}", tag)] = (header, calibration.R_CAL, 1, polarity,
+                                                   ctx_for(reactance))
+            continue
+        for rtx in readings:
+            runs[(rtx, tag)] = (header, rtx, 1, polarity, None)
+    return runs
+
+
+def simulate_all(work, netlist, runs, workers=WORKERS):
+    """Outputs of every planned run, simulated in parallel."""
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {
+            key: pool.submit(simulate, work, f"{key[0]}_{key[1]}".replace(".0", ""),
+                             hdr, netlist, rtx, excite, polarity, ctx)
+            for key, (hdr, rtx, excite, polarity, ctx) in runs.items()
+        }
+        for key, future in futures.items():
+            results[key] = future.result()
+    return results
+
+
 # ---------------------------------------------------------------- whole bench
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bamir.readout")
@@ -164,32 +195,12 @@ def main(argv=None):
     with open(cal_header, "w") as f:
         f.write(header_at(header, CAL_TEMP, CAL_VDD))
 
-    # runs: (point, rtx, excite, polarity, ctx)
-    runs = {}
-    for polarity, tag in ((1, "straight"), (0, "reversed")):
-        runs[("offset", tag)] = (cal_header, 20, 0, polarity, None)
-        runs[("cal", tag)] = (cal_header, 20, 1, polarity, None)
-        if args.phase:
-            for reactance in (PHASE_REACTANCE_OHM, -PHASE_REACTANCE_OHM):
-                runs[(f"x{reactance:+g}", tag)] = (os.environ["SIGNOFF_HEADER"], calibration.R_CAL, 1,
-                                                   polarity, ctx_for(reactance))
-            continue
-        for rtx in READINGS_OHM:
-            runs[(rtx, tag)] = (os.environ["SIGNOFF_HEADER"], rtx, 1, polarity, None)
-
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {
-            key: pool.submit(simulate, work, f"{key[0]}_{key[1]}".replace(".0", ""),
-                             hdr, netlist, rtx, excite, polarity, ctx)
-            for key, (hdr, rtx, excite, polarity, ctx) in runs.items()
-        }
-        try:
-            for key, future in futures.items():
-                results[key] = future.result()
-        except BenchError as error:
-            print(f"readout: {error}", file=sys.stderr)
-            return 1
+    runs = plan_runs(os.environ["SIGNOFF_HEADER"], cal_header, READINGS_OHM, args.phase)
+    try:
+        results = simulate_all(work, netlist, runs)
+    except BenchError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
 
     def polarities(point):
         return {tag: results[(point, tag)] for tag in calibration.POLARITIES}

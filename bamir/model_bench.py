@@ -1,0 +1,127 @@
+# =============================================================================
+# model_bench.py  model testbench, block parameters and model figures
+# =============================================================================
+import argparse
+import concurrent.futures
+import math
+import os
+import sys
+
+from bamir import calibration, model
+from bamir.readout import BenchError, CAL_TEMP, CAL_VDD, header_at
+
+READINGS_OHM = (10.0, 30.0)
+BAND_HZ = (10e6, 50e6)
+NOTE = ("note: noise figures are estimates from .noise with the LO held at each extreme, "
+        "because the multiplier is time-varying")
+
+
+def environment():
+    header = open(os.environ["SIGNOFF_HEADER"]).read()
+    return header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+
+
+def measure_pair(work, header, netlist, readings, band=()):
+    """Block parameters at the calibration point and at the corner."""
+    # The points wait on their own threads, so the simulations get every worker.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=model.WORKERS) as runs, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=2) as points:
+        cal = points.submit(model.measure_point, os.path.join(work, "cal"),
+                            header_at(header, CAL_TEMP, CAL_VDD), netlist, (calibration.R_CAL,), (), runs)
+        corner = points.submit(model.measure_point, os.path.join(work, "corner"), header, netlist,
+                               readings, band, runs)
+        return cal.result(), corner.result()
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------- block figures
+def print_blocks(cal, corner):
+    frontend, channel = corner.frontend, corner.channel
+    omega = 2 * math.pi * model.FREQ
+    show("converter_rf_vin_gain", abs(frontend.at("h_rf1", model.FREQ)) / 2)
+    show("converter_rf_vout_gain", abs(frontend.at("h_rf2", model.FREQ)) / 2)
+    show("converter_lo_gain", abs(frontend.lo(model.FREQ)) / 2)
+    show("converter_vin_input_pf", frontend.at("y_in", model.FREQ).imag / omega * 1e12)
+    show("converter_vout_input_pf", frontend.at("y_out", model.FREQ).imag / omega * 1e12)
+    law = corner.law(model.FREQ)
+    _, vout = model.resonator(model.FREQ, calibration.R_CAL, model.reactance(model.FREQ),
+                              frontend.at("y_in", model.FREQ), frontend.at("y_out", model.FREQ))
+    lo = abs(frontend.lo(model.FREQ) * vout)
+    show("lo_amplitude_mv", lo * 1e3)
+    show("mixer1_gain_per_v", law.gain(0, lo))
+    show("mixer2_gain_per_v", law.gain(1, lo))
+    show("mixer_phase_deg", math.degrees(law.phase))
+    for k in (0, 1):
+        show(f"ls{k + 1}_gain", channel.ls_gain[k])
+        show(f"filter{k + 1}_gain", channel.filter_gain[k])
+        show(f"step{k + 1}_residue_pct", 100 * channel.residue[k])
+        show(f"atten{k + 1}_2f_db", -20 * math.log10(abs(channel.path(k, 2 * model.FREQ)
+                                                           / channel.dc_gain[k])))
+    for k, name in enumerate(calibration.CHANNELS):
+        drift = [corner.frontend.offsets[p][name] - cal.frontend.offsets[p][name]
+                 for p in calibration.POLARITIES]
+        show(f"offset{k + 1}_drift_mv", 1e3 * (drift[0] - drift[1]) / 2)
+
+
+# ---------------------------------------------------------------- model readings
+def print_readings(cal, corner):
+    gain, outcome = model.read(cal, corner, READINGS_OHM)
+    signal = model.signals(cal, model.FREQ, calibration.R_CAL, model.reactance(model.FREQ))
+    show("cal_vdc1_mv", signal["vdc1"] * 1e3)
+    show("cal_vdc2_mv", signal["vdc2"] * 1e3)
+    show("gain_coefficient", gain)
+    for rtx in READINGS_OHM:
+        show(f"reading_{rtx:g}_ohm", outcome[rtx]["reading"])
+        show(f"error_{rtx:g}_pct", outcome[rtx]["error_pct"])
+    show("error_pct", abs(calibration.worst([outcome[r]["error_pct"] for r in READINGS_OHM])))
+
+    phase_cal = model.effective_phase_deg(cal, cal)
+    phase = model.effective_phase_deg(cal, corner)
+    show("phase_cal_deg", phase_cal)
+    show("phase_deg", phase)
+    show("phase_drift_deg", phase - phase_cal)
+
+
+def print_band(cal, corner):
+    errors = []
+    for freq in BAND_HZ:
+        _, outcome = model.read(cal, corner, READINGS_OHM, freq=freq)
+        for rtx in READINGS_OHM:
+            show(f"band_{freq / 1e6:g}mhz_{rtx:g}_ohm_error_pct", outcome[rtx]["error_pct"])
+            errors.append(outcome[rtx]["error_pct"])
+    show("band_error_pct", abs(calibration.worst(errors)))
+
+
+def print_noise(corner):
+    print(NOTE)
+    noise1, noise2 = model.channel_noise_uv(corner)
+    show("noise1_uv", noise1)
+    show("noise2_uv", noise2)
+    show("sigma_ohm", model.reading_sigma(corner))
+
+
+# ---------------------------------------------------------------- command
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m bamir.model_bench").parse_args(argv)
+    try:
+        header, netlist, work = environment()
+    except (KeyError, OSError) as error:
+        print(f"model: bench environment incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        cal, corner = measure_pair(work, header, netlist, READINGS_OHM, BAND_HZ)
+        print_blocks(cal, corner)
+        print_readings(cal, corner)
+        print_band(cal, corner)
+        print_noise(corner)
+    except (BenchError, calibration.CalibrationError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
