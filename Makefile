@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
-        tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings layout extract clean
+        tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings model-records \
+        band-attempts model-fault resistor-noise curves layout extract clean
 
 all: gmid
 
@@ -145,6 +146,66 @@ crossings: extract
 	    echo "crossings: $$bench printed $$figure in $$printed of $$runs runs"; failed="$$failed $$bench"; fi; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossings: failed:$$failed"; exit 1; }
+
+# Model sweeps of R_TX, frequency, X, temperature and supply at each corner,
+# and the datasheet curves drawn from them. The curves need all three corners.
+model-records: extract
+	@mkdir -p build
+	@BAMIR_WORKERS=2 signoff sim -j 3 --out build/model_records benches/records.toml model_records \
+	  --corner tt,slow_cold,fast_hot > build/model_records.log 2>&1 || true
+	@cat build/model_records.log
+	@[ $$(grep -c '^sigma_max_ohm = [-0-9]' build/model_records/spec/model_records/*/command.log) -eq 3 ] || \
+	  { echo "model-records: a corner printed no records"; exit 1; }
+	$(PYTHON) -m bamir.model_plots build/model_records doc
+
+# band_error as built, with the multiplier phase trimmed at each frequency,
+# and with the trim and no converter input load.
+band-attempts: extract
+	@mkdir -p build
+	@BAMIR_WORKERS=2 signoff sim -j 3 --out build/band_attempts benches/records.toml band_attempts \
+	  --corner tt,slow_cold,fast_hot > build/band_attempts.log 2>&1 || true
+	@cat build/band_attempts/spec/band_attempts/*/command.log
+	@[ $$(grep -c '^phase_trim_no_load_band_error_pct = [-0-9]' build/band_attempts/spec/band_attempts/*/command.log) -eq 3 ] || \
+	  { echo "band-attempts: a corner printed no attempts"; exit 1; }
+
+# The model at tt on the clean tree and on a copy with the isolation-resistor
+# fault, which must move the filter's 2f attenuation.
+model-fault: extract
+	rm -rf build/model_fault && mkdir -p build/model_fault/build
+	git ls-files | tar -cf - -T - | tar -xf - -C build/model_fault
+	cp -r build/extracted build/gds build/model_fault/build/
+	ln -s $(CURDIR)/.venv build/model_fault/.venv
+	cd build/model_fault && patch -p1 < tests/faults/mfb_short_riso.patch
+	-signoff sim --out build/model_clean signoff/bamir.toml model --corner tt > build/model_clean.log 2>&1
+	-cd build/model_fault && signoff sim signoff/bamir.toml model --corner tt > model.log 2>&1
+	@for log in build/model_clean/spec/model/tt/command.log build/model_fault/build/signoff/bamir.sim.model/spec/model/tt/command.log; do \
+	  grep -q '^atten1_2f_db = [-0-9]' $$log || { echo "model-fault: $$log printed no attenuation"; exit 1; }; \
+	  echo "$$log"; grep -E '^(atten[12]_2f_db|step[12]_residue_pct|sigma_ohm|error_pct|band_error_pct) =' $$log; \
+	done
+
+# Thermal noise of the kit's rppd and rhigh in .noise against 4kTR.
+resistor-noise:
+	@signoff sim --out build/resistor_noise benches/records.toml resistor_noise --corner tt,slow_cold,fast_hot \
+	  > build/resistor_noise.log 2>&1 || true
+	@cat build/resistor_noise.log
+	@[ $$(grep -c '^resistor_noise .* rhigh_noise_ratio=[-0-9]' build/resistor_noise.log) -eq 3 ] || \
+	  { echo "resistor-noise: a corner printed no ratio"; exit 1; }
+
+# Loop-gain and settling plots for the datasheet. The loop runs cover the two
+# locked loads only. Every corner and load must print its figures before the
+# plots are drawn.
+curves: $(PYTHON) extract
+	@mkdir -p build/curves
+	@signoff sim -j 2 --out build/curves/ota signoff/bamir.toml ota \
+	  --corner tt,slow_cold,fast_hot --at cload=1p,20p > build/curves/ota.log 2>&1 || true
+	@signoff sim -j 2 --out build/curves/settle signoff/bamir.toml settle \
+	  --corner tt,slow_cold,fast_hot > build/curves/settle.log 2>&1 || true
+	@cat build/curves/ota.log build/curves/settle.log
+	@[ $$(grep -c '^ota .* pm_diff_deg=[-0-9].* pm_cm_deg=[-0-9]' build/curves/ota.log) -eq 6 ] || \
+	  { echo "curves: a corner or load printed no loop margin"; exit 1; }
+	@[ $$(grep -c '^settle .* error_pct=[-0-9]' build/curves/settle.log) -eq 3 ] || \
+	  { echo "curves: a corner printed no settling error"; exit 1; }
+	$(PYTHON) -m bamir.curves build/curves doc
 
 # ---------------------------------------------------------------- layout
 layout:

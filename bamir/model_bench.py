@@ -2,7 +2,9 @@
 # model_bench.py  model testbench, block parameters and model figures
 # =============================================================================
 import argparse
+import cmath
 import concurrent.futures
+import dataclasses
 import math
 import os
 import sys
@@ -103,9 +105,43 @@ def print_noise(corner):
     show("sigma_ohm", model.reading_sigma(corner))
 
 
+# ---------------------------------------------------------------- band attempts
+def phase_trimmed(point):
+    """Each band law's multiplier phase trimmed to the converters' rf-to-LO angle."""
+    laws = {}
+    for freq, law in point.laws.items():
+        trim = cmath.phase(point.frontend.at("h_rf1", freq)) - cmath.phase(point.frontend.lo(freq))
+        laws[freq] = law if abs(freq - model.FREQ) < 1 else dataclasses.replace(law, phase=trim)
+    return dataclasses.replace(point, laws=laws)
+
+
+def unloaded(point):
+    """The converters' input admittances removed."""
+    zero = 0 * point.frontend.y_in
+    return dataclasses.replace(point, frontend=dataclasses.replace(point.frontend, y_in=zero, y_out=zero))
+
+
+def print_band_attempts(cal, corner):
+    """band_error as built, with a phase trim, and with the trim and no input load."""
+    attempts = (("built", cal, corner),
+                ("phase_trim", cal, phase_trimmed(corner)),
+                ("phase_trim_no_load", unloaded(cal), unloaded(phase_trimmed(corner))))
+    for name, cal_point, point in attempts:
+        errors = []
+        for freq in BAND_HZ:
+            _, outcome = model.read(cal_point, point, READINGS_OHM, freq=freq)
+            for rtx in READINGS_OHM:
+                show(f"{name}_{freq / 1e6:g}mhz_{rtx:g}_ohm_error_pct", outcome[rtx]["error_pct"])
+                errors.append(outcome[rtx]["error_pct"])
+        show(f"{name}_band_error_pct", abs(calibration.worst(errors)))
+
+
 # ---------------------------------------------------------------- command
 def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m bamir.model_bench").parse_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m bamir.model_bench")
+    parser.add_argument("--band-attempts", action="store_true",
+                        help="print band_error as built and with two of its causes removed")
+    args = parser.parse_args(argv)
     try:
         header, netlist, work = environment()
     except (KeyError, OSError) as error:
@@ -113,6 +149,9 @@ def main(argv=None):
         return 2
     try:
         cal, corner = measure_pair(work, header, netlist, READINGS_OHM, BAND_HZ)
+        if args.band_attempts:
+            print_band_attempts(cal, corner)
+            return 0
         print_blocks(cal, corner)
         print_readings(cal, corner)
         print_band(cal, corner)

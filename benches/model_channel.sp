@@ -110,27 +110,26 @@ alter @Vrf2p[acmag] = 0
 alter @Vrf2n[acmag] = 0
 
 * ---------------------------------------------------------------- noise at both LO extremes
-* Each noise run leaves its spectrum in the first of two new plots, and the
-* plot counter starts at 2.
+* Each noise run leaves its spectrum in the plot before the current one.
 noise v(vdc1p,vdc1n) Vrf1p dec 20 100 100meg
-setplot noise2
+setplot previous
 wrdata noise1_plus.txt onoise_spectrum
 noise v(vdc2p,vdc2n) Vrf1p dec 20 100 100meg
-setplot noise4
+setplot previous
 wrdata noise2_plus.txt onoise_spectrum
 noise v(diff) Vrf1p dec 20 100 100meg
-setplot noise6
+setplot previous
 wrdata noisediff_plus.txt onoise_spectrum
 alter @Vlop[dc] = -lo_static/2
 alter @Vlon[dc] = lo_static/2
 noise v(vdc1p,vdc1n) Vrf1p dec 20 100 100meg
-setplot noise8
+setplot previous
 wrdata noise1_minus.txt onoise_spectrum
 noise v(vdc2p,vdc2n) Vrf1p dec 20 100 100meg
-setplot noise10
+setplot previous
 wrdata noise2_minus.txt onoise_spectrum
 noise v(diff) Vrf1p dec 20 100 100meg
-setplot noise12
+setplot previous
 wrdata noisediff_minus.txt onoise_spectrum
 alter @Vlop[dc] = lo_static/2
 alter @Vlon[dc] = -lo_static/2

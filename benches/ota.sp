@@ -75,6 +75,8 @@ Bin    olin   0      v = 0.5*(v(sum1p)+v(sum1n)) - 0.5*v(olac) + 0.5*v(olsv)
 * are combined with Tian's formula. Opposite injections on the two sides open
 * the differential loop, equal ones the CMFB loop.
 .control
+set wr_singlescale
+set wr_vecnames
 
 * differential loop
 alter @Vprp[acmag] = 1
@@ -104,6 +106,7 @@ let pm_diff_deg = 180 + ph_diff
 let fu_diff_mhz = fu_diff/1e6
 echo pm_diff_deg = $&pm_diff_deg
 echo fu_diff_mhz = $&fu_diff_mhz
+wrdata ota_diff.txt loopmag loopph
 
 * CMFB loop
 alter @Iprp[acmag] = 0
@@ -135,6 +138,7 @@ let pm_cm_deg = 180 + ph_cm
 let fu_cm_mhz = fu_cm/1e6
 echo pm_cm_deg = $&pm_cm_deg
 echo fu_cm_mhz = $&fu_cm_mhz
+wrdata ota_cm.txt loopmag loopph
 
 * closed-loop filter from the MFB input
 alter @Iprp[acmag] = 0

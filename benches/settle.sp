@@ -52,6 +52,19 @@ echo "vdc2_final = $&final2"
 echo "error1_pct = $&e1"
 echo "error2_pct = $&e2"
 echo "error_pct = $&worst"
+
+* ---------------------------------------------------------------- curves
+* The outputs are written on a 5 ns grid in a plot of their own to keep the
+* file small. The figures above come from the full-resolution run.
+set tranrun = $curplot
+setplot new
+compose time start=0 stop=8u lin=1601
+setscale time
+let vdc1 = interpolate({$tranrun}.d1)
+let vdc2 = interpolate({$tranrun}.d2)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt vdc1 vdc2
 quit 0
 .endc
 .end
