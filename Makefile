@@ -154,7 +154,7 @@ model-records: extract
 	@BAMIR_WORKERS=2 signoff sim -j 3 --out build/model_records benches/records.toml model_records \
 	  --corner tt,slow_cold,fast_hot > build/model_records.log 2>&1 || true
 	@cat build/model_records.log
-	@[ $$(grep -c '^sigma_max_ohm = [-0-9]' build/model_records/spec/model_records/*/command.log) -eq 3 ] || \
+	@[ $$(cat build/model_records/spec/model_records/*/command.log | grep -c '^sigma_max_ohm = [-0-9]') -eq 3 ] || \
 	  { echo "model-records: a corner printed no records"; exit 1; }
 	$(PYTHON) -m bamir.model_plots build/model_records doc
 
@@ -165,7 +165,7 @@ band-attempts: extract
 	@BAMIR_WORKERS=2 signoff sim -j 3 --out build/band_attempts benches/records.toml band_attempts \
 	  --corner tt,slow_cold,fast_hot > build/band_attempts.log 2>&1 || true
 	@cat build/band_attempts/spec/band_attempts/*/command.log
-	@[ $$(grep -c '^phase_trim_no_load_band_error_pct = [-0-9]' build/band_attempts/spec/band_attempts/*/command.log) -eq 3 ] || \
+	@[ $$(cat build/band_attempts/spec/band_attempts/*/command.log | grep -c '^phase_trim_no_load_band_error_pct = [-0-9]') -eq 3 ] || \
 	  { echo "band-attempts: a corner printed no attempts"; exit 1; }
 
 # The model at tt on the clean tree and on a copy with the isolation-resistor

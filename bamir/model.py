@@ -172,6 +172,13 @@ def run_deck(folder, deck, header, netlist, params, figures=()):
     return parse_figures(result.stdout, figures, f"{deck} in {folder}")
 
 
+def solver(folder):
+    """KLU breaks .noise, so every noise run must have used Sparse."""
+    log = open(os.path.join(folder, "run.log")).read()
+    if "KLU" in log or "SPARSE" not in log:
+        raise ModelError(f"{folder}: the noise runs must use the Sparse solver")
+
+
 # ---------------------------------------------------------------- converters
 @dataclasses.dataclass
 class Frontend:
@@ -183,6 +190,7 @@ class Frontend:
     y_out: np.ndarray
     offsets: dict
     mix_offsets: dict
+    rf_noise: tuple
 
     def at(self, name, freq, polarity=None):
         values = getattr(self, name)
@@ -199,7 +207,8 @@ class Frontend:
 
 FRONTEND_COLUMNS = ("rf1_re", "rf1_im", "rf2_re", "rf2_im", "lo_re", "lo_im",
                     "yin_re", "yin_im", "yout_re", "yout_im")
-FRONTEND_FIGURES = ("offset1", "offset2", "mix1_offset", "mix2_offset", "frontend_points")
+FRONTEND_FIGURES = ("offset1", "offset2", "mix1_offset", "mix2_offset", "frontend_points",
+                    "rf1_noise_density", "rf2_noise_density")
 
 
 def frontend_from(results):
@@ -223,6 +232,7 @@ def frontend_from(results):
                  for polarity, (figures, _) in results.items()},
         mix_offsets={polarity: (figures["mix1_offset"], figures["mix2_offset"])
                      for polarity, (figures, _) in results.items()},
+        rf_noise=(results["straight"][0]["rf1_noise_density"], results["straight"][0]["rf2_noise_density"]),
     )
 
 
@@ -235,6 +245,8 @@ class Channel:
     residue: tuple
     ripple_freqs: np.ndarray
     ripple_path: tuple
+    baseband_freqs: np.ndarray
+    baseband_path: tuple
     noise_freqs: np.ndarray
     noise: dict
 
@@ -251,7 +263,7 @@ CHANNEL_FIGURES = ("lo_split", "ls1_gain", "ls2_gain", "filter1_gain", "filter2_
 NOISE_OUTPUTS = ("noise1", "noise2", "noisediff")
 
 
-def channel_from(figures, ripple, noise):
+def channel_from(figures, ripple, baseband, noise):
     spectra = {}
     freqs = None
     for extreme in ("plus", "minus"):
@@ -272,6 +284,8 @@ def channel_from(figures, ripple, noise):
         ripple_freqs=ripple["frequency"],
         ripple_path=(ripple["path1_re"] + 1j * ripple["path1_im"],
                      ripple["path2_re"] + 1j * ripple["path2_im"]),
+        baseband_freqs=baseband["frequency"],
+        baseband_path=(baseband["path1_mag"], baseband["path2_mag"]),
         noise_freqs=freqs,
         noise=spectra,
     )
@@ -431,8 +445,9 @@ def _measure(work, header, netlist, readings, band, pool):
     def frontend_run(polarity):
         folder = os.path.join(work, f"frontend_{polarity}")
         figures = run_deck(folder, "model_frontend.sp", header, netlist,
-                           {"rtx": calibration.R_CAL, "polarity": POLARITIES[polarity],
+                           {"rtx": calibration.R_CAL, "polarity": POLARITIES[polarity], "freq": FREQ, "freq_stop": FREQ + 1e5,
                             "points": points, "fstart": start, "fstop": stop}, FRONTEND_FIGURES)
+        solver(folder)
         if int(figures["frontend_points"]) != points:
             raise ModelError(f"{folder}: {figures['frontend_points']:g} of {points} frequencies")
         return figures, read_table(os.path.join(folder, "frontend.txt"), FRONTEND_COLUMNS)
@@ -456,13 +471,12 @@ def _measure(work, header, netlist, readings, band, pool):
             raise ModelError(f"{folder}: LO split {figures['lo_split']:g} V, {lo_static:g} V was set")
         ripple = read_table(os.path.join(folder, "ripple_path.txt"),
                             ("path1_re", "path1_im", "path2_re", "path2_im"))
+        baseband = read_table(os.path.join(folder, "baseband_path.txt"), ("path1_mag", "path2_mag"))
         noise = {f"{output}_{extreme}": read_table(os.path.join(folder, f"{output}_{extreme}.txt"),
                                                    ("onoise_spectrum",))
                  for output in NOISE_OUTPUTS for extreme in ("plus", "minus")}
-        log = open(os.path.join(folder, "run.log")).read()
-        if "KLU" in log or "SPARSE" not in log:
-            raise ModelError(f"{folder}: the noise runs must use the Sparse solver")
-        return channel_from(figures, ripple, noise)
+        solver(folder)
+        return channel_from(figures, ripple, baseband, noise)
 
     def multiplier_run(drive, polarity):
         folder = os.path.join(work, f"multiplier_{drive.freq / 1e6:g}mhz_{drive.label}_{polarity}")
@@ -540,8 +554,33 @@ def on_grid(freqs, spectrum, fine):
     return np.exp(np.interp(np.log(fine), np.log(freqs), np.log(np.maximum(spectrum, 1e-300))))
 
 
+def output_spectra(point, rtx, fine):
+    """Output noise spectra of both channels and their cross-spectrum, per LO extreme.
+
+    The channel deck gives the noise of the multipliers, level shifters,
+    filters and reference with the LO held static.  Converter noise near the
+    excitation frequency is mixed down by the LO, so it reaches the output as
+    2 (G |l|)^2 S_rf through the filter's baseband response.  The two
+    converters' noise is taken as independent.
+    """
+    channel, frontend = point.channel, point.frontend
+    _, vout = resonator(FREQ, rtx, reactance(FREQ), frontend.at("y_in", FREQ), frontend.at("y_out", FREQ))
+    lo = abs(frontend.lo(FREQ) * vout)
+    law = point.law(FREQ)
+    mixed = []
+    for k in (0, 1):
+        response = on_grid(channel.baseband_freqs, channel.baseband_path[k] ** 2, fine)
+        mixed.append(2 * (law.gain(k, lo) * lo) ** 2 * frontend.rf_noise[k] ** 2 * response)
+    spectra = {}
+    for extreme in ("plus", "minus"):
+        s1, s2, sd = (on_grid(channel.noise_freqs, channel.noise[(output, extreme)], fine)
+                      for output in NOISE_OUTPUTS)
+        spectra[extreme] = (s1 + mixed[0], s2 + mixed[1], (s1 + s2 - sd) / 2)
+    return spectra
+
+
 def reading_sigma(point, rtx=calibration.R_CAL):
-    """Noise-limited reading sigma in ohm, an estimate from static-LO .noise.
+    """Noise-limited reading sigma in ohm, an estimate from .noise.
 
     Each reading is half the difference of two polarity outputs taken
     POLARITY_GAP apart, which weights the output noise by sin^2(pi f gap).
@@ -550,15 +589,11 @@ def reading_sigma(point, rtx=calibration.R_CAL):
     are averaged.  The offsets held from calibration are taken as averaged
     there, so they add no noise.
     """
-    channel = point.channel
     signal = signals(point, FREQ, rtx, reactance(FREQ))
     v1, v2 = signal["vdc1"], signal["vdc2"]
-    fine, weight = reading_weight(channel.noise_freqs)
+    fine, weight = reading_weight(point.channel.noise_freqs)
     variance = 0.0
-    for extreme in ("plus", "minus"):
-        s1, s2, sd = (on_grid(channel.noise_freqs, channel.noise[(output, extreme)], fine)
-                      for output in NOISE_OUTPUTS)
-        cross = (s1 + s2 - sd) / 2
+    for s1, s2, cross in output_spectra(point, rtx, fine).values():
         relative = s1 / v1 ** 2 + s2 / v2 ** 2 - 2 * cross / (v1 * v2)
         variance += np.trapezoid(relative * weight, fine) / 2
     if not variance > 0:
@@ -566,13 +601,9 @@ def reading_sigma(point, rtx=calibration.R_CAL):
     return (1 + rtx / R_LOAD) * R_LOAD * math.sqrt(variance)
 
 
-def channel_noise_uv(point):
+def channel_noise_uv(point, rtx=calibration.R_CAL):
     """Output noise of each channel in uV rms, reading-weighted, both extremes averaged."""
-    channel = point.channel
-    fine, weight = reading_weight(channel.noise_freqs)
-    values = []
-    for output in ("noise1", "noise2"):
-        power = sum(np.trapezoid(on_grid(channel.noise_freqs, channel.noise[(output, extreme)], fine)
-                                 * weight, fine) for extreme in ("plus", "minus")) / 2
-        values.append(1e6 * math.sqrt(power))
-    return values
+    fine, weight = reading_weight(point.channel.noise_freqs)
+    spectra = list(output_spectra(point, rtx, fine).values())
+    return [1e6 * math.sqrt(sum(np.trapezoid(extreme[k] * weight, fine) for extreme in spectra) / 2)
+            for k in (0, 1)]

@@ -1,4 +1,4 @@
-BAMIR model block run, channel gains, step, 2f transfer and noise at a static LO
+BAMIR model block run, channel gains, step, filter transfer and noise at a static LO
 * ============================================================================
 * model_channel.sp  level shifter, filter and noise with the LO held static
 * ============================================================================
@@ -10,15 +10,14 @@ BAMIR model block run, channel gains, step, 2f transfer and noise at a static LO
 .option method=trap reltol=1e-4
 
 * ---------------------------------------------------------------- readout
-* The blocks are wired as in bamir_top, with a source in series with each
-* multiplier input and each filter input. The LO sources hold the quads at
-* one static state, the rf sources carry the AC drive to the gates behind
-* the converters' own output impedance, and the filter sources the step.
+* The reference, core and filters are wired as in bamir_top, and sources
+* take the converters' place. The LO sources hold the quads at one static
+* state, the rf sources carry the AC drive, and the sources between the level
+* shifters and the MFB networks carry the step. The converters are left out
+* because their noise reaches the output only after mixing, which the
+* frontend deck takes at the excitation frequency.
 Vdd       vdd 0 {vdd}
 Xref      vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref                             bamir_ref
-Xs2d_in   vdd 0 vin  rf1p_c rf1n_c lo1p lo1n pol pol_n vbp vcm_lo vcm_hi   bamir_s2d
-Xs2d_out  vdd 0 vout rf2p_c rf2n_c lop_c lon_c pol pol_n vbp vcm_lo vcm_hi bamir_s2d
-Xdummy    vdd 0 lo1p lo1n vbn                                             bamir_lo_dummy
 Xcore     vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
 +         ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
 +         fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n                         bamir_core
@@ -26,25 +25,18 @@ Xmfb1     0 mfb1p mfb1n sum1p sum1n fb1p fb1n vdc1p vdc1n                 bamir_
 Xmfb2     0 mfb2p mfb2n sum2p sum2n fb2p fb2n vdc2p vdc2n                 bamir_mfb
 
 * ---------------------------------------------------------------- static LO, rf drive and step
-* A step at the multiplier gates would charge the converters' coupling
-* capacitors, whose 1 Mohm bias gives a microsecond tail, so the step enters
-* at the filter input.
-Vlop      lop    lop_c  dc {lo_static/2}
-Vlon      lon    lon_c  dc {-lo_static/2}
-Vrf1p     rf1p   rf1p_c dc 0 ac 0
-Vrf1n     rf1n   rf1n_c dc 0 ac 0
-Vrf2p     rf2p   rf2p_c dc 0 ac 0
-Vrf2n     rf2n   rf2n_c dc 0 ac 0
+Vlop      lop    vcm_hi dc {lo_static/2}
+Vlon      lon    vcm_hi dc {-lo_static/2}
+Vrf1p     rf1p   vcm_lo dc 0 ac 0
+Vrf1n     rf1n   vcm_lo dc 0 ac 0
+Vrf2p     rf2p   vcm_lo dc 0 ac 0
+Vrf2n     rf2n   vcm_lo dc 0 ac 0
 Vstep1p   mfb1p  ls1p   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {step/2})
 Vstep1n   mfb1n  ls1n   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {-step/2})
 Vstep2p   mfb2p  ls2p   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {step/2})
 Vstep2n   mfb2n  ls2n   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {-step/2})
 
-* ---------------------------------------------------------------- terminations and loads
-Rin       vin    0     50
-Rout      vout   0     50
-Vpol      pol    0     {vdd}
-Vpoln     pol_n  0     0
+* ---------------------------------------------------------------- loads
 Cl1p      vdc1p  0     10p
 Cl1n      vdc1n  0     10p
 Cl2p      vdc2p  0     10p
@@ -103,6 +95,13 @@ let path1_im = imag(path1)
 let path2_re = real(path2)
 let path2_im = imag(path2)
 wrdata ripple_path.txt path1_re path1_im path2_re path2_im
+
+ac dec 20 100 100meg
+let path1 = (v(vdc1p) - v(vdc1n))/(v(xcore.mix1p) - v(xcore.mix1n))
+let path2 = (v(vdc2p) - v(vdc2n))/(v(xcore.mix2p) - v(xcore.mix2n))
+let path1_mag = mag(path1)
+let path2_mag = mag(path2)
+wrdata baseband_path.txt path1_mag path2_mag
 
 alter @Vrf1p[acmag] = 0
 alter @Vrf1n[acmag] = 0

@@ -62,6 +62,18 @@ let yout_im = imag(yout)
 wrdata frontend.txt rf1_re rf1_im rf2_re rf2_im lo_re lo_im yin_re yin_im yout_re yout_im
 let points_run = length(frequency)
 echo "frontend_points = $&points_run"
+
+* ---------------------------------------------------------------- rf noise
+* Only noise near the excitation frequency reaches the filter output, after
+* mixing, so each converter's rf output noise is taken there.
+noise v(x1.xtop.rf1p,x1.xtop.rf1n) v.x1.vsrc lin 2 $&freq $&freq_stop
+setplot previous
+let density = onoise_spectrum[0]
+echo "rf1_noise_density = $&density"
+noise v(x1.xtop.rf2p,x1.xtop.rf2n) v.x1.vsrc lin 2 $&freq $&freq_stop
+setplot previous
+let density = onoise_spectrum[0]
+echo "rf2_noise_density = $&density"
 quit 0
 .endc
 .end

@@ -323,3 +323,33 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
 6.9 Lopsided coupling between tails and outputs
    The first bus order gave 35 fF from tail_a to mixn against 6 fF from
    tail_b to mixp. The order mixp, tail_a, tail_b, mixn balances the halves.
+
+7 Model
+=======
+
+7.1 Step residue of 0.75% from the coupling capacitors
+   The first channel deck stepped the multiplier rf gates through sources in
+   series with the converter outputs. The gate charge moved the coupling
+   capacitor nodes, whose 1 Mohm bias then decayed over about 2 us, so the
+   residue at 3 us read 0.75% where the settle testbench gives 0.002%. The
+   step now enters at the filter input, between the level shifter and the
+   MFB network, and the residue reads -0.0008% at tt.
+
+7.2 Noise spectra written from the wrong plot
+   The channel deck picked each noise spectrum by plot name. The numbering
+   of ngspice's noise plots depends on the analyses run before them, so the
+   names were off by one and no spectrum was written. Each spectrum is now
+   taken with ``setplot previous`` right after its noise run, and a missing
+   file stops the model.
+
+7.3 Reading weight aliased on the noise grid
+   The weight sin^2(pi f 3 us) of a polarity half-difference swings every
+   333 kHz, faster than the 20 points a decade of the noise runs above
+   3 MHz. Integrated on that grid, a flat test spectrum came out 7% high.
+   The spectra are now interpolated onto a grid of 100 points per swing
+   before the weight is applied.
+
+7.4 Fourier window one sample short
+   The multiplier record was cut by comparing float times, which dropped the
+   first sample of the window. A 0.1 V test sine then read 0.0701 V. The
+   window is now taken by sample count on the fixed step.

@@ -14,7 +14,7 @@ BAND = np.array([5e6, 120e6])
 
 # ---------------------------------------------------------------- ideal blocks
 def ideal_point(freqs=(model.FREQ,), gain1=1.0, gain2=1.0, phase_deg=0.0, c_in=0.0,
-                offsets=((0.010, -0.020), (-0.004, 0.030))):
+                offsets=((0.010, -0.020), (-0.004, 0.030)), rf_noise=(0.0, 0.0)):
     """Converters of unit gain, equal multipliers and a filter gain of 2."""
     ones = np.ones(2, dtype=complex)
     y_out = 1j * 2 * math.pi * BAND * c_in
@@ -23,12 +23,13 @@ def ideal_point(freqs=(model.FREQ,), gain1=1.0, gain2=1.0, phase_deg=0.0, c_in=0
         y_in=np.zeros(2, dtype=complex), y_out=y_out,
         offsets={"straight": {"vdc1": offsets[0][0], "vdc2": offsets[0][1]},
                  "reversed": {"vdc1": offsets[1][0], "vdc2": offsets[1][1]}},
-        mix_offsets={"straight": (0.0, 0.0), "reversed": (0.0, 0.0)})
+        mix_offsets={"straight": (0.0, 0.0), "reversed": (0.0, 0.0)}, rf_noise=rf_noise)
     noise_freqs = np.logspace(2, 8, 61)
     flat = np.full(61, 1e-16)
     channel = model.Channel(
         dc_gain=(2.0, 2.0), ls_gain=(0.8, 0.8), filter_gain=(2.5, 2.5), residue=(0.0, 0.0),
         ripple_freqs=np.array([10e6, 240e6]), ripple_path=(np.zeros(2, complex), np.zeros(2, complex)),
+        baseband_freqs=np.array([100.0, 1e8]), baseband_path=(np.full(2, 2.0), np.full(2, 2.0)),
         noise_freqs=noise_freqs,
         noise={(output, extreme): flat for output in ("noise1", "noise2")
                for extreme in ("plus", "minus")} | {("noisediff", e): 2 * flat for e in ("plus", "minus")})
@@ -190,6 +191,19 @@ def test_correlated_noise_cancels():
     # fully correlated equal noise leaves (1/V1 - 1/V2)^2 of it
     relative = 1e-16 * (1e8 / 2) * (1 / signal["vdc1"] - 1 / signal["vdc2"]) ** 2
     assert model.reading_sigma(point) == pytest.approx(1.4 * 50 * math.sqrt(relative), rel=0.01)
+
+
+def test_mixed_converter_noise_known_answer():
+    # Only converter noise: e = 10 nV/rtHz at the rf outputs is mixed down as
+    # 2 (G |l|)^2 e^2 and passed at the filter's gain of 2, on both channels
+    point = ideal_point(rf_noise=(10e-9, 10e-9))
+    for key in point.channel.noise:
+        point.channel.noise[key] = np.full(61, 1e-300)
+    lo = abs(model.resonator(model.FREQ, 20.0, model.reactance(model.FREQ))[1])
+    density = 2 * (10.0 * lo) ** 2 * 1e-16 * 4
+    noise1, noise2 = model.channel_noise_uv(point)
+    assert noise1 == pytest.approx(1e6 * math.sqrt(density * 1e8 / 2), rel=0.01)
+    assert noise2 == pytest.approx(noise1, rel=1e-9)
 
 
 # ---------------------------------------------------------------- block results
