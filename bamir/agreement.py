@@ -7,7 +7,7 @@ import os
 import sys
 
 from bamir import calibration, model, readout
-from bamir.model_bench import READINGS_OHM, environment, measure_pair, show
+from bamir.model_bench import READINGS_OHM, measure_pair, run_command, show
 
 
 def transistor_readings(work, header, netlist):
@@ -34,21 +34,15 @@ def difference_pct(model_reading, transistor_reading):
 
 def main(argv=None):
     argparse.ArgumentParser(prog="python3 -m bamir.agreement").parse_args(argv)
-    try:
-        header, netlist, work = environment()
-    except (KeyError, OSError) as error:
-        print(f"agreement: bench environment incomplete: {error}", file=sys.stderr)
-        return 2
+    return run_command("agreement", compare)
 
-    try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            transistor = pool.submit(transistor_readings, work, header, netlist)
-            cal, corner = measure_pair(os.path.join(work, "model"), header, netlist, READINGS_OHM)
-            transistor_gain, transistor_outcome = transistor.result()
-        model_gain, model_outcome = model.read(cal, corner, READINGS_OHM)
-    except (readout.BenchError, calibration.CalibrationError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
-        return 1
+
+def compare(header, netlist, work):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        transistor = pool.submit(transistor_readings, work, header, netlist)
+        cal, corner = measure_pair(os.path.join(work, "model"), header, netlist, READINGS_OHM)
+        transistor_gain, transistor_outcome = transistor.result()
+    model_gain, model_outcome = model.read(cal, corner, READINGS_OHM)
 
     show("transistor_gain_coefficient", transistor_gain)
     show("model_gain_coefficient", model_gain)

@@ -49,6 +49,14 @@ class CurveError(ValueError):
 
 
 # ---------------------------------------------------------------- reading
+
+def legend_handles(styles):
+    """One colour a corner, then one black line style a curve."""
+    handles = [matplotlib.lines.Line2D([], [], color=COLORS[corner], linewidth=1, label=corner)
+               for corner in CORNERS]
+    return handles + [matplotlib.lines.Line2D([], [], color="black", linestyle=style, linewidth=1, label=label)
+                      for label, style in styles.items()]
+
 def run_folder(root, bench, run):
     path = os.path.join(root, bench, "spec", bench, run)
     if not os.path.isdir(path):
@@ -159,11 +167,7 @@ def plot_loops(loops, path):
                         family="monospace", fontsize=FONT_SIZE - 1, va="top")
 
     # legend
-    handles = [matplotlib.lines.Line2D([], [], color=COLORS[corner], linewidth=1, label=corner)
-               for corner in CORNERS]
-    handles += [matplotlib.lines.Line2D([], [], color="black", linestyle=LOAD_STYLES[load],
-                                        linewidth=1, label=f"{load[:-1]} pF")
-                for load in LOADS]
+    handles = legend_handles({f"{load[:-1]} pF": LOAD_STYLES[load] for load in LOADS})
     axes[0, 1].legend(handles=handles, loc="upper right", fontsize=FONT_SIZE - 1)
 
     figure.tight_layout()
@@ -237,11 +241,7 @@ def plot_settling(runs, path):
                     family="monospace", fontsize=FONT_SIZE - 1, va="top")
 
     # legend
-    handles = [matplotlib.lines.Line2D([], [], color=COLORS[corner], linewidth=1, label=corner)
-               for corner in CORNERS]
-    handles += [matplotlib.lines.Line2D([], [], color="black", linestyle=OUTPUT_STYLES[key],
-                                        linewidth=1, label=key)
-                for key in OUTPUTS]
+    handles = legend_handles({key: OUTPUT_STYLES[key] for key in OUTPUTS})
     value_axis.legend(handles=handles, loc="lower right", fontsize=FONT_SIZE - 1, ncol=2)
 
     figure.tight_layout()

@@ -18,21 +18,38 @@ NOTE = ("note: noise figures are estimates from .noise with the LO held at each 
         "because the multiplier is time-varying")
 
 
-def environment():
-    header = open(os.environ["SIGNOFF_HEADER"]).read()
-    return header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+def run_command(name, body):
+    """A command testbench: its environment, then body(header, netlist, work)."""
+    try:
+        header = open(os.environ["SIGNOFF_HEADER"]).read()
+        netlist, work = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    except (KeyError, OSError) as error:
+        print(f"{name}: bench environment incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        return body(header, netlist, work)
+    except (BenchError, calibration.CalibrationError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+
+def measure_points(work, netlist, points):
+    """Block parameters at each named point {name: (header, readings, band)}."""
+    # The points wait on their own threads, so the simulations get every worker.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=model.WORKERS) as runs, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=len(points)) as waits:
+        futures = {name: waits.submit(model.measure_point, os.path.join(work, name), header, netlist,
+                                      readings, band, runs)
+                   for name, (header, readings, band) in points.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def measure_pair(work, header, netlist, readings, band=()):
     """Block parameters at the calibration point and at the corner."""
-    # The points wait on their own threads, so the simulations get every worker.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=model.WORKERS) as runs, \
-            concurrent.futures.ThreadPoolExecutor(max_workers=2) as points:
-        cal = points.submit(model.measure_point, os.path.join(work, "cal"),
-                            header_at(header, CAL_TEMP, CAL_VDD), netlist, (calibration.R_CAL,), (), runs)
-        corner = points.submit(model.measure_point, os.path.join(work, "corner"), header, netlist,
-                               readings, band, runs)
-        return cal.result(), corner.result()
+    points = measure_points(work, netlist, {
+        "cal": (header_at(header, CAL_TEMP, CAL_VDD), (calibration.R_CAL,), ()),
+        "corner": (header, readings, band)})
+    return points["cal"], points["corner"]
 
 
 def show(name, value):
@@ -87,14 +104,14 @@ def print_readings(cal, corner):
     show("phase_drift_deg", phase - phase_cal)
 
 
-def print_band(cal, corner):
+def print_band(cal, corner, prefix="band"):
     errors = []
     for freq in BAND_HZ:
         _, outcome = model.read(cal, corner, READINGS_OHM, freq=freq)
         for rtx in READINGS_OHM:
-            show(f"band_{freq / 1e6:g}mhz_{rtx:g}_ohm_error_pct", outcome[rtx]["error_pct"])
+            show(f"{prefix}_{freq / 1e6:g}mhz_{rtx:g}_ohm_error_pct", outcome[rtx]["error_pct"])
             errors.append(outcome[rtx]["error_pct"])
-    show("band_error_pct", abs(calibration.worst(errors)))
+    show("band_error_pct" if prefix == "band" else f"{prefix}_band_error_pct", abs(calibration.worst(errors)))
 
 
 def print_noise(corner):
@@ -127,13 +144,7 @@ def print_band_attempts(cal, corner):
                 ("phase_trim", cal, phase_trimmed(corner)),
                 ("phase_trim_no_load", unloaded(cal), unloaded(phase_trimmed(corner))))
     for name, cal_point, point in attempts:
-        errors = []
-        for freq in BAND_HZ:
-            _, outcome = model.read(cal_point, point, READINGS_OHM, freq=freq)
-            for rtx in READINGS_OHM:
-                show(f"{name}_{freq / 1e6:g}mhz_{rtx:g}_ohm_error_pct", outcome[rtx]["error_pct"])
-                errors.append(outcome[rtx]["error_pct"])
-        show(f"{name}_band_error_pct", abs(calibration.worst(errors)))
+        print_band(cal_point, point, prefix=name)
 
 
 # ---------------------------------------------------------------- command
@@ -142,12 +153,8 @@ def main(argv=None):
     parser.add_argument("--band-attempts", action="store_true",
                         help="print band_error as built and with two of its causes removed")
     args = parser.parse_args(argv)
-    try:
-        header, netlist, work = environment()
-    except (KeyError, OSError) as error:
-        print(f"model: bench environment incomplete: {error}", file=sys.stderr)
-        return 2
-    try:
+
+    def body(header, netlist, work):
         cal, corner = measure_pair(work, header, netlist, READINGS_OHM, BAND_HZ)
         if args.band_attempts:
             print_band_attempts(cal, corner)
@@ -156,10 +163,9 @@ def main(argv=None):
         print_readings(cal, corner)
         print_band(cal, corner)
         print_noise(corner)
-    except (BenchError, calibration.CalibrationError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+
+    return run_command("model", body)
 
 
 if __name__ == "__main__":

@@ -64,7 +64,8 @@ stands in signoff/pending.
      - moderate
      - The model takes block runs at the corner and at the calibration point,
        through bamir/calibration.py.
-     - Open: model_agreement, with the model.
+     - Done: model_agreement, from the agreement testbench of CI (section
+       4.10).
    * - DR7
      - Follower gain targets ignored body effect.
      - moderate
@@ -84,15 +85,17 @@ stands in signoff/pending.
      - serious
      - Allocation signed at 2 sigma, phase drift after calibration at most
        0.5 degree, 2.3% in all.
-     - The gains testbench prints the rf path phase difference per corner,
-       and ``make phase`` the effective phase (section 4.4). Open: the
-       model's phase print, with the model.
+     - Done: the gains testbench prints the rf path phase difference per
+       corner, ``make phase`` the effective phase (section 4.4), and the
+       model testbench of CI the effective phase at the calibration point
+       and at the corner and its drift (section 4.10).
    * - DR10
      - band_error is out of reach at 10 and 50 MHz (cos(phi) 0.04, 2f ripple,
        converter input capacitance).
      - moderate
      - The model includes the converter's input admittance and the 2f residue.
-     - Open: model.band_error_pct, with the model.
+     - Done: model.band_error_pct is printed by the model testbench of CI,
+       and ``make band-attempts`` records three attempts (section 4.10).
    * - DR11
      - A start-up row compared with the bench's own operating point passes a
        dead reference.
@@ -752,3 +755,84 @@ from 0.0660% to 0.0642% of reading. The integration method matters more
 than the tolerance. Gear integration at the same 0.5 ns step read an ideal
 readout 1.2% high (BAMIR design failures, section 5.4), so the testbenches
 use the trapezoidal method.
+
+4.10 Model
+----------
+
+The model testbench and the agreement testbench run in CI through the
+extracted core, and their figures are given in the following table (CI run
+recorded in the README, section 4). The effective phase is the model's
+reading at X0 + 10 and X0 - 10 ohm, as in ``make phase``, at the
+calibration point and at the corner, so the drift is what the held
+calibration sees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase at calibration
+     - Phase at the corner
+     - Drift
+     - Model error, 10 and 30 ohm
+     - Agreement with the transistors
+     - band_error
+   * - tt
+     - -0.40 deg
+     - -0.40 deg
+     - 0.00 deg
+     - 0.053%
+     - not run (the row names slow_cold and fast_hot)
+     - 57%
+   * - slow_cold
+     -
+     -
+     -
+     -
+     - 0.060%
+     -
+   * - fast_hot
+     -
+     -
+     -
+     -
+     - 0.014%
+     -
+
+The model's effective phase agrees with ``make phase`` (section 4.4) within
+0.01 degree at tt. ``make band-attempts`` evaluates band_error as built, with
+the multiplier phase trimmed to the converters' rf-to-LO angle at each
+frequency, and with that trim and the converters' input admittance removed.
+The figures are in the datasheet, section 7.
+
+4.11 Isolation-resistor fault
+-----------------------------
+
+The planted fault tests/faults/mfb_short_riso.patch draws both Riso
+resistors of bamir_mfb 0.75 um long instead of 7.5 um, about 100 ohm
+instead of 1 kohm. It is a [[fault]] of signoff/bamir.toml that must fail
+ota_pm_differential. ``make model-fault`` runs the model at tt on the clean
+tree and on a patched copy, and the ota testbench was run once on a patched
+copy (``signoff sim signoff/bamir.toml ota --corner tt``). The figures are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - Clean
+     - With the fault
+   * - ota_pm_differential at 20 pF
+     - 88.1 deg
+     - 51.9 deg
+   * - ota_pm_common_mode at 20 pF
+     - 64.9 deg
+     - 42.0 deg
+   * - Model: filter attenuation at 2f (60 MHz), atten1_2f_db
+     - 83.5 dB
+     - 76.4 dB
+   * - Model: noise_sigma
+     - 0.141 ohm
+     - 0.144 ohm
+
+The model's reading error at 30 MHz does not move (0.053% in both), because
+the 2f ripple stays far below the reading there.

@@ -238,3 +238,20 @@ def test_missing_table_refused(tmp_path):
 def test_missing_or_garbled_figure_refused(text):
     with pytest.raises(model.ModelError):
         model.parse_figures(text, ("ls1_gain", "ls2_gain"), "channel")
+
+
+# ---------------------------------------------------------------- testbench arithmetic
+def test_difference_sign_and_size():
+    from bamir import agreement
+    assert agreement.difference_pct(10.1, 10.0) == pytest.approx(1.0)
+    assert agreement.difference_pct(9.9, 10.0) == pytest.approx(-1.0)
+
+
+def test_phase_trim_removes_band_phase_error():
+    from bamir import model_bench
+    cal = ideal_point()
+    point = ideal_point(freqs=(model.FREQ, 10e6), phase_deg=0.5)
+    assert abs(reading(cal, point, 10.0, 10e6) - 10.0) > 1.0
+    trimmed = model_bench.phase_trimmed(point)
+    assert reading(cal, trimmed, 10.0, 10e6) == pytest.approx(10.0, abs=1e-9)
+    assert trimmed.law(model.FREQ).phase == point.law(model.FREQ).phase

@@ -1,0 +1,524 @@
+=====================================
+BAMIR impedance readout, datasheet
+=====================================
+
+1 Description
+=============
+
+BAMIR is the impedance-readout front end of a wound-monitoring patch chip on
+IHP SG13G2, built from sg13_hv MOS, rppd and rhigh resistors and cap_cmim
+capacitors. It runs from a 3.0 to 3.6 V supply over -20 to 85 C and reads
+the real part of a TX coil's impedance from the voltages at both ends of its
+series resonator. Channel 1 multiplies Vin, the drive node after the 50 ohm
+source, by Vout, the voltage across R_L = 50 ohm. Channel 2 squares Vout.
+Each channel ends in a fully differential second-order Butterworth low-pass
+filter at 1 MHz, and the reading is
+
+    Re(Z_TX) = (k VDC1/VDC2 - 1) R_L
+
+with a gain coefficient k from a calibration at 20 ohm. Because the reading
+is a ratio, every error common to both channels cancels.
+
+Both multipliers take their LO from the Vout converter, so the
+amplitude-dependent conversion factor of their weak-inversion quads is common
+and cancels. The LO polarity is reversed by the pins pol and pol_n, and a
+reading is half the difference of the two polarities, so every static offset
+and its drift after calibration cancels to first order. Every bias comes from
+a constant-gm reference, so gains depend on resistor ratios. The filter OTA
+is a two-stage Miller OTA with continuous-time CMFB and on-chip capacitors,
+and each output pin is fed through a 1 kohm isolation resistor (Riso) so that
+an on-chip load of 1 to 20 pF does not set its second pole.
+
+The block diagram is shown below. The two multipliers, level shifters and
+OTAs are one drawn cell, bamir_core. The reference, the converters, the LO
+dummy load and the MFB networks are schematic.
+
+::
+
+    50 ohm        L_TX  C_TX  R_TX
+    source --+-- vin --UUU---||---/\/\--+-- vout
+             |                          |
+             |                         R_L 50 ohm
+        bamir_s2d (in)             bamir_s2d (out) <-- pol, pol_n
+      rf |    lo -> dummy           rf |    lo
+         |                             |     +-----------------+
+    +----|-----------------------------|-----|-----------------|---+
+    |  bamir_mixer <-- lo -------------|-----+                 |   |
+    |    |  rf = vin, lo = vout    bamir_mixer <-- lo ---------+   |
+    |  bamir_ls                      bamir_ls                      |
+    |  bamir_ota        bamir_core   bamir_ota                     |
+    +----|-----------------------------|---------------------------+
+      bamir_mfb -> Riso             bamir_mfb -> Riso
+      vdc1p, vdc1n                  vdc2p, vdc2n
+
+    bamir_ref -> vbn, vbp, vcm_lo, vcm_hi, vcm_ref to every block
+
+2 Pins
+======
+
+The pins of bamir_top are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - vin
+     - input
+     - drive node after the 50 ohm source, AC-coupled inside
+   * - vout
+     - input
+     - node across R_L, AC-coupled inside
+   * - pol, pol_n
+     - input
+     - LO polarity, complementary levels of 0 and vdd, pol high is straight
+   * - vdc1p, vdc1n
+     - output
+     - channel 1 filter output through Riso
+   * - vdc2p, vdc2n
+     - output
+     - channel 2 filter output through Riso
+
+BAMIR has no logic. The calibration coefficients of section 6 are held by
+the system that reads the outputs.
+
+3 Operating conditions
+======================
+
+The conditions under which section 4 holds are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - Vin amplitude (peak)
+     -
+     - 100 mV
+     -
+   * - Excitation frequency (rows of section 4)
+     -
+     - 30 MHz
+     -
+   * - Source resistance and R_L
+     -
+     - 50 ohm
+     -
+   * - Load on each output pin
+     - 1 pF
+     - 10 pF
+     - 20 pF
+   * - Time from excitation start to reading
+     - 3 us
+     -
+     -
+
+The resonator of the testbenches is an ideal 3 uH L_TX with its loss lumped
+into R_TX, C_TX = 9.4 pF (X = 1.1 ohm at 30 MHz), and R_TX from 5 to 50 ohm.
+Process corners are tt (27 C, 3.3 V), slow_cold (ss, -20 C, 3.0 V, wcs
+passives) and fast_hot (ff, 85 C, 3.6 V, bcs passives).
+
+4 Electrical characteristics
+============================
+
+Every row of both sign-off configurations is given in the following table,
+with its limit and its worst figure over the row's corners. Rows name tt,
+slow_cold and fast_hot unless the row is restricted, and error_mismatch
+covers five fixed-seed mismatch samples at slow_cold and fast_hot each. The
+view is extracted (the drawn core from its extracted, finger-merged netlist,
+the other blocks as schematic transistors) or model. Errors are in percent
+of reading, after the calibration of section 6 at 27 C and 3.3 V, held at
+the corner. The figures come from the CI run recorded in section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 16 20 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - View
+   * - function_typical, uncalibrated error at 20 ohm
+     - <= 10%
+     - 0.41%
+     - tt
+     - extracted
+   * - function_corners
+     - <= 10%
+     - 0.51%
+     - fast_hot
+     - extracted
+   * - error_typical, 10 and 30 ohm
+     - <= 1.5%
+     - 0.066%
+     - tt
+     - extracted
+   * - error_corners
+     - <= 3%
+     - 0.18%
+     - fast_hot
+     - extracted
+   * - error_mismatch
+     - <= 3%
+     - 0.46%
+     - slow_cold, sample 3
+     - extracted
+   * - error_fast_hot_low_supply, fast_hot at 3.0 V
+     - <= 3%
+     - 0.19%
+     - fast_hot, 3.0 V
+     - extracted
+   * - settling at 3 us
+     - <= 0.1%
+     - 0.0031%
+     - fast_hot
+     - extracted
+   * - output_common_mode, 10 to 50 MHz
+     - <= 50 mV
+     - 5.8 mV
+     - fast_hot, 30 MHz
+     - extracted
+   * - ota_pm_differential, 1 and 20 pF
+     - >= 55 deg
+     - 76.8 deg
+     - fast_hot, 1 pF
+     - extracted
+   * - ota_pm_common_mode, 1 and 20 pF
+     - >= 50 deg
+     - 64.3 deg
+     - fast_hot, 20 pF
+     - extracted
+   * - ota_pm_differential_between_loads, 2, 5 and 10 pF
+     - >= 55 deg
+     - 74.8 deg
+     - fast_hot, 2 pF
+     - extracted
+   * - ota_pm_common_mode_between_loads, 2, 5 and 10 pF
+     - >= 50 deg
+     - 61.0 deg
+     - fast_hot, 10 pF
+     - extracted
+   * - reference_startup, 1 us and 1 ms ramps
+     - 95 to 105%
+     - 99.998%
+     - tt, 1 us
+     - extracted
+   * - supply_current
+     - <= 3.8 mA
+     - 2.33 mA
+     - tt
+     - extracted
+   * - model_agreement, 10 and 30 ohm
+     - <= 1%
+     - 0.060%
+     - slow_cold
+     - model and extracted
+   * - band_error, 10 and 50 MHz (stretch)
+     - <= 5%
+     - 153%, unmet
+     - slow_cold, 50 MHz
+     - model
+   * - noise_sigma, 20 ohm (stretch, estimate)
+     - <= 0.1 ohm
+     - 0.14 ohm, unmet
+     - tt
+     - model
+   * - bamir_core: ota_pm_differential, 1 and 20 pF
+     - >= 55 deg
+     - 76.8 deg
+     - fast_hot, 1 pF
+     - extracted
+
+The two between-loads rows and error_fast_hot_low_supply are the design's
+own. The between-loads rows hold the loads between the locked 1 and 20 pF,
+where Riso puts the lowest margin, and the low-supply row holds the crossing
+of the ff process, 85 C and 3.0 V.
+
+The model prints its block parameters at each corner, which are given in
+the following table (model testbench of the same CI run, 20 ohm at 30 MHz).
+Gains are per converter output, single-ended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Converter rf gain (Vin)
+     - 0.669
+     -
+     -
+   * - Converter LO gain
+     - 0.552
+     -
+     -
+   * - Converter input capacitance on Vout
+     - 0.094 pF
+     -
+     -
+   * - Multiplier conversion gain (1/V)
+     - 12.1
+     -
+     -
+   * - Level shifter gain
+     - 0.825
+     -
+     -
+   * - Filter DC gain
+     - 2.165
+     -
+     -
+   * - Filter attenuation at 2f
+     - 83.5 dB
+     -
+     -
+   * - Effective phase at calibration
+     - -0.40 deg
+     -
+     -
+   * - Effective phase at the corner
+     - -0.40 deg
+     -
+     -
+   * - Model reading error, 10 and 30 ohm
+     - 0.053%
+     -
+     -
+   * - Output noise per channel (estimate)
+     - 268 uV
+     -
+     -
+
+5 Typical performance curves
+============================
+
+Each curve below names the run that made it. The model curves come from
+``make model-records``, which takes the model's block runs at each corner
+and at the calibration point, and sweeps the model with the calibration
+held. The transistor curves come from ``make curves``.
+
+5.1 Reading and error against R_TX
+----------------------------------
+
+.. image:: model_resistance.png
+
+5.2 Error against excitation frequency
+--------------------------------------
+
+.. image:: model_frequency.png
+
+5.3 Error against the reactance of Z_TX
+---------------------------------------
+
+.. image:: model_reactance.png
+
+5.4 Error against temperature and supply
+----------------------------------------
+
+.. image:: model_drift.png
+
+5.5 Filter step and settling
+----------------------------
+
+.. image:: filter_settling.png
+
+5.6 OTA loop gain and margins
+-----------------------------
+
+.. image:: ota_loop.png
+
+5.7 Noise
+---------
+
+.. image:: model_noise.png
+
+6 Calibration
+=============
+
+A reading is taken in both LO polarities, each 3 us after its excitation
+starts. The calibration is made once, at 27 C and 3.3 V, on each part, and
+its coefficients are held across supply and temperature. It takes the
+following steps.
+
+1. With the excitation off, record each channel's differential output in
+   both polarities (pol high, then pol low). These are the offsets.
+2. With a known 20 ohm Re(Z_TX) at the excitation frequency, record both
+   outputs in both polarities.
+3. Form each channel's signal as half the difference of the two
+   polarities, less the same half-difference of the offsets:
+   V = ((on_straight - off_straight) - (on_reversed - off_reversed)) / 2.
+4. The gain coefficient is k = (1 + 20 ohm / R_L) / (V1/V2) at 20 ohm.
+
+Each later reading forms V1 and V2 in the same way, with the offsets held
+from step 1, and gives Re(Z_TX) = (k V1/V2 - 1) R_L. The coefficients held
+by the system are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - Coefficient
+     - Content
+   * - off_straight, off_reversed
+     - outputs of both channels with the excitation off, each polarity
+   * - k
+     - gain coefficient from the 20 ohm calibration
+   * - R_L
+     - the load resistor, 50 ohm
+
+The arithmetic is bamir/calibration.py, which both the transistor readout
+and the model use.
+
+7 Model
+=======
+
+bamir/model.py computes each channel's output from the converter gains,
+phases and input admittances, the multipliers' conversion gain at their rf
+and LO amplitudes, the multiplier's own phase between its rf and LO paths,
+the level-shifter and filter DC gains, the filter's step residue at 3 us and
+its 2f attenuation, and each channel's offset in each polarity. The
+resonator is solved analytically with the converters' input admittance on
+Vin and Vout. The parameters come from three block decks in benches/
+(model_frontend.sp, model_multiplier.sp and model_channel.sp), run through
+the drawn core's extracted netlist at the corner and at the calibration
+point with the same process and sample, and the held calibration goes
+through bamir/calibration.py.
+
+The model's agreement with the transistor readout at 10 and 30 ohm is given
+in the following table (agreement testbench of the CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor 10 ohm
+     - Model 10 ohm
+     - Transistor 30 ohm
+     - Model 30 ohm
+     - Worst difference
+   * - slow_cold
+     - 9.985
+     - 9.991
+     - 29.969
+     - 29.976
+     - 0.060%
+   * - fast_hot
+     - 10.018
+     - 10.017
+     - 30.022
+     - 30.026
+     - 0.014%
+
+Noise is an estimate, because the multiplier is time-varying and ngspice has
+no periodic noise analysis. The multipliers, level shifters, filters and
+reference are simulated with .noise with the LO held static at each of its
+two extremes, and the two spectra are averaged. The converters' noise near
+30 MHz is taken from .noise at their rf outputs and mixed down with the
+conversion gain. A reading is half the difference of two polarity outputs
+3 us apart, which weights the output noise by sin^2(pi f 3 us), and the
+ratio's noise keeps the correlation between the channels. The kit's rppd and
+rhigh make exactly their thermal noise in .noise (``make resistor-noise``
+gives 4kTR within 0.02% at each corner).
+
+band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
+50 MHz X = +604 ohm, so an effective phase p between the rf and LO paths
+moves a reading by X tan(p). At 10 ohm and 10 MHz the 5% limit allows
+0.02 degree, where the design holds 1 degree at 30 MHz. The converters'
+input capacitance on Vout moves the reading by -X w C_in R_L, which is
++4.4% at 10 MHz. The three attempts recorded by ``make band-attempts`` are
+given in the following table. The second and third are model variants that
+are not in the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1, as built
+     - 57%
+     - 153%
+     - 148%
+   * - 2, multiplier phase trimmed at each frequency
+     - 4.2%
+     - 3.4%
+     - 7.3%
+   * - 3, phase trimmed and no converter input load
+     - 6.7%
+     - 7.8%
+     - 6.3%
+
+8 Layout
+========
+
+The core is drawn by layout/bamir_core.py with the kit's PCells, as a
+mirror-symmetric pair of channels about the reference axis. Quad and rf
+pairs are common-centroid, and loads and CM-sense resistors are
+interdigitated with dummies. The area reported by signoff is 56,168 um2, DRC
+has zero errors and LVS matches. The picture is written by layout/plot.py
+from the GDS.
+
+.. image:: bamir_core_layout.png
+
+9 Verification
+==============
+
+CI runs ``.ci/run`` on a clean clone, which builds the gm/ID tables, runs
+pytest, draws and extracts the core and runs ``signoff run`` on
+signoff/bamir.toml and signoff/bamir_core.toml. Each figure of this
+datasheet is rerun by the command in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Command
+   * - Section 4, every row
+     - ``make check`` (``signoff run`` on each configuration)
+   * - One row at one corner
+     - ``signoff sim signoff/bamir.toml BENCH --corner CORNER``
+   * - Model block parameters, section 4
+     - ``signoff sim signoff/bamir.toml model --corner tt,slow_cold,fast_hot``
+   * - Model agreement, section 7
+     - ``signoff sim signoff/bamir.toml agreement --corner slow_cold,fast_hot``
+   * - Model curves, sections 5.1 to 5.4 and 5.7
+     - ``make model-records``
+   * - Filter settling and OTA loops, sections 5.5 and 5.6
+     - ``make curves``
+   * - band_error attempts, section 7
+     - ``make band-attempts``
+   * - Resistor noise, section 7
+     - ``make resistor-noise``
+   * - Layout picture and area, section 8
+     - ``make layout`` and ``signoff run signoff/bamir_core.toml``
+
+10 Open items
+=============
+
+The stretch rows band_error and noise_sigma are unmet. They gate nothing and
+are printed by every run. Block targets of the design plan that no row
+holds, and that are missed, are recorded in the design review table: the
+converter gain, the filter f0 at the bcs crossings and the filter output
+offset on a share of channels. There is no logic, so there is no logic
+testbench, reset test or OpenROAD flow.

@@ -84,16 +84,20 @@ The top pins are listed in the following table.
 | vdc2p, vdc2n | output | channel 2 filter output, through Riso |
 
 The calibration coefficients are held off chip, since BAMIR has no logic.
+For the same reason there is no logic testbench, reset test or OpenROAD
+flow. The datasheet is doc/datasheet.rst.
 
 ## 2 Results
 
-Every row of both configurations is given in the following table. The
+Every row of both configurations is given in the following table, which
+agrees with the datasheet (doc/datasheet.rst, section 4). The
 extracted column comes from `signoff run` on each configuration in the CI
 run recorded in section 4, which simulates the drawn core from its
 extracted, finger-merged netlist. The schematic column comes from `signoff
 sim --schematic signoff/bamir.toml BENCH --corner tt,slow_cold,fast_hot
 --samples 5`, with the core simulated as the schematic (transistors, no wire
-loads). Each figure is the worst over the row's corners: tt, slow_cold and
+loads), and was not run for the model rows. Each figure is the worst over
+the row's corners: tt, slow_cold and
 fast_hot unless the row names one, and for error_mismatch five fixed-seed
 samples at slow_cold and fast_hot each.
 
@@ -114,9 +118,9 @@ samples at slow_cold and fast_hot each.
 | reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
 | supply_current | at most 3.8 mA | 2.33 mA, tt | 2.33 mA, tt | met |
 | bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF, the same testbench as ota_pm_differential | met |
-| model_agreement | at most 1% | not built | not built | open |
-| band_error (stretch, model) | at most 5% | not built | not built | open |
-| noise_sigma (stretch, model) | at most 0.1 ohm | not built | not built | open |
+| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.060%, slow_cold | not run | met |
+| band_error (stretch, model), 10 and 50 MHz | at most 5% | 153%, slow_cold | not run | unmet, gates nothing |
+| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.14 ohm, tt | not run | unmet, gates nothing |
 
 The two between-loads rows and error_fast_hot_low_supply are the project's
 own. The first two hold the loads between the locked 1 and 20 pF, where
@@ -171,6 +175,11 @@ in doc/design_review.rst, section 4.
 | make crossings | block testbenches and the function testbench at the crossings of the ranges |
 | make cmfb-weak | ota testbench with the CMFB compensation weakened, in a copy |
 | make tolerance | readout at tt at reltol 1e-4 and 1e-5 |
+| make model-records | model sweeps of R_TX, frequency, X, temperature and supply at each corner, and the datasheet curves |
+| make band-attempts | band_error as built and with two of its causes removed in the model |
+| make model-fault | the model at tt on the clean tree and with the isolation-resistor fault |
+| make resistor-noise | .noise of rppd and rhigh against 4kTR at each corner |
+| make curves | OTA loop-gain and filter settling plots for the datasheet |
 
 ## 4 Verification time
 
