@@ -319,35 +319,71 @@ held. The transistor curves come from ``make curves``.
 5.1 Reading and error against R_TX
 ----------------------------------
 
+The reading follows R_TX from 5 to 50 ohm at 30 MHz with the calibration at
+20 ohm held. The error stays within 0.37% of reading at every corner, and is
+largest at 5 ohm, where a ratio error counts eleven times.
+
 .. image:: model_resistance.png
 
 5.2 Error against excitation frequency
 --------------------------------------
+
+Away from 30 MHz the resonator's reactance grows to -1505 ohm at 10 MHz and
++604 ohm at 50 MHz, and the effective phase between the rf and LO paths
+moves the reading by X tan(p). The error at 10 ohm reaches 57% at tt and
+153% at slow_cold at 50 MHz (section 7 gives the causes).
 
 .. image:: model_frequency.png
 
 5.3 Error against the reactance of Z_TX
 ---------------------------------------
 
+A coupled sensor off its resonance makes Z_TX reactive at the excitation
+frequency. The curve moves C_TX so that X runs from -49 to +51 ohm at
+30 MHz. The error is close to X tan(p) / R_TX, with p the effective phase
+of -0.40 deg at tt, +0.72 deg at slow_cold and -0.84 deg at fast_hot, so a
+reading of 10 ohm at X = 50 ohm errs by up to 7.6%.
+
 .. image:: model_reactance.png
 
 5.4 Error against temperature and supply
 ----------------------------------------
+
+Temperature is swept from -20 to 85 C at the corner's supply, and the supply
+from 3.0 to 3.6 V at the corner's temperature, with the process and
+passives of the corner and the calibration held from 27 C and 3.3 V. The
+error stays within 0.22% of reading. The effective phase reaches -1.36 deg
+at ff, -20 C and 3.6 V, above the 1 degree aim of the design plan, which
+moves a reading off resonance (section 5.3) but not the rows at X = 1.1 ohm.
 
 .. image:: model_drift.png
 
 5.5 Filter step and settling
 ----------------------------
 
+Both filter outputs after the excitation starts at 20 ohm, whole circuit
+with the core extracted (settle testbench). The error at 3 us is at most
+0.0031%, and after about 2.5 us only the 2f ripple remains.
+
 .. image:: filter_settling.png
 
 5.6 OTA loop gain and margins
 -----------------------------
 
+Differential and CMFB loop gain of the filter OTA from the Tian probe of the
+ota testbench, core extracted, at 1 and 20 pF on each output. The lowest
+margins are 76.8 deg (differential, fast_hot, 1 pF) and 64.3 deg (CMFB,
+fast_hot, 20 pF).
+
 .. image:: ota_loop.png
 
 5.7 Noise
 ---------
+
+The reading sigma is an estimate from .noise (section 7). It rises with
+R_TX, because both channel signals fall while the output noise does not.
+At 20 ohm it is 0.141 ohm at tt, 0.105 ohm at slow_cold and 0.208 ohm at
+fast_hot, against the 0.1 ohm stretch limit.
 
 .. image:: model_noise.png
 
@@ -437,7 +473,11 @@ conversion gain. A reading is half the difference of two polarity outputs
 3 us apart, which weights the output noise by sin^2(pi f 3 us), and the
 ratio's noise keeps the correlation between the channels. The kit's rppd and
 rhigh make exactly their thermal noise in .noise (``make resistor-noise``
-gives 4kTR within 0.02% at each corner).
+gives 4kTR within 0.02% at each corner). noise_sigma is unmet at 0.141 ohm
+at tt. A one-off breakdown of channel 1's output noise from 30 kHz to 3 MHz
+at tt (the channel deck with per-device noise, not kept as a target) put
+28% of it in the multiplier's PMOS loads, 23% in the quad devices and 20% in
+the MFB's R3 resistors into the OTA's summing nodes.
 
 band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
 50 MHz X = +604 ohm, so an effective phase p between the rf and LO paths
