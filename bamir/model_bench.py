@@ -14,8 +14,8 @@ from bamir.readout import BenchError, CAL_TEMP, CAL_VDD, header_at
 
 READINGS_OHM = (10.0, 30.0)
 BAND_HZ = (10e6, 50e6)
-NOTE = ("note: noise figures are estimates from .noise with the LO held at each extreme, "
-        "because the multiplier is time-varying")
+NOTE = ("note: noise figures are estimates, because the multiplier is time-varying: .noise of the "
+        "channel with the LO held at each extreme, and of the converters at the excitation frequency")
 
 
 def run_command(name, body):

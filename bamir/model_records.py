@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from bamir import calibration, model
-from bamir.model_bench import measure_points, run_command, show
+from bamir.model_bench import NOTE, measure_points, run_command, show
 from bamir.readout import CAL_TEMP, CAL_VDD, header_at
 
 RESISTANCES_OHM = (5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0)
@@ -75,6 +75,7 @@ def sweep(header, netlist, work):
     show("reactance_error_pct", worst(records["reactance"], errors))
     show("temperature_error_pct", worst(records["temperature"], errors))
     show("supply_error_pct", worst(records["supply"], errors))
+    print(NOTE)
     show("sigma_max_ohm", max(row["sigma_ohm"] for row in records["resistance"]))
     print(f"note: records of {len(RESISTANCES_OHM)} resistances, {len(records['frequency'])} frequencies, "
           f"{len(REACTANCES_OHM)} reactances, {len(TEMPERATURES_C)} temperatures and "

@@ -227,7 +227,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - model_agreement, 10 and 30 ohm
      - <= 1%
-     - 0.060%
+     - 0.063%
      - slow_cold
      - model and extracted
    * - band_error, 10 and 50 MHz (stretch)
@@ -237,8 +237,8 @@ the corner. The figures come from the CI run recorded in section 9.
      - model
    * - noise_sigma, 20 ohm (stretch, estimate)
      - <= 0.1 ohm
-     - 0.14 ohm, unmet
-     - tt
+     - 0.208 ohm, unmet
+     - fast_hot
      - model
    * - bamir_core: ota_pm_differential, 1 and 20 pF
      - >= 55 deg
@@ -253,7 +253,8 @@ of the ff process, 85 C and 3.0 V.
 
 The model prints its block parameters at each corner, which are given in
 the following table (model testbench of the same CI run, 20 ohm at 30 MHz).
-Gains are per converter output, single-ended.
+Converter gains are per output, single-ended. The mismatch-free corners
+carry no offset, so the offset drift is zero there.
 
 .. list-table::
    :header-rows: 1
@@ -265,48 +266,64 @@ Gains are per converter output, single-ended.
      - fast_hot
    * - Converter rf gain (Vin)
      - 0.669
-     -
-     -
+     - 0.672
+     - 0.663
    * - Converter LO gain
      - 0.552
-     -
-     -
+     - 0.562
+     - 0.537
    * - Converter input capacitance on Vout
      - 0.094 pF
-     -
-     -
-   * - Multiplier conversion gain (1/V)
+     - 0.093 pF
+     - 0.096 pF
+   * - Multiplier conversion gain, channel 1 (1/V)
      - 12.1
-     -
-     -
+     - 13.9
+     - 10.1
+   * - Multiplier phase between rf and LO paths
+     - 6.41 deg
+     - 7.05 deg
+     - 5.76 deg
    * - Level shifter gain
      - 0.825
-     -
-     -
+     - 0.815
+     - 0.833
    * - Filter DC gain
      - 2.165
-     -
-     -
-   * - Filter attenuation at 2f
+     - 2.166
+     - 2.164
+   * - Filter attenuation at 2f (60 MHz)
      - 83.5 dB
-     -
-     -
-   * - Effective phase at calibration
+     - 87.1 dB
+     - 79.3 dB
+   * - Channel 1 signal at 20 ohm, calibration point
+     - 228.9 mV
+     - 235.6 mV
+     - 218.8 mV
+   * - Effective phase at the calibration point
      - -0.40 deg
-     -
-     -
+     - +0.34 deg
+     - -0.90 deg
    * - Effective phase at the corner
      - -0.40 deg
-     -
-     -
+     - +0.72 deg
+     - -0.84 deg
+   * - Phase drift after calibration
+     - 0.00 deg
+     - +0.38 deg
+     - +0.06 deg
    * - Model reading error, 10 and 30 ohm
      - 0.053%
-     -
-     -
+     - 0.088%
+     - 0.170%
    * - Output noise per channel (estimate)
      - 268 uV
-     -
-     -
+     - 230 uV
+     - 318 uV
+
+The multiplier's own phase is balanced by the converters' rf and LO path
+phases, so the effective phase stays within 1 degree. The model's effective
+phase agrees with ``make phase`` within 0.03 degree at each corner.
 
 5 Typical performance curves
 ============================
@@ -315,6 +332,44 @@ Each curve below names the run that made it. The model curves come from
 ``make model-records``, which takes the model's block runs at each corner
 and at the calibration point, and sweeps the model with the calibration
 held. The transistor curves come from ``make curves``.
+
+The worst error of each model sweep is given in the following table, in
+percent of reading, at 10 and 30 ohm unless the sweep is of R_TX. The
+frequency sweep misses the 5% of band_error, and the reactance sweep passes
+3% beyond about 20 ohm of X, so both are recorded here as failures of the
+design at those points, not of a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - tt
+     - slow_cold
+     - fast_hot
+   * - R_TX, 5 to 50 ohm
+     - 0.24
+     - 0.12
+     - 0.37
+   * - Frequency, 10 to 50 MHz
+     - 57
+     - 153
+     - 148
+   * - X at 30 MHz, -49 to +51 ohm
+     - 3.5
+     - 6.5
+     - 7.6
+   * - Temperature, -20 to 85 C
+     - 0.18
+     - 0.18
+     - 0.17
+   * - Supply, 3.0 to 3.6 V
+     - 0.07
+     - 0.09
+     - 0.21
+   * - Noise sigma, 5 to 50 ohm (ohm, estimate)
+     - 0.079 to 0.364
+     - 0.060 to 0.263
+     - 0.113 to 0.546
 
 5.1 Reading and error against R_TX
 ----------------------------------
@@ -456,7 +511,7 @@ in the following table (agreement testbench of the CI run).
      - 9.991
      - 29.969
      - 29.976
-     - 0.060%
+     - 0.063%
    * - fast_hot
      - 10.018
      - 10.017

@@ -784,25 +784,26 @@ calibration sees.
      - not run (the row names slow_cold and fast_hot)
      - 57%
    * - slow_cold
-     -
-     -
-     -
-     -
-     - 0.060%
-     -
+     - +0.34 deg
+     - +0.72 deg
+     - +0.38 deg
+     - 0.088%
+     - 0.063%
+     - 153%
    * - fast_hot
-     -
-     -
-     -
-     -
-     - 0.014%
-     -
+     - -0.90 deg
+     - -0.84 deg
+     - +0.06 deg
+     - 0.170%
+     - 0.013%
+     - 148%
 
 The model's effective phase agrees with ``make phase`` (section 4.4) within
-0.01 degree at tt. ``make band-attempts`` evaluates band_error as built, with
-the multiplier phase trimmed to the converters' rf-to-LO angle at each
-frequency, and with that trim and the converters' input admittance removed.
-The figures are in the datasheet, section 7.
+0.02 degree at each corner, and its drift after calibration stays within the
+0.5 degree of the allocation. ``make band-attempts`` evaluates band_error as
+built, with the multiplier phase trimmed to the converters' rf-to-LO angle
+at each frequency, and with that trim and the converters' input admittance
+removed. The figures are in the datasheet, section 7.
 
 4.11 Isolation-resistor fault
 -----------------------------

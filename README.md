@@ -118,9 +118,9 @@ samples at slow_cold and fast_hot each.
 | reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
 | supply_current | at most 3.8 mA | 2.33 mA, tt | 2.33 mA, tt | met |
 | bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF, the same testbench as ota_pm_differential | met |
-| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.060%, slow_cold | not run | met |
+| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.063%, slow_cold | not run | met |
 | band_error (stretch, model), 10 and 50 MHz | at most 5% | 153%, slow_cold | not run | unmet, gates nothing |
-| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.14 ohm, tt | not run | unmet, gates nothing |
+| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.208 ohm, fast_hot | not run | unmet, gates nothing |
 
 The two between-loads rows and error_fast_hot_low_supply are the project's
 own. The first two hold the loads between the locked 1 and 20 pF, where
