@@ -528,11 +528,12 @@ conversion gain. A reading is half the difference of two polarity outputs
 3 us apart, which weights the output noise by sin^2(pi f 3 us), and the
 ratio's noise keeps the correlation between the channels. The kit's rppd and
 rhigh make exactly their thermal noise in .noise (``make resistor-noise``
-gives 4kTR within 0.02% at each corner). noise_sigma is unmet at 0.141 ohm
-at tt. A one-off breakdown of channel 1's output noise from 30 kHz to 3 MHz
-at tt (the channel deck with per-device noise, not kept as a target) put
-28% of it in the multiplier's PMOS loads, 23% in the quad devices and 20% in
-the MFB's R3 resistors into the OTA's summing nodes.
+gives 4kTR within 0.02% at each corner). noise_sigma is unmet, with 0.141
+ohm at tt and 0.208 ohm at fast_hot. A one-off breakdown of channel 1's
+output noise from 30 kHz to 3 MHz at tt (the channel deck with per-device
+noise, not kept as a target) put 28% of it in the multiplier's PMOS loads,
+23% in the quad devices and 20% in the MFB's R3 resistors into the OTA's
+summing nodes.
 
 band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
 50 MHz X = +604 ohm, so an effective phase p between the rf and LO paths
@@ -580,8 +581,10 @@ from the GDS.
 
 CI runs ``.ci/run`` on a clean clone, which builds the gm/ID tables, runs
 pytest, draws and extracts the core and runs ``signoff run`` on
-signoff/bamir.toml and signoff/bamir_core.toml. Each figure of this
-datasheet is rerun by the command in the following table.
+signoff/bamir.toml and signoff/bamir_core.toml. The figures of sections 4
+and 7 come from its run on commit 8b3f58c, which ended in SIGNOFF PASS for
+both configurations in 1587 s. Each figure of this datasheet is rerun by
+the command in the following table.
 
 .. list-table::
    :header-rows: 1
