@@ -72,7 +72,9 @@ stands in signoff/pending.
      - Level shifter at least 0.75, converter 0.72 to 0.80 with gm R_S of 8 or
        more.
      - Done: the gains testbench prints the converter gains and the ota
-       testbench the level-shifter gain (section 4.8).
+       testbench the level-shifter gain (section 4.8). The model testbench
+       of CI prints both at each corner (section 4.10 and the datasheet,
+       section 4).
    * - DR8
      - Offset-sized quads needed 1.1 to 1.5 mA per converter, 4.4 to 5.2 mA
        in all.
