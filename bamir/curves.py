@@ -18,6 +18,8 @@ import matplotlib.lines
 import matplotlib.pyplot as plt
 import numpy as np
 
+from bamir import model
+
 # ---------------------------------------------------------------- runs
 CORNERS            = ["tt", "slow_cold", "fast_hot"]
 LOADS              = ["1p", "20p"]
@@ -66,30 +68,15 @@ def run_folder(root, bench, run):
 
 def read_curve(path, columns, span):
     """Columns of a wrdata file, checked for its header and its scale span."""
-    if not os.path.isfile(path):
-        raise CurveError(f"{path}: no data file")
-    with open(path) as f:
-        header = f.readline().split()
-        if not header:
-            raise CurveError(f"{path}: empty")
-        if header != columns:
-            raise CurveError(f"{path}: header {' '.join(header)}, expected {' '.join(columns)}")
-        rows = []
-        for number, line in enumerate(f, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(columns):
-                raise CurveError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise CurveError(f"{path}:{number}: not a number: {line.strip()}")
-    if len(rows) < 10:
-        raise CurveError(f"{path}: only {len(rows)} points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CurveError(f"{path}: a value is not finite")
+    try:
+        table = model.read_table(path, columns[1:])
+    except model.ModelError as error:
+        raise CurveError(str(error))
+    if list(table)[0] != columns[0]:
+        raise CurveError(f"{path}: scale {list(table)[0]}, expected {columns[0]}")
+    if table[columns[0]].size < 10:
+        raise CurveError(f"{path}: only {table[columns[0]].size} points")
+    data = np.column_stack([table[name] for name in columns])
     scale = data[:, 0]
     if np.any(np.diff(scale) <= 0):
         raise CurveError(f"{path}: {columns[0]} does not rise")

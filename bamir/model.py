@@ -39,8 +39,9 @@ readout.
 
 Block parameters come from the decks benches/model_frontend.sp,
 model_multiplier.sp and model_channel.sp, run at a corner and at the
-calibration point.  Noise is an estimate from .noise with the LO held at
-each of its two extremes, because ngspice has no periodic noise analysis.
+calibration point.  Noise is an estimate, because ngspice has no periodic
+noise analysis: .noise of the channel with the LO held at each of its two
+extremes, and of the converters at the excitation frequency, mixed down.
 """
 
 import cmath
@@ -60,11 +61,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORKERS = int(os.environ.get("BAMIR_WORKERS", "4"))
 
 # ---------------------------------------------------------------- bench constants
-FREQ = 30e6
+FREQ = readout.FREQ
 VIN_PEAK = 0.1
 R_SOURCE = 50.0
 R_LOAD = calibration.R_LOAD
-L_TX = 3e-6
+L_TX = readout.L_TX
 C_TX = 9.4e-12
 READ_TIME = 3e-6
 POLARITY_GAP = 3e-6

@@ -10,9 +10,8 @@ import os
 import sys
 
 from bamir import calibration, model
-from bamir.readout import BenchError, CAL_TEMP, CAL_VDD, header_at
+from bamir.readout import BenchError, CAL_TEMP, CAL_VDD, READINGS_OHM, header_at
 
-READINGS_OHM = (10.0, 30.0)
 BAND_HZ = (10e6, 50e6)
 NOTE = ("note: noise figures are estimates, because the multiplier is time-varying: .noise of the "
         "channel with the LO held at each extreme, and of the converters at the excitation frequency")

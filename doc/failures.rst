@@ -360,3 +360,13 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    emptied the file first and the patch lost the lines that say it is a
    deliberate test bug. signoff refused it in the faults group. The lines
    were put back.
+
+7.6 Converter noise counted at baseband
+   The first channel deck held the LO static behind the real converters, so
+   their baseband noise (the 700 kohm input bias and the coupling bias
+   resistors, and reference noise through the splitter gate) passed straight
+   to the filter output. In the circuit that noise is mixed up to 30 MHz and
+   filtered. It put 49% of the output noise in the reference and gave
+   noise_sigma 0.178 ohm at tt. The converters are now left out of the
+   channel deck, and their rf output noise is taken at 30 MHz and mixed
+   down, which gives 0.141 ohm.
