@@ -417,8 +417,9 @@ moves a reading off resonance (section 5.3) but not the rows at X = 1.1 ohm.
 ----------------------------
 
 Both filter outputs after the excitation starts at 20 ohm, whole circuit
-with the core extracted (settle testbench). The error at 3 us is at most
-0.0031%, and after about 2.5 us only the 2f ripple remains.
+with the core extracted (settle testbench, ``make curves``). The error at
+3 us is at most 0.0031% (fast_hot, settling row of the CI run), and after
+about 2.5 us only the 2f ripple remains.
 
 .. image:: filter_settling.png
 
@@ -426,9 +427,9 @@ with the core extracted (settle testbench). The error at 3 us is at most
 -----------------------------
 
 Differential and CMFB loop gain of the filter OTA from the Tian probe of the
-ota testbench, core extracted, at 1 and 20 pF on each output. The lowest
-margins are 76.8 deg (differential, fast_hot, 1 pF) and 64.3 deg (CMFB,
-fast_hot, 20 pF).
+ota testbench, core extracted, at 1 and 20 pF on each output
+(``make curves``). The lowest margins are 76.8 deg (differential, fast_hot,
+1 pF) and 64.3 deg (CMFB, fast_hot, 20 pF), as in the CI run.
 
 .. image:: ota_loop.png
 
@@ -570,8 +571,9 @@ are not in the design.
 The core is drawn by layout/bamir_core.py with the kit's PCells, as a
 mirror-symmetric pair of channels about the reference axis. Quad and rf
 pairs are common-centroid, and loads and CM-sense resistors are
-interdigitated with dummies. The area reported by signoff is 56,168 um2, DRC
-has zero errors and LVS matches. The picture is written by layout/plot.py
+interdigitated with dummies. The area reported by ``signoff run
+signoff/bamir_core.toml`` in the CI run is 56,168 um2, DRC has zero errors
+and LVS matches. The picture is written by layout/plot.py
 from the GDS.
 
 .. image:: bamir_core_layout.png
@@ -582,8 +584,8 @@ from the GDS.
 CI runs ``.ci/run`` on a clean clone, which builds the gm/ID tables, runs
 pytest, draws and extracts the core and runs ``signoff run`` on
 signoff/bamir.toml and signoff/bamir_core.toml. The figures of sections 4
-and 7 come from its run on commit 8b3f58c, which ended in SIGNOFF PASS for
-both configurations in 1587 s. Each figure of this datasheet is rerun by
+and 7 come from its run on commit db90574, which ended in SIGNOFF PASS for
+both configurations in 1201 s. Each figure of this datasheet is rerun by
 the command in the following table.
 
 .. list-table::

@@ -815,8 +815,8 @@ resistors of bamir_mfb 0.75 um long instead of 7.5 um, about 100 ohm
 instead of 1 kohm. It is a [[fault]] of signoff/bamir.toml that must fail
 ota_pm_differential. ``make model-fault`` runs the model at tt on the clean
 tree and on a patched copy, and the ota testbench was run once on a patched
-copy (``signoff sim signoff/bamir.toml ota --corner tt``). The figures are
-given in the following table.
+copy (``signoff sim signoff/bamir.toml ota --corner tt``). The clean margins
+come from the CI run. The figures are given in the following table.
 
 .. list-table::
    :header-rows: 1

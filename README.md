@@ -185,13 +185,13 @@ in doc/design_review.rst, section 4.
 
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
 gm/ID tables, runs pytest, draws and extracts the core and runs `signoff
-run` on both configurations. Its last run, on a clean clone of 8b3f58c with
-an empty HOME, took 1587 s of wall time (26 minutes) from `make gmid` to the
-end of `make check`, and 185 CPU minutes on 8 cores. It ended in SIGNOFF
+run` on both configurations. Its last run, on a clean clone of db90574 with
+an empty HOME, took 1201 s of wall time (20 minutes) from `make gmid` to the
+end of `make check`, and 139 CPU minutes on 8 cores. It ended in SIGNOFF
 PASS for both configurations, with signoff/pending empty. The stretch rows
 band_error and noise_sigma were printed as missed and gate nothing. The
-Results table in section 2 comes from that run. The model and agreement
-testbenches added about 45 CPU minutes to the run before them.
+Results table in section 2 comes from that run, and an earlier run on
+8b3f58c gave the same figures.
 
 The transient testbenches integrate with the trapezoidal method at a 0.5 ns
 maximum step, which reads an ideal readout exactly (BAMIR design failures,
