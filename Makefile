@@ -8,7 +8,7 @@ CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
         tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings model-records \
-        band-attempts model-fault resistor-noise curves layout extract clean
+        band-attempts model-fault resistor-noise curves wake-plot wake-readout mode-changes layout extract clean
 
 all: gmid
 
@@ -159,7 +159,8 @@ model-records: extract
 	$(PYTHON) -m bamir.model_plots build/model_records doc
 
 # band_error as built, with the multiplier phase trimmed at each frequency,
-# and with the trim and no converter input load.
+# and with the trim and no converter input load, each written to its record
+# in doc/attempts.
 band-attempts: extract
 	@mkdir -p build
 	@BAMIR_WORKERS=2 signoff sim -j 3 --out build/band_attempts benches/records.toml band_attempts \
@@ -167,6 +168,7 @@ band-attempts: extract
 	@cat build/band_attempts/spec/band_attempts/*/command.log
 	@[ $$(cat build/band_attempts/spec/band_attempts/*/command.log | grep -c '^phase_trim_no_load_band_error_pct = [-0-9]') -eq 3 ] || \
 	  { echo "band-attempts: a corner printed no attempts"; exit 1; }
+	python3 -m bamir.attempts build/band_attempts doc/attempts
 
 # The model at tt on the clean tree and on a copy with the isolation-resistor
 # fault, which must move the filter's 2f attenuation.
@@ -207,6 +209,37 @@ curves: $(PYTHON) extract
 	  { echo "curves: a corner printed no settling error"; exit 1; }
 	$(PYTHON) -m bamir.curves build/curves doc
 
+# Filter outputs and supply current through a wake-up and both polarities.
+wake-plot: $(PYTHON) extract
+	@mkdir -p build/wake_plot
+	signoff sim --out build/wake_plot/energy signoff/bamir.toml energy --corner tt | tee build/wake_plot/energy.log
+	$(PYTHON) -m bamir.wake_plot build/wake_plot doc
+
+# Readings at 10 and 30 ohm, each after its own wake-up, with the calibration
+# of continuous operation held.
+wake-readout: extract
+	@mkdir -p build
+	BAMIR_WORKERS=2 signoff sim -j 3 --out build/wake_readout benches/modes.toml wake_readout \
+	  --corner tt,slow_cold,fast_hot | tee build/wake_readout.log
+	@[ $$(grep -c '^wake_readout .* error_pct=[-0-9]' build/wake_readout.log) -eq 3 ] || \
+	  { echo "wake-readout: a corner printed no error"; exit 1; }
+
+# en rising and falling at 3.0 and 3.6 V, en low through both supply ramps,
+# pol swapped while asleep and en dropped during an excitation. Every run
+# must print its figure.
+mode-changes: extract
+	@mkdir -p build/modes; failed=""; \
+	for check in mode_enable:vdd=3.0,3.6:sleep_current_na mode_ramp:ramp=1e-6,1e-3:sleep_current_na \
+	             mode_sequence:case=1,2:error_pct; do \
+	  bench=$${check%%:*}; rest=$${check#*:}; at=$${rest%%:*}; figure=$${rest#*:}; \
+	  signoff sim -j 6 --out build/modes/$$bench benches/modes.toml $$bench \
+	    --corner tt,slow_cold,fast_hot --at $$at > build/modes/$$bench.log 2>&1; \
+	  cat build/modes/$$bench.log; \
+	  printed=$$(grep "^$$bench " build/modes/$$bench.log | grep -c " $$figure=[-0-9]"); \
+	  [ $$printed -eq 6 ] || { echo "mode-changes: $$bench printed $$figure in $$printed of 6 runs"; failed="$$failed $$bench"; }; \
+	done; \
+	[ -z "$$failed" ] || { echo "mode-changes: failed:$$failed"; exit 1; }
+
 # ---------------------------------------------------------------- layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bamir_core.py
@@ -217,11 +250,11 @@ layout:
 # its parallel fingers merged. signoff extract hands back the configured
 # netlist once one is set, so Magic's is taken through a copy of the
 # configuration without it.
-extract: layout $(PYTHON)
+extract: layout
 	mkdir -p build/extracted
 	sed '/^extracted/d' signoff/bamir_core.toml > build/extracted/magic.toml
 	signoff extract build/extracted/magic.toml bamir_core
-	$(PYTHON) -m bamir.fingers build/extracted/bamir_core.spice build/extracted/bamir_core_merged.spice
+	python3 -m bamir.fingers build/extracted/bamir_core.spice build/extracted/bamir_core_merged.spice
 
 clean:
 	rm -rf build

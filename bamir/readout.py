@@ -85,10 +85,12 @@ quit 0
 .end
 """
 
-# The output 3 us after a transient starts from the operating point.
-TRANSIENT = """tran 0.5n 3u 0 0.5n
+# The output 3 us after the excitation starts, in a transient from the
+# operating point. After a wake-up en rises at 0 and the excitation starts
+# at 2 us.
+TRANSIENT = """tran 0.5n {stop} 0 0.5n
 let last = length(time) - 1
-if abs(time[last] - 3u) > 1n
+if abs(time[last] - {stop}) > 1n
   echo "run {name} stopped at $&time[last]"
   quit 1
 end
@@ -127,16 +129,18 @@ def parse_results(text, name):
         raise BenchError(f"run {name}: garbled output {found}")
 
 
-def simulate(work, name, header, netlist, rtx, excite, polarity, ctx=None):
+def simulate(work, name, header, netlist, rtx, excite, polarity, ctx=None, wake=False):
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit())
     with open(os.path.join(folder, "run.sp"), "w") as f:
-        analysis = (TRANSIENT if excite else OPERATING_POINT).format(name=name)
+        analysis = (TRANSIENT if excite else OPERATING_POINT).format(name=name, stop="5u" if wake else "3u")
+        resonator = f" ctx={ctx:.6g}" if ctx else ""
+        resonator += " en_start=0 delay=2u" if wake else ""
         f.write(DECK.format(name=name, header=header, netlist=netlist, root=ROOT, reltol=RELTOL,
                             rtx=rtx, excite=excite, polarity=polarity,
-                            resonator=f" ctx={ctx:.6g}" if ctx else "", analysis=analysis))
+                            resonator=resonator, analysis=analysis))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(result.stdout + result.stderr)
@@ -146,19 +150,19 @@ def simulate(work, name, header, netlist, rtx, excite, polarity, ctx=None):
 
 
 # ---------------------------------------------------------------- run plan
-def plan_runs(header, cal_header, readings, phase=False):
-    """{(point, polarity): (header, rtx, excite, polarity pin, ctx)} of one readout."""
+def plan_runs(header, cal_header, readings, phase=False, wake=False):
+    """{(point, polarity): (header, rtx, excite, polarity pin, ctx, wake)} of one readout."""
     runs = {}
     for polarity, tag in ((1, "straight"), (0, "reversed")):
-        runs[("offset", tag)] = (cal_header, calibration.R_CAL, 0, polarity, None)
-        runs[("cal", tag)] = (cal_header, calibration.R_CAL, 1, polarity, None)
+        runs[("offset", tag)] = (cal_header, calibration.R_CAL, 0, polarity, None, False)
+        runs[("cal", tag)] = (cal_header, calibration.R_CAL, 1, polarity, None, False)
         if phase:
             for reactance in (PHASE_REACTANCE_OHM, -PHASE_REACTANCE_OHM):
                 runs[(f"x{reactance:+g}", tag)] = (header, calibration.R_CAL, 1, polarity,
-                                                   ctx_for(reactance))
+                                                   ctx_for(reactance), False)
             continue
         for rtx in readings:
-            runs[(rtx, tag)] = (header, rtx, 1, polarity, None)
+            runs[(rtx, tag)] = (header, rtx, 1, polarity, None, wake)
     return runs
 
 
@@ -168,8 +172,8 @@ def simulate_all(work, netlist, runs, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {
             key: pool.submit(simulate, work, f"{key[0]}_{key[1]}".replace(".0", ""),
-                             hdr, netlist, rtx, excite, polarity, ctx)
-            for key, (hdr, rtx, excite, polarity, ctx) in runs.items()
+                             hdr, netlist, rtx, excite, polarity, ctx, wake)
+            for key, (hdr, rtx, excite, polarity, ctx, wake) in runs.items()
         }
         for key, future in futures.items():
             results[key] = future.result()
@@ -181,6 +185,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bamir.readout")
     parser.add_argument("--phase", action="store_true",
                         help="read 20 ohm at +X and -X and print the effective rf-to-LO phase")
+    parser.add_argument("--wake", action="store_true",
+                        help="read 10 and 30 ohm after a wake-up, with the calibration of continuous operation")
     args = parser.parse_args(argv)
 
     try:
@@ -195,7 +201,7 @@ def main(argv=None):
     with open(cal_header, "w") as f:
         f.write(header_at(header, CAL_TEMP, CAL_VDD))
 
-    runs = plan_runs(os.environ["SIGNOFF_HEADER"], cal_header, READINGS_OHM, args.phase)
+    runs = plan_runs(os.environ["SIGNOFF_HEADER"], cal_header, READINGS_OHM, args.phase, args.wake)
     try:
         results = simulate_all(work, netlist, runs)
     except BenchError as error:

@@ -7,7 +7,7 @@ BAMIR multiplier common-mode loop, response peaking
 
 * ---------------------------------------------------------------- supply and bias
 Vdd    vdd    0      {vdd}
-XREF   vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref                 bamir_ref
+XREF   vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref vdd en_n rel_n bamir_ref
 
 * The rf pair degenerates into resistors with no tail sink, so an rf common
 * mode drives a common-mode current into the quad and the loads. The output
@@ -25,7 +25,7 @@ Rlon   vcm_hi lon    100k
 * ---------------------------------------------------------------- core
 XCORE  vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
 +      ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
-+      fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n                    bamir_core
++      fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n vdd en_n            bamir_core
 XMFB1  0 ls1p ls1n sum1p sum1n fb1p fb1n vdc1p vdc1n           bamir_mfb
 XMFB2  0 ls2p ls2n sum2p sum2n fb2p fb2n vdc2p vdc2n           bamir_mfb
 

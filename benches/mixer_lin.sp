@@ -11,7 +11,7 @@
 .param freq   = 30e6
 
 Vdd   vdd  0   {vdd}
-XRef  vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref bamir_ref
+XRef  vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref vdd en_n rel_n bamir_ref
 .param polarity = 1
 Vpol  pol    0 {vdd*polarity}
 Vpoln pol_n  0 {vdd*(1-polarity)}
@@ -23,15 +23,15 @@ Vlos  lo_emf 0 dc 0 sin(0 {lo_amp} {freq})
 Rlos  lo_emf lo_in 50
 
 * ---------------------------------------------------------------- converters
-XSrf  vdd 0 rf_in rfp rfn open_lop open_lon pol pol_n vbp vcm_lo vcm_hi bamir_s2d
-XSlo  vdd 0 lo_in open_rfp open_rfn lop lon pol pol_n vbp vcm_lo vcm_hi bamir_s2d
+XSrf  vdd 0 rf_in rfp rfn open_lop open_lon pol pol_n vbp vcm_lo vcm_hi en_n rel_n bamir_s2d
+XSlo  vdd 0 lo_in open_rfp open_rfn lop lon pol pol_n vbp vcm_lo vcm_hi en_n rel_n bamir_s2d
 
 * ---------------------------------------------------------------- core
 * Channel 1 of the core is measured. Both channels close their filters, and
 * channel 2's rf gates sit at vcm_lo.
 XCore vdd 0 vbn vbp vcm_ref lop lon rfp rfn rf2p rf2n
 +     ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
-+     fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n bamir_core
++     fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n vdd en_n bamir_core
 Rrf2p vcm_lo rf2p 100k
 Rrf2n vcm_lo rf2n 100k
 XMfb1 0 ls1p ls1n sum1p sum1n fb1p fb1n vdc1p vdc1n bamir_mfb

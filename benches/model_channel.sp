@@ -17,10 +17,10 @@ BAMIR model block run, channel gains, step, filter transfer and noise at a stati
 * because their noise reaches the output only after mixing, which the
 * frontend deck takes at the excitation frequency.
 Vdd       vdd 0 {vdd}
-Xref      vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref                             bamir_ref
+Xref      vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref vdd en_n rel_n              bamir_ref
 Xcore     vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
 +         ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
-+         fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n                         bamir_core
++         fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n vdd en_n                 bamir_core
 Xmfb1     0 mfb1p mfb1n sum1p sum1n fb1p fb1n vdc1p vdc1n                 bamir_mfb
 Xmfb2     0 mfb2p mfb2n sum2p sum2n fb2p fb2n vdc2p vdc2n                 bamir_mfb
 

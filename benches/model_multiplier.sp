@@ -26,7 +26,7 @@ Rpol   pol_drive   pol    1k
 Rpoln  poln_drive  pol_n  1k
 
 * ---------------------------------------------------------------- readout and loads
-Xtop   vdd 0 vin vout pol pol_n vdc1p vdc1n vdc2p vdc2n bamir_top
+Xtop   vdd 0 vin vout pol pol_n vdd vdc1p vdc1n vdc2p vdc2n bamir_top
 Cl1p   vdc1p 0 10p
 Cl1n   vdc1n 0 10p
 Cl2p   vdc2p 0 10p

@@ -7,7 +7,7 @@ BAMIR filter OTA loop margins, closed-loop f0 and bandwidth
 
 * ---------------------------------------------------------------- supply and bias
 Vdd    vdd    0      {vdd}
-XREF   vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref                 bamir_ref
+XREF   vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref vdd en_n rel_n bamir_ref
 
 * multiplier rf and lo gates, shared by both cores
 Vrf1p  rf1a   vcm_lo dc 0 ac 0
@@ -28,7 +28,7 @@ Ilo    lon    lop    dc 0
 * its normal operating point.
 XCORE  vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
 +      ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
-+      out1p out1n out2p out2n fb1p fb1n out2p out2n              bamir_core
++      out1p out1n out2p out2n fb1p fb1n out2p out2n vdd en_n      bamir_core
 Vinp   ls1p   mfbp   dc 0 ac 0
 Vinn   ls1n   mfbn   dc 0 ac 0
 XMFB1  0 mfbp mfbn sum1p sum1n fb1p fb1n vdcp vdcn             bamir_mfb
@@ -49,7 +49,7 @@ Iprn   0      fb1n   dc 0 ac 0
 * load, and channel 2 closes its filter as above.
 XCOL   vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
 +      ollsp ollsn ol2sp ol2sn olip olin ol2ip ol2in
-+      olop olon ol2op ol2on olop olon ol2op ol2on                bamir_core
++      olop olon ol2op ol2on olop olon ol2op ol2on vdd en_n        bamir_core
 XMFB3  0 ollp olln olsp olsn olop olon olvp olvn               bamir_mfb
 XMFB4  0 ol2sp ol2sn ol2ip ol2in ol2op ol2on ol2vp ol2vn       bamir_mfb
 Cl3p   olvp   0      {cload}

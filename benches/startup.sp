@@ -8,7 +8,7 @@ Vdd     vdd     0       dc {vdd} pwl(0 0 {ramp} {vdd})
 Vstop   nstop   0       dc {ramp+20u}
 
 * ---------------------------------------------------------------- reference
-X1      vdd     0       vbn     vbp     vcm_lo  vcm_hi  vcm_ref  bamir_ref
+X1      vdd     0       vbn     vbp     vcm_lo  vcm_hi  vcm_ref vdd en_n rel_n bamir_ref
 
 * ---------------------------------------------------------------- current probe
 Vprobe  nprobe  0       dc 1.0

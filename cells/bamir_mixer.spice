@@ -1,7 +1,7 @@
 * ============================================================================
 * bamir_mixer.spice  Gilbert multiplier, weak-inversion quad
 * ============================================================================
-.subckt bamir_mixer vdd vss rfp rfn lop lon outp outn vbp
+.subckt bamir_mixer vdd vss rfp rfn lop lon outp outn vbp en
 
 * ---------------------------------------------------------------- rf pair
 * Each source runs to vss through two source resistor units of bamir_ref's
@@ -45,5 +45,8 @@ XR6  outn   cmid vss  rppd w=1u l=220u b=0
 * common-mode loop through cmid with 37 degrees of margin at 27 MHz.
 XC1  outp   cmid cap_cmim w=17u l=17u        ; 0.43p, 0.22p across, 6 MHz with the loads
 XC2  outn   cmid cap_cmim w=17u l=17u
+
+* ---------------------------------------------------------------- power-down
+XM11 cmid   en   vdd  vdd  sg13_hv_pmos w=1u   l=0.4u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; holds a node with no current, smallest
 
 .ends bamir_mixer

@@ -1,7 +1,7 @@
 * ============================================================================
 * bamir_ota.spice  two-stage Miller OTA with CMFB
 * ============================================================================
-.subckt bamir_ota vdd vss inp inn outp outn cmp cmn vcm_ref vbn vbp
+.subckt bamir_ota vdd vss inp inn outp outn cmp cmn vcm_ref vbn vbp en en_n
 
 * ---------------------------------------------------------------- input stage
 XM0   tail  vbp     vdd   vdd  sg13_hv_pmos w=48u l=2u   ng=6  as=16.32p ad=16.32p ps=100.08u pd=100.08u ; tail, 6 Iu
@@ -39,5 +39,12 @@ XM12  vcmc  vsen    etail vdd  sg13_hv_pmos w=20u l=1u   ng=2  as=6.8p   ad=6.8p
 XM13  erefd vcm_ref etail vdd  sg13_hv_pmos w=20u l=1u   ng=2  as=6.8p   ad=6.8p   ps=41.36u  pd=41.36u  ; gm/ID 10, 10 uA
 XM14  vcmc  vcmc    vss   vss  sg13_hv_nmos w=2u  l=2u   ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   ; mirror into XM5 and XM6
 XM15  erefd erefd   vss   vss  sg13_hv_nmos w=2u  l=2u   ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u   ; matches XM14 drain
+
+* ---------------------------------------------------------------- power-down
+* With en low both first-stage drains go to vdd, so XM7 and XM8 hold the
+* outputs at vss and the filter network carries no current.
+XM16  d1    en      vdd   vdd  sg13_hv_pmos w=1u  l=0.4u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   ; holds a node with no current, smallest
+XM17  d2    en      vdd   vdd  sg13_hv_pmos w=1u  l=0.4u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XM18  vcmc  en_n    vss   vss  sg13_hv_nmos w=1u  l=0.45u ng=1 as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   ; CMFB loads off
 
 .ends bamir_ota

@@ -1,7 +1,7 @@
 * ============================================================================
 * bamir_s2d.spice  phase-splitter converter with polarity crossbar
 * ============================================================================
-.subckt bamir_s2d vdd vss in rfp rfn lop lon pol pol_n vbp vcm_lo vcm_hi
+.subckt bamir_s2d vdd vss in rfp rfn lop lon pol pol_n vbp vcm_lo vcm_hi en_n rel_n
 
 * ---------------------------------------------------------------- replica bias
 XM10 bias  vbp  vdd  vdd sg13_hv_pmos w=16u  l=2u   ng=2  as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; 2 Iu
@@ -52,6 +52,20 @@ XM34 lo_pos pol_n lon vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=
 XM35 lo_pos pol   lon vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 XM36 lo_neg pol_n lop vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XM37 lo_neg pol   lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+
+* ---------------------------------------------------------------- power-down and clamps
+* The coupling nodes lose their charge while the splitter is off, so each is
+* held on its bias line until rel_n falls, after the splitter and the lines
+* have settled. Each pair is also shorted, so both nodes are released at the
+* same level.
+XM12 bias   en_n  vss    vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; splitter off
+XM13 gate   rel_n bias   vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; 2 pF, tens of ns
+XM14 rf_pos rel_n vcm_lo vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 4k into 2 pF
+XM15 rf_neg rel_n vcm_lo vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM16 rf_pos rel_n rf_neg vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; pair short
+XM17 lo_pos rel_n vcm_hi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 4k into 4 pF
+XM18 lo_neg rel_n vcm_hi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM19 lo_pos rel_n lo_neg vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; pair short
 
 * ---------------------------------------------------------------- wire load
 Cw1  gate   vss 5f

@@ -77,6 +77,9 @@ The pins of bamir_top are listed in the following table.
    * - pol, pol_n
      - input
      - LO polarity, complementary levels of 0 and vdd, pol high is straight
+   * - en
+     - input
+     - power-down, levels of 0 and vdd, high is on
    * - vdc1p, vdc1n
      - output
      - channel 1 filter output through Riso
@@ -133,6 +136,54 @@ The resonator of the testbenches is an ideal 3 uH L_TX with its loss lumped
 into R_TX, C_TX = 9.4 pF (X = 1.1 ohm at 30 MHz), and R_TX from 5 to 50 ohm.
 Process corners are tt (27 C, 3.3 V), slow_cold (ss, -20 C, 3.0 V, wcs
 passives) and fast_hot (ff, 85 C, 3.6 V, bcs passives).
+
+3.1 Power-down and wake-up
+--------------------------
+
+With en low every block is off. The reference pulls vbn, vcm_lo and vcm_hi
+to vss and vbp to vdd, its start-up leg and vcm_ref divider lose their
+supply, each converter's splitter bias is pulled to vss, each multiplier's
+load gate goes to vdd, each OTA's first-stage drains go to vdd so that its
+output devices hold the filter outputs at vss, and the level shifters'
+followers lose their drain supply. No output, gate or bias line floats and
+no static path is left. The complement of en is made by one inverter in
+bamir_ref, so a controller that holds en low in reset keeps every switch
+off, also through a supply ramp.
+
+The coupling capacitors of the converters lose their charge in sleep. Each
+coupling node is therefore clamped to its bias line (the splitter gate to
+its bias node, the rf nodes to vcm_lo, the LO nodes to vcm_hi, each pair
+also shorted) while en is low and until rel_n falls after en rises. rel_n is
+timed by an rppd and cap_cmim delay inside bamir_ref, so the controller needs
+no second pin. The vcm_hi leg runs at 4 Iu, so that it charges the LO
+coupling capacitors while the converters are clamped.
+
+The controller must keep to the timing in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Clamp release after en rises (wake_release)
+     - 1.18 us
+     - 1.46 us
+     - 1.79 us
+   * - Excitation start after en rises
+     - 2 us
+     - 2 us
+     -
+   * - Reading after the excitation starts
+     - 3 us
+     -
+     -
+   * - Time with en low before it rises again (mode changes, section 9)
+     - 2 us
+     -
+     -
 
 4 Electrical characteristics
 ============================
@@ -225,6 +276,36 @@ the corner. The figures come from the CI run recorded in section 9.
      - 2.33 mA
      - tt
      - extracted
+   * - powerdown_current, en low
+     - <= 1 uA
+     - 0.012 uA
+     - fast_hot
+     - extracted
+   * - wake_settling, 5 us after en rises
+     - <= 0.1%
+     - 0.111%, unmet
+     - slow_cold
+     - extracted
+   * - wake_lo_balance, 5 and 8 us after en rises
+     - <= 0.5 mV
+     - 0.80 mV, unmet
+     - slow_cold, 5 us
+     - extracted
+   * - wake_release, clamp release after en rises
+     - <= 2 us
+     - 1.79 us
+     - slow_cold
+     - extracted
+   * - enable_startup
+     - 95 to 105%
+     - 99.999%
+     - fast_hot
+     - schematic
+   * - energy_per_reading, wake-up and both polarities
+     - <= 65 nJ
+     - 64.3 nJ
+     - tt
+     - extracted
    * - model_agreement, 10 and 30 ohm
      - <= 1%
      - 0.063%
@@ -245,6 +326,13 @@ the corner. The figures come from the CI run recorded in section 9.
      - 76.8 deg
      - fast_hot, 1 pF
      - extracted
+
+The six power-down rows are the design's own, after the targets of the
+design plan. wake_settling and wake_lo_balance are missed at slow_cold and
+stand in signoff/pending after three recorded attempts (BAMIR design
+failures, item 8.7). The power-down current at fast_hot splits into the
+core (6.2 nA), each converter (2.1 nA), the reference (1.5 nA) and the LO
+dummy load (0.03 nA), as printed by the powerdown testbench.
 
 The two between-loads rows and error_fast_hot_low_supply are the design's
 own. The between-loads rows hold the loads between the locked 1 and 20 pF,
@@ -443,6 +531,18 @@ fast_hot, against the 0.1 ohm stretch limit.
 
 .. image:: model_noise.png
 
+5.8 Wake-up and both polarities
+-------------------------------
+
+The filter outputs and the supply current through one reading are shown
+below, from the energy testbench at tt with the core extracted (``make
+wake-plot``). en rises at 0, the excitation starts at 2 us at 20 ohm, the
+first polarity is read at 5 us, pol and pol_n swap there and the second
+polarity is read at 8 us. The supply charge over the 8 us is 64.3 nJ at
+3.3 V, inrush included, against the 65 nJ target.
+
+.. image:: wake_readout.png
+
 6 Calibration
 =============
 
@@ -572,7 +672,7 @@ The core is drawn by layout/bamir_core.py with the kit's PCells, as a
 mirror-symmetric pair of channels about the reference axis. Quad and rf
 pairs are common-centroid, and loads and CM-sense resistors are
 interdigitated with dummies. The area reported by ``signoff run
-signoff/bamir_core.toml`` in the CI run is 56,168 um2, DRC has zero errors
+signoff/bamir_core.toml`` is 59,118 um2 with the power-down switches, DRC has zero errors
 and LVS matches. The picture is written by layout/plot.py
 from the GDS.
 
@@ -610,6 +710,12 @@ the command in the following table.
      - ``make band-attempts``
    * - Resistor noise, section 7
      - ``make resistor-noise``
+   * - Power-down rows, section 4
+     - ``signoff sim signoff/bamir.toml powerdown wake enable energy``
+   * - Wake-up plot, section 5.8
+     - ``make wake-plot``
+   * - Readout after a wake-up and mode changes, section 9
+     - ``make wake-readout`` and ``make mode-changes``
    * - Layout picture and area, section 8
      - ``make layout`` and ``signoff run signoff/bamir_core.toml``
 

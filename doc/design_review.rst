@@ -839,3 +839,89 @@ come from the CI run. The figures are given in the following table.
 
 The model's reading error at 30 MHz does not move (0.053% in both), because
 the 2f ripple stays far below the reading there.
+
+5 Review of the whole readout and the power-down plan
+=====================================================
+
+The readout with its drawn core, model and datasheet was read against the
+specification (cases R4), and the power-down and noise plan was read by a
+reviewer who had no part in it (cases P). The cases, their fixes and the
+runs that cover them are given in the following table. R4.1, R4.5 and P4
+belong to the noise work and stay open until its attempts and mismatch
+record are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - noise_sigma (0.208 ohm at fast_hot) stands after a single attempt.
+     - moderate
+     - Three attempts priced in sigma^2 E.
+     - Open: the noise attempt records doc/attempts/noise_sigma_1.txt to
+       noise_sigma_3.txt and model.sigma_ohm.
+   * - R4.2
+     - band_error's three attempts were a table, not records.
+     - minor
+     - ``make band-attempts`` writes each attempt's record, with its command,
+       corner figures and the cause it removes.
+     - Done: doc/attempts/band_error_1.txt to band_error_3.txt, named in the
+       locked row's out_of_reach.
+   * - R4.3
+     - bamir_lo_dummy shared the top level's file.
+     - minor
+     - cells/bamir_lo_dummy.spice, listed as a leaf cell.
+     - Done: the cell list of signoff/bamir.toml.
+   * - R4.4
+     - The effective phase reaches -1.36 degrees at ff, -20 C and 3.6 V.
+     - moderate
+     - Re-centre the phase with the converters drawn.
+     - Open: ``make phase`` and the reactance sweep of ``make model-records``
+       once the converters are drawn.
+   * - R4.5
+     - The mismatch evidence is ten samples, and case M1 rests on analysis.
+     - moderate
+     - A record of at least 25 fixed-seed samples at slow_cold and fast_hot.
+     - Open: ``make mismatch-record``.
+   * - P1
+     - 2.33 mA for 8 us is 61.5 nJ, and every mA spent on noise adds 26 nJ.
+     - serious
+     - 65 nJ at tt with inrush, and noise work priced in sigma^2 E.
+     - Done: energy_per_reading (energy testbench, tt). Open for the noise
+       attempts.
+   * - P2
+     - The coupling capacitors lose their charge in sleep and bring about
+       0.66 V back onto the quad gates at wake-up.
+     - serious
+     - Each coupling node is clamped to its line while en is low and until
+       1.2 to 1.8 us after en rises (rppd and cap_cmim delay in bamir_ref),
+       and each pair is shorted while clamped.
+     - wake_settling, wake_lo_balance and wake_release (wake testbench), and
+       ``make wake-readout``.
+   * - P3
+     - The start-up leg and the level shifters' followers keep static paths
+       with en low.
+     - serious
+     - A switch in the start-up leg's supply and a pull-down on its node, the
+       filter outputs held at vss by the OTAs' own output devices, and a
+       drain switch on the followers.
+     - Done: powerdown_current, its per-block print and the planted fault
+       tests/faults/ls_switch_bypassed.patch.
+   * - P4
+     - More multiplier current costs about 1.1 mA a step with the converters
+       and dummy counted.
+     - serious
+     - Levers priced with the converters and dummy included.
+     - Open: the noise attempt records.
+   * - P5
+     - Complementary enable pins are undefined while a controller is held
+       in reset.
+     - moderate
+     - One en pin and one inverter in bamir_ref.
+     - Done: ``make mode-changes``, en held low through the supply ramps
+       (section 4.12).

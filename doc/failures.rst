@@ -370,3 +370,98 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    noise_sigma 0.178 ohm at tt. The converters are now left out of the
    channel deck, and their rf output noise is taken at 30 MHz and mixed
    down, which gives 0.141 ohm.
+
+8 Power-down
+============
+
+8.1 Clamp release timed from the unit current
+   The first release delay charged 9.6 pF from a unit PMOS on vbp. While the
+   reference started, vbp fell 0.8 V below its final level, so the delay
+   node charged four times too fast and the clamps let go at 0.41 us, with
+   vcm_hi at 0.67 V of its 1.62 V. The LO nodes were left 392 mV apart at
+   5 us and the filter outputs 465% off their final values (wake testbench,
+   tt, schematic core). The delay is now an rppd and cap_cmim RC switched by
+   en_n, which does not depend on the reference.
+
+8.2 Reference too slow for a release before 2 us
+   With the RC release at 1.28 us and the core at 2 Iu, vbp was still
+   1.3 mV off at the release, which left the splitter gate bias 9.5 mV
+   high. The splitter current then drifted after the release, its drain and
+   source moved in opposite directions, and the LO nodes ended 4.4 mV apart
+   at 5 us, with channel 2 0.148% off its final value. The core now runs at
+   4 Iu and settles within 1 us, and the release is at 1.46 us at tt.
+
+8.3 vcm_hi charged through the LO coupling capacitors
+   While clamped, vcm_hi carries the four 4 pF LO coupling capacitors of the
+   two converters, about 25 pC. A single unit replica leg left the line far
+   below its level at the release, and with the boost leg removed in a copy
+   the filter outputs were 83% short at 5 us (slow_cold). A permanent leg of
+   4 Iu fixed it but took the energy per reading to 65.2 nJ. A second leg of
+   3 Iu switched on only while the converters were clamped gave 64.3 nJ, but
+   with the leg off its source and diode nodes floated, and the operating
+   point failed at tt (gmin and source stepping both failed), so every
+   testbench at tt started from a transient operating point and the settle
+   row read 0.153%. The permanent 4 Iu leg is kept and energy_per_reading
+   stands in signoff/pending at 65.2 nJ.
+
+8.4 Splitter gate without its clamp
+   A copy without the gate clamp XM13 left the splitter gate on its 700 kohm
+   bias resistor at wake-up. The gate was still far from its bias at 5 us
+   and both outputs read 108% off their final values at slow_cold. The clamp
+   stays.
+
+8.5 Start-up switch fault below the limit
+   The planned power-down fault left out the start-up leg's supply switch
+   XM24. The nstart pull-down XM25 then holds the injector off and only the
+   weak pull-up XM5 conducts, 0.86 uA at tt and 0.96 uA at fast_hot, which
+   the 1 uA row does not catch. The planted fault now bypasses the level
+   shifters' drain switch, which draws 156 uA with en low.
+
+8.6 Supply level read as a variable
+   The energy and wake testbenches first took the supply as ``$&vdd`` in
+   their control sections, where vdd is a parameter and not a vector, so the
+   energy figure was empty. Both now read v(vdd).
+
+8.7 Wake-up rows missed after three attempts
+   wake_lo_balance and wake_settling are still missed at slow_cold with the
+   drawn core extracted (wake testbench, ``signoff sim signoff/bamir.toml
+   wake --corner tt,slow_cold,fast_hot``). wake_settling is met in the kept
+   design. The LO pair is within 0.02 mV
+   while shorted, but about 0.9 mV apart right after the release, and the
+   difference decays with the 1 Mohm LO bias resistors and about 5 pF. The
+   rf gates keep what vcm_lo had at the release and relax with 2 us. The
+   attempts are given in the following table, at fast_hot, tt and
+   slow_cold where three figures are given, each from the wake testbench with the core as the schematic
+   (attempts 1 to 3) or extracted (kept design).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Release
+        - LO balance at 5 us
+        - Settling at 5 us
+      * - 1, delay charged from vbp, core at Iu (item 8.1)
+        - 0.41 us at tt
+        - 392 mV at tt
+        - 465% at tt
+      * - 2, RC delay, core at 2 Iu, replica legs 2 and 4 Iu (item 8.2)
+        - 1.28 us at tt
+        - 4.4 mV at tt
+        - 0.148% at tt
+      * - 3, core at 4 Iu, RC delay lengthened, permanent 4 Iu vcm_hi leg
+        - 1.28, 1.58, 1.93 us
+        - 0.54, 0.55, 0.52 mV
+        - 0.048, 0.080, 0.091%
+      * - 3 Iu vcm_hi leg only while clamped, release 1.46 us at tt
+        - 1.18, 1.46, 1.79 us
+        - 0.41, 0.63, 0.80 mV
+        - 0.037, 0.059, 0.111%
+      * - Kept, attempt 3 with the release at 1.46 us at tt, extracted
+        - 1.18, 1.46, 1.79 us
+        - 0.78 to 0.84 mV
+        - 0.024 to 0.076%
+
+   The leg switched only while clamped was dropped for the operating point
+   failure of item 8.3. The kept design meets wake_settling and
+   wake_release, and wake_lo_balance stands in signoff/pending.

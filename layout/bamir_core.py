@@ -18,12 +18,13 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 # ---------------------------------------------------------------- floorplan
 # Half-cell x runs outwards from the centre line. Channel 2 is the half cell
 # as drawn and channel 1 its mirror image. The multiplier stands above the
-# level shifter, the OTA below it. lop and lon are shared by both halves and
-# run on the centre tracks at x = -3 and +3.
+# level shifter, the OTA below it, and the power-down switches of both have
+# a PMOS row between them. lop and lon are shared by both halves and run on
+# the centre tracks at x = -3 and +3.
 ROW_X     = 6.0                                                  # first device column
 ROW_GAP   = 1.5                                                  # between rows
-MIXER_GAP = 2.0                                                  # level shifter to multiplier
-CENTRE    = {"vbp": -1.5, "vbn": 0.0, "vcm_ref": 1.5}
+MIXER_GAP = 2.0                                                  # switch row to multiplier
+CENTRE    = {"en": -4.5, "vbp": -1.5, "vbn": 0.0, "vcm_ref": 1.5, "en_n": 4.5}
 LO        = {"lop": -3.0, "lon": 3.0}
 SUPPLY    = ("vdd", "vss")
 TRUNKS    = ["vdd", "vss", "outp", "outn", "d1", "d2", "tail", "etail", "vcmc", "erefd", "vsen"]
@@ -165,7 +166,7 @@ def mos_row(y, units, below, above, tie, gap=0.0, start=ROW_X):
 
 
 # ---------------------------------------------------------------- level shifter
-follower = [unit("n", 5, 0.5, 2, gate, "vdd", out) for gate, out in (("mixp", "lsp"), ("mixn", "lsn"))]
+follower = [unit("n", 5, 0.5, 2, gate, "drain", out) for gate, out in (("mixp", "lsp"), ("mixn", "lsn"))]
 shifter_units = [unit("n", 2, 2, 5, "vbn", "lsp", "vss"), dummy("n", 5, 0.5, 2, "vss")]
 shifter_units += [follower[index] for index in [0, 1, 1, 0] * 5]
 shifter_units += [dummy("n", 5, 0.5, 2, "vss"), unit("n", 2, 2, 5, "vbn", "lsn", "vss")]
@@ -176,6 +177,7 @@ nmos_units = [
     unit("n", 2, 2, 1, "vbn", "d1", "vss"),        # XM3
     unit("n", 2, 2, 2, "vcmc", "d1", "vss"),       # XM5
     unit("n", 2, 2, 1, "vcmc", "vss", "vcmc"),     # XM14
+    unit("n", 1, 0.45, 1, "en_n", "vcmc", "vss"),  # XM18
     unit("n", 2, 2, 1, "erefd", "vss", "erefd"),   # XM15
     unit("n", 2, 2, 2, "vcmc", "d2", "vss"),       # XM6
     unit("n", 2, 2, 1, "vbn", "d2", "vss"),        # XM4
@@ -185,8 +187,12 @@ nmos_units = [
 # ---------------------------------------------------------------- OTA PMOS
 pair = [unit("p", 10, 1, 2, gate, drain, "tail") for gate, drain in (("sump", "d1"), ("sumn", "d2"))]
 error = [unit("p", 10, 1, 1, gate, drain, "etail") for gate, drain in (("vsen", "vcmc"), ("vcm_ref", "erefd"))]
-input_units = [dummy("p", 10, 1, 2, "vdd")] + [pair[index] for index in [0, 1, 1, 0] * 2]
-input_units += [dummy("p", 10, 1, 2, "vdd"), {"space": 2.0}, dummy("p", 10, 1, 1, "vdd")]
+
+# XM16 and XM17 flank the pair. XM17 is drawn drain first, so the two are
+# mirror images with both drains next to the pair dummies.
+pull_up = [unit("p", 1, 0.4, 1, "en", "d1", "vdd"), unit("p", 1, 0.4, 1, "en", "vdd", "d2")]
+input_units = [pull_up[0], dummy("p", 10, 1, 2, "vdd")] + [pair[index] for index in [0, 1, 1, 0] * 2]
+input_units += [dummy("p", 10, 1, 2, "vdd"), pull_up[1], {"space": 2.0}, dummy("p", 10, 1, 1, "vdd")]
 input_units += [error[index] for index in [0, 1, 1, 0]] + [dummy("p", 10, 1, 1, "vdd")]
 
 source_units = [
@@ -199,9 +205,9 @@ source_units = [
 # ---------------------------------------------------------------- rows
 rows, y = [], 0.0
 for units, below, above, tie in (
-    (shifter_units, ["lsp", "lsn", "vdd", "vss"], ["mixp", "mixn", "vbn"], "ptap1"),
-    (nmos_units, ["outp", "outn", "d1", "d2", "vcmc", "erefd", "vss"], ["d1", "d2", "vbn", "vcmc"], "ptap1"),
-    (input_units, ["d1", "d2", "tail", "etail", "vcmc", "erefd", "vdd"], ["sump", "sumn", "vsen", "vcm_ref"], "ntap1"),
+    (shifter_units, ["lsp", "lsn", "drain", "vss"], ["mixp", "mixn", "vbn"], "ptap1"),
+    (nmos_units, ["outp", "outn", "d1", "d2", "vcmc", "erefd", "vss"], ["d1", "d2", "vbn", "vcmc", "en_n"], "ptap1"),
+    (input_units, ["d1", "d2", "tail", "etail", "vcmc", "erefd", "vdd"], ["sump", "sumn", "vsen", "vcm_ref", "en"], "ntap1"),
     (source_units, ["outp", "outn", "tail", "etail", "vdd"], ["vbp"], "ntap1"),
 ):
     height = max(part["ws"] for part in units if "ws" in part)
@@ -322,6 +328,14 @@ def row_from(bottom, parts, below, above, tie, start=ROW_X):
     return mos_row(bottom + depths(below)[-1] + 0.9, parts, below, above, tie, start=start)
 
 
+# ---------------------------------------------------------------- power-down switches
+# The multiplier's cmid pull-up XM11 and the level shifter's drain switch XM5
+# sit in one PMOS row above the level shifter, under the loads.
+switch = row_from(shifter["top"] + ROW_GAP, [
+    unit("p", 1, 0.4, 1, "en", "cmid", "vdd"),     # XM11
+    unit("p", 5, 0.4, 4, "en_n", "drain", "vdd"),  # XM5
+], ["cmid", "drain", "vdd"], ["en", "en_n"], "ntap1")
+
 # ---------------------------------------------------------------- multiplier rows
 # Quad units A to D are XM3 to XM6. Both rows are palindromes and the second
 # reverses the first, so every device has one outer and one inner pair and all
@@ -335,7 +349,7 @@ rf_dummy = dummy("n", rf_a["ws"], rf_a["l"], 1, "vss")
 quad_dummy = dummy("n", quad["A"]["ws"], quad["A"]["l"], 1, "vss")
 load_dummy = dummy("p", load_p["ws"], load_p["l"], 1, "vdd")
 
-mixer_rows, bottom = [], shifter["top"] + MIXER_GAP
+mixer_rows, bottom = [], switch["top"] + MIXER_GAP
 for parts, below, above, tie in (
     ([load_dummy, load_p, load_n, load_n, load_p, bleed_a, bleed_b, load_p, load_n, load_n, load_p, load_dummy],
      ["mixp", "tail_a", "tail_b", "mixn", "vdd"], ["cmid", "vbp"], "ntap1"),
@@ -347,7 +361,7 @@ for parts, below, above, tie in (
     mixer_rows.append(row_from(bottom, parts, below, above, tie))
     bottom = mixer_rows[-1]["top"] + ROW_GAP
 loads, quad_low, quad_high = mixer_rows
-rect("NWell", ROW_X - 1.0, loads["levels"][("sd", "vdd")][1] - 1.5, loads["end"] + 1.0, loads["y"] + load_p["ws"] + 1.0)
+rect("NWell", ROW_X - 1.0, switch["levels"][("sd", "vdd")][1] - 1.5, loads["end"] + 1.0, loads["y"] + load_p["ws"] + 1.0)
 
 # ---------------------------------------------------------------- multiplier resistors
 # Segments are joined by Metal2 bridges, above and below the strips by turns.
@@ -407,15 +421,16 @@ rf_row = row_from(res_bottom, [rf_dummy, rf_a, rf_b, rf_b, rf_a, rf_a, rf_b, rf_
                   ["src_a", "tail_a", "tail_b", "src_b", "vss"], ["rfp", "rfn"], "ptap1", start=rf_start)
 mixer_rows.append(rf_row)
 mixer_right = max(row["end"] for row in mixer_rows)
-rect("ThickGateOx", ROW_X - 1.0, loads["bottom"], mixer_right + 1.0, quad_high["y"] + quad["A"]["ws"] + 1.0)
+rect("ThickGateOx", ROW_X - 1.0, switch["bottom"], mixer_right + 1.0, quad_high["y"] + quad["A"]["ws"] + 1.0)
 rect("ThickGateOx", rf_start - 1.0, rf_row["bottom"], rf_row["end"] + 1.0, rf_row["y"] + rf_a["ws"] + 1.0)
 mixer = {name: row["levels"] for name, row in zip(("loads", "quad_low", "quad_high", "rf"), mixer_rows)}
 
 # ---------------------------------------------------------------- multiplier trunks
 # Own Metal3 trunks right of the rows, the source lines between the source
 # resistors and the rf pair. The supply trunks of the level shifter are
-# carried up through the multiplier.
-for index, net in enumerate(["tail_a", "mixp", "cmid", "mixn", "tail_b"]):
+# carried up through the multiplier, and its follower drains join XM5 on the
+# last trunk.
+for index, net in enumerate(["tail_a", "mixp", "cmid", "mixn", "tail_b", "drain"]):
     trunks[net] = mixer_right + 2.5 + 1.0 * index
 trunks["src_a"], trunks["src_b"] = array_end + 1.0, array_end + 2.0
 
@@ -446,14 +461,16 @@ for net in ("tail_a", "tail_b"):
     trunk(net, [mixer[row][("sd", net)] for row in mixer])
 for net in ("src_a", "src_b"):
     trunk(net, [mixer["rf"][("sd", net)]] + res_lines(net))
-trunk("cmid", [mixer["loads"][("gate", "cmid")]] + res_lines("cmid"), reach=[cap_bottom + 1.0])
-trunk("vdd", [lines["shifter"][("sd", "vdd")], mixer["loads"][("sd", "vdd")]])
+trunk("cmid", [switch["levels"][("sd", "cmid")], mixer["loads"][("gate", "cmid")]] + res_lines("cmid"),
+      reach=[cap_bottom + 1.0])
+trunk("drain", [lines["shifter"][("sd", "drain")], switch["levels"][("sd", "drain")]])
+trunk("vdd", [switch["levels"][("sd", "vdd")], mixer["loads"][("sd", "vdd")]])
 trunk("vss", [lines["shifter"][("sd", "vss")]] + [mixer[row][("sd", "vss")] for row in ("quad_low", "quad_high", "rf")]
       + res_lines("vss") + res_lines("vss", res_above))
 mixer_top = res_above["vss"] + 1.0
 
 # ---------------------------------------------------------------- trunks
-trunk("vdd", [lines["shifter"][("sd", "vdd")], lines["inputs"][("sd", "vdd")], lines["sources"][("sd", "vdd")]])
+trunk("vdd", [switch["levels"][("sd", "vdd")], lines["inputs"][("sd", "vdd")], lines["sources"][("sd", "vdd")]])
 trunk("vss", [lines["shifter"][("sd", "vss")], lines["nmos"][("sd", "vss")]] + rs_vss)
 for out in ("outp", "outn"):
     trunk(out, [lines["nmos"][("sd", out)], lines["sources"][("sd", out)]], reach=[miller[out]])
@@ -480,9 +497,11 @@ for net in LO:
     for row in ("quad_low", "quad_high"):
         bus(net, mixer[row][("gate", net)][1], 0.0)
 
-shared = [lines["sources"][("sd", "vdd")], lines["shifter"][("sd", "vdd")], lines["nmos"][("sd", "vss")],
+shared = [lines["sources"][("sd", "vdd")], switch["levels"][("sd", "vdd")], lines["nmos"][("sd", "vss")],
           lines["shifter"][("sd", "vss")], lines["shifter"][("gate", "vbn")], lines["nmos"][("gate", "vbn")],
-          lines["sources"][("gate", "vbp")], lines["inputs"][("gate", "vcm_ref")], mixer["loads"][("gate", "vbp")]]
+          lines["sources"][("gate", "vbp")], lines["inputs"][("gate", "vcm_ref")], mixer["loads"][("gate", "vbp")],
+          switch["levels"][("gate", "en")], lines["inputs"][("gate", "en")],
+          switch["levels"][("gate", "en_n")], lines["nmos"][("gate", "en_n")]]
 for entry in shared:
     bus(entry[0], entry[1], 0.0)
 

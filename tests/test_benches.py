@@ -67,16 +67,18 @@ def test_function_dead_channel_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- settle
+# A 0.5 us pole behind three 0.1 us poles leaves a residue of
+# 1.25^3 exp(-3 us / 0.5 us) = 0.484% 3 us after a step. Channel 2 squares a
+# resonator envelope (1 - exp(-t / 50 ns)), which scales that residue by
+# 1 + 2/9 - 1/19, so the worst output is 0.566% short.
+SLOW_FILTER = {"standin_tau": "0.5u", "standin_offset1": 0, "standin_offset2": 0}
+SLOW_RESIDUE_PCT = 100 * 1.25 ** 3 * math.exp(-6) * (1 + 2 / 9 - 1 / 19)
+
+
 def test_settle_known_time_constant(tmp_path):
-    # A 0.5 us pole behind three 0.1 us poles leaves a residue of
-    # 1.25^3 exp(-3 us / 0.5 us) = 0.484% at 3 us for a step. Channel 2 squares
-    # a resonator envelope (1 - exp(-t / 50 ns)), which scales that residue by
-    # 1 + 2/9 - 1/19, so the worst output is 0.566% short.
-    figures, code = run_deck(tmp_path, "settle",
-                             {"standin_tau": "0.5u", "standin_offset1": 0, "standin_offset2": 0})
+    figures, code = run_deck(tmp_path, "settle", SLOW_FILTER)
     assert code == 0
-    step_residue = 100 * 1.25 ** 3 * math.exp(-6)
-    assert figures["error_pct"] == pytest.approx(step_residue * (1 + 2 / 9 - 1 / 19), rel=0.02)
+    assert figures["error_pct"] == pytest.approx(SLOW_RESIDUE_PCT, rel=0.02)
 
 
 def test_settle_fast_filter_is_settled(tmp_path):

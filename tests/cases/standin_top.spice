@@ -4,7 +4,9 @@
 
 * Each channel is an ideal multiplier whose sign follows pol, plus an offset,
 * then a first-order low-pass and a differential output around vdd/2. The
-* supply draws a fixed current through a resistor.
+* supply draws a fixed current, as a resistor would, while en is high and
+* standin_sleep while it is low. rel_n falls when en, delayed by a 1 us RC,
+* crosses vdd/2, and the two LO nodes of xs2d_out differ by standin_lo_offset.
 .param standin_gain1   = 1.0
 .param standin_gain2   = 1.0
 .param standin_offset1 = 0.010
@@ -12,6 +14,9 @@
 .param standin_tau     = 0.1u
 .param standin_cm      = 0.010
 .param standin_rsupply = 1.65k
+.param standin_sleep   = 0
+.param standin_lo_offset = 0.3m
+.param standin_release = 1u
 
 .subckt standin_lowpass in out vss
 R1     in  a   1k
@@ -27,14 +32,23 @@ R4     c1  out 1k
 C4     out vss {standin_tau/1k}
 .ends standin_lowpass
 
-.subckt bamir_top vdd vss vin vout pol pol_n vdc1p vdc1n vdc2p vdc2n
-Rload  vdd vss {standin_rsupply}
+.subckt standin_lo vss
+Vpos   lo_pos vss {1.6 + standin_lo_offset}
+Vneg   lo_neg vss 1.6
+.ends standin_lo
+
+.subckt bamir_top vdd vss vin vout pol pol_n en vdc1p vdc1n vdc2p vdc2n
+Bload  vdd vss I={v(en) > v(vdd)/2 ? v(vdd)/standin_rsupply : standin_sleep}
+Rdelay en  endly 1k
+Cdelay endly vss {standin_release/1k}
+Brel   rel_n vss V={v(endly) > v(vdd)/2 ? 0 : v(vdd)}
+Xs2d_out vss standin_lo
 Bref   vcm_ref vss V={v(vdd)/2}
 Rref   vcm_ref vss 1meg
 
 * ---------------------------------------------------------------- multipliers
-Bmix1  m1 vss V={standin_gain1*(v(pol) > v(pol_n) ? 1 : -1)*v(vin)*v(vout)*10 + standin_offset1}
-Bmix2  m2 vss V={standin_gain2*(v(pol) > v(pol_n) ? 1 : -1)*v(vout)*v(vout)*10 + standin_offset2}
+Bmix1  m1 vss V={(v(en) > v(vdd)/2 ? 1 : 0)*standin_gain1*(v(pol) > v(pol_n) ? 1 : -1)*v(vin)*v(vout)*10 + standin_offset1}
+Bmix2  m2 vss V={(v(en) > v(vdd)/2 ? 1 : 0)*standin_gain2*(v(pol) > v(pol_n) ? 1 : -1)*v(vout)*v(vout)*10 + standin_offset2}
 
 * ---------------------------------------------------------------- low-pass
 * Three fixed, buffered 0.1 us sections hold the 2f ripple below 0.002%, and the last

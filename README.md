@@ -27,7 +27,7 @@ the MFB networks stay schematic.
  source --+-- vin --UUU---||---/\/\--+-- vout
           |                          |
           |                         R_L 50 ohm
-     bamir_s2d (in)             bamir_s2d (out) <-- pol, pol_n
+     bamir_s2d (in)             bamir_s2d (out) <-- pol, pol_n, en_n, rel_n
    rf |    lo -> dummy           rf |    lo
       |                             |     +--------------------+
  +----|-----------------------------|-----|--------------------|---+
@@ -41,7 +41,7 @@ the MFB networks stay schematic.
    bamir_mfb -> Riso             bamir_mfb -> Riso
    vdc1p, vdc1n                  vdc2p, vdc2n
 
- bamir_ref -> vbn, vbp, vcm_lo, vcm_hi, vcm_ref to every block
+ en --> bamir_ref -> vbn, vbp, vcm_lo, vcm_hi, vcm_ref, en_n, rel_n to every block
 ```
 
 Each multiplier runs its rf pair into rppd source resistors with no tail
@@ -55,19 +55,20 @@ in cells/, with the reason for each size beside the device.
 
 | Block | File | Ports |
 |---|---|---|
-| reference | cells/bamir_ref.spice | vdd vss vbn vbp vcm_lo vcm_hi vcm_ref |
-| converter | cells/bamir_s2d.spice | vdd vss in rfp rfn lop lon pol pol_n vbp vcm_lo vcm_hi |
-| multiplier | cells/bamir_mixer.spice | vdd vss rfp rfn lop lon outp outn vbp |
-| level shifter | cells/bamir_ls.spice | vdd vss inp inn outp outn vbn |
-| filter OTA | cells/bamir_ota.spice | vdd vss inp inn outp outn cmp cmn vcm_ref vbn vbp |
-| drawn core | cells/bamir_core.spice | vdd vss vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n out1p out1n out2p out2n cm1p cm1n cm2p cm2n |
+| reference | cells/bamir_ref.spice | vdd vss vbn vbp vcm_lo vcm_hi vcm_ref en en_n rel_n |
+| converter | cells/bamir_s2d.spice | vdd vss in rfp rfn lop lon pol pol_n vbp vcm_lo vcm_hi en_n rel_n |
+| LO dummy load | cells/bamir_lo_dummy.spice | vdd vss lop lon vbn |
+| multiplier | cells/bamir_mixer.spice | vdd vss rfp rfn lop lon outp outn vbp en |
+| level shifter | cells/bamir_ls.spice | vdd vss inp inn outp outn vbn en_n |
+| filter OTA | cells/bamir_ota.spice | vdd vss inp inn outp outn cmp cmn vcm_ref vbn vbp en en_n |
+| drawn core | cells/bamir_core.spice | vdd vss vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n out1p out1n out2p out2n cm1p cm1n cm2p cm2n en en_n |
 | MFB network | cells/bamir_mfb.spice | vss inp inn sump sumn fbp fbn vdcp vdcn |
-| top | cells/bamir_top.spice | vdd vss vin vout pol pol_n vdc1p vdc1n vdc2p vdc2n |
+| top | cells/bamir_top.spice | vdd vss vin vout pol pol_n en vdc1p vdc1n vdc2p vdc2n |
 
 The core's OTA outputs (outNp, outNn) and CM-sense inputs (cmNp, cmNn) are
 separate ports, which the top level ties together, so a loop probe can sit
 between them. The core is drawn by layout/bamir_core.py (`make layout`,
-56,168 um2). The picture below is build/gds/bamir_core.png, which
+59,118 um2). The picture below is build/gds/bamir_core.png, which
 layout/plot.py writes from the GDS, copied into doc/.
 
 ![bamir_core layout](doc/bamir_core_layout.png)
@@ -80,8 +81,18 @@ The top pins are listed in the following table.
 | vin | input | drive node after the 50 ohm source |
 | vout | input | node across R_L |
 | pol, pol_n | input | LO polarity, complementary 0 and vdd levels (pol high is straight) |
+| en | input | power-down, 0 and vdd levels, high is on |
 | vdc1p, vdc1n | output | channel 1 filter output, through Riso |
 | vdc2p, vdc2n | output | channel 2 filter output, through Riso |
+
+With en low every block is switched off and no node floats: the reference
+pulls its gate and bias lines to the rails, the converters' splitters lose
+their bias, the OTAs hold the filter outputs at vss and the level shifters'
+followers lose their drain supply. After en rises the converters' coupling
+nodes stay clamped to their bias lines until rel_n falls, 1.2 to 1.8 us
+later, which an rppd and cap_cmim delay in bamir_ref sets. The excitation
+must start 2 us after en rises, and each reading is taken 3 us after the
+excitation starts. The datasheet (section 3.1) gives the timing.
 
 The calibration coefficients are held off chip, since BAMIR has no logic.
 For the same reason there is no logic testbench, reset test or OpenROAD
@@ -117,13 +128,21 @@ samples at slow_cold and fast_hot each.
 | ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.0 deg, fast_hot, 10 pF | 67.9 deg, fast_hot, 10 pF | met |
 | reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
 | supply_current | at most 3.8 mA | 2.33 mA, tt | 2.33 mA, tt | met |
+| powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | not run | met |
+| wake_settling, 5 us after en rises | at most 0.1% | 0.111%, slow_cold | not run | unmet, pending |
+| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.80 mV, slow_cold | not run | unmet, pending |
+| wake_release, clamp release after en rises | at most 2 us | 1.79 us, slow_cold | not run | met |
+| enable_startup, reference from en | 95 to 105% | 99.999%, fast_hot | 99.999%, fast_hot, the reference alone | met |
+| energy_per_reading, wake-up and both polarities | at most 65 nJ | 64.3 nJ, tt | not run | met |
 | bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF, the same testbench as ota_pm_differential | met |
 | model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.063%, slow_cold | not run | met |
 | band_error (stretch, model), 10 and 50 MHz | at most 5% | 153%, slow_cold | not run | unmet, gates nothing |
 | noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.208 ohm, fast_hot | not run | unmet, gates nothing |
 
-The two between-loads rows and error_fast_hot_low_supply are the project's
-own. The first two hold the loads between the locked 1 and 20 pF, where
+The two between-loads rows, error_fast_hot_low_supply and the six power-down
+rows are the project's own. wake_settling and wake_lo_balance are missed at
+slow_cold after three recorded attempts (doc/failures.rst, item 8.7) and
+stand in signoff/pending. The first two hold the loads between the locked 1 and 20 pF, where
 Riso puts the lowest margin, and the third holds the crossing of the ff
 process, 85 C and 3.0 V, where the converter once failed. The drawn core
 (signoff/bamir_core.toml) has DRC with zero errors and LVS matched in the
@@ -176,10 +195,13 @@ in doc/design_review.rst, section 4.
 | make cmfb-weak | ota testbench with the CMFB compensation weakened, in a copy |
 | make tolerance | readout at tt at reltol 1e-4 and 1e-5 |
 | make model-records | model sweeps of R_TX, frequency, X, temperature and supply at each corner, and the datasheet curves |
-| make band-attempts | band_error as built and with two of its causes removed in the model |
+| make band-attempts | band_error as built and with two of its causes removed in the model, written to doc/attempts |
 | make model-fault | the model at tt on the clean tree and with the isolation-resistor fault |
 | make resistor-noise | .noise of rppd and rhigh against 4kTR at each corner |
 | make curves | OTA loop-gain and filter settling plots for the datasheet |
+| make wake-plot | filter outputs and supply current through a wake-up and both polarities, for the datasheet |
+| make wake-readout | readout at 10 and 30 ohm, each reading after its own wake-up, calibration of continuous operation held |
+| make mode-changes | en rising and falling at 3.0 and 3.6 V, en low through the supply ramps, pol moved while asleep and en dropped during an excitation |
 
 ## 4 Verification time
 
