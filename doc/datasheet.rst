@@ -172,16 +172,16 @@ The controller must keep to the timing in the following table.
      - 1.18 us
      - 1.46 us
      - 1.79 us
+   * - Supply current with en low (powerdown_current)
+     -
+     - 0.001 nA at slow_cold, 0.14 nA at tt
+     - 12 nA at fast_hot
    * - Excitation start after en rises
      - 2 us
      - 2 us
      -
    * - Reading after the excitation starts
      - 3 us
-     -
-     -
-   * - Time with en low before it rises again (mode changes, section 9)
-     - 2 us
      -
      -
 
@@ -283,13 +283,13 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - wake_settling, 5 us after en rises
      - <= 0.1%
-     - 0.111%, unmet
+     - 0.076%
      - slow_cold
      - extracted
    * - wake_lo_balance, 5 and 8 us after en rises
      - <= 0.5 mV
-     - 0.80 mV, unmet
-     - slow_cold, 5 us
+     - 0.84 mV, unmet
+     - tt, 5 us
      - extracted
    * - wake_release, clamp release after en rises
      - <= 2 us
@@ -303,7 +303,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - schematic
    * - energy_per_reading, wake-up and both polarities
      - <= 65 nJ
-     - 64.3 nJ
+     - 65.2 nJ, unmet
      - tt
      - extracted
    * - model_agreement, 10 and 30 ohm
@@ -328,9 +328,8 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
 
 The six power-down rows are the design's own, after the targets of the
-design plan. wake_settling and wake_lo_balance are missed at slow_cold and
-stand in signoff/pending after three recorded attempts (BAMIR design
-failures, item 8.7). The power-down current at fast_hot splits into the
+design plan. wake_lo_balance and energy_per_reading are missed and stand in
+signoff/pending (BAMIR design failures, items 8.3 and 8.7). The power-down current at fast_hot splits into the
 core (6.2 nA), each converter (2.1 nA), the reference (1.5 nA) and the LO
 dummy load (0.03 nA), as printed by the powerdown testbench.
 
@@ -538,8 +537,8 @@ The filter outputs and the supply current through one reading are shown
 below, from the energy testbench at tt with the core extracted (``make
 wake-plot``). en rises at 0, the excitation starts at 2 us at 20 ohm, the
 first polarity is read at 5 us, pol and pol_n swap there and the second
-polarity is read at 8 us. The supply charge over the 8 us is 64.3 nJ at
-3.3 V, inrush included, against the 65 nJ target.
+polarity is read at 8 us. The supply charge over the 8 us is 65.2 nJ at
+3.3 V, inrush included, which misses the 65 nJ target by 0.3%.
 
 .. image:: wake_readout.png
 
@@ -714,13 +713,19 @@ the command in the following table.
      - ``signoff sim signoff/bamir.toml powerdown wake enable energy``
    * - Wake-up plot, section 5.8
      - ``make wake-plot``
-   * - Readout after a wake-up and mode changes, section 9
+   * - Readout after a wake-up and mode changes (written, not yet run)
      - ``make wake-readout`` and ``make mode-changes``
    * - Layout picture and area, section 8
      - ``make layout`` and ``signoff run signoff/bamir_core.toml``
 
 10 Open items
 =============
+
+wake_lo_balance (0.84 mV at tt against 0.5 mV) and energy_per_reading
+(65.2 nJ against 65 nJ) are unmet and stand in signoff/pending. The readout
+after a wake-up and the mode changes (``make wake-readout`` and ``make
+mode-changes``) are written but have not been run on the kept design, so
+no figure of theirs is given.
 
 The stretch rows band_error and noise_sigma are unmet. They gate nothing and
 are printed by every run. Block targets of the design plan that no row

@@ -840,6 +840,21 @@ come from the CI run. The figures are given in the following table.
 The model's reading error at 30 MHz does not move (0.053% in both), because
 the 2f ripple stays far below the reading there.
 
+4.12 Power-down mode changes
+----------------------------
+
+``make mode-changes`` runs en rising and falling at 3.0 and 3.6 V at every
+corner (benches/mode_enable.sp), en held low through the 1 us and 1 ms
+supply ramps (benches/mode_ramp.sp), pol and pol_n swapped while en is low
+followed by a wake-up and a reading, and en dropped during an excitation
+and raised again followed by a reading (benches/mode_sequence.sp). ``make
+wake-readout`` reads 10 and 30 ohm at tt, slow_cold and fast_hot, each after
+its own wake-up, with the calibration of continuous operation held. Both
+targets are written, but their first runs were stopped before they ended
+and neither has been run on the kept design, so this section holds no table
+yet. The powerdown, wake, enable and energy testbenches, which CI runs, give
+the figures of the datasheet.
+
 5 Review of the whole readout and the power-down plan
 =====================================================
 
@@ -870,8 +885,10 @@ record are made.
      - minor
      - ``make band-attempts`` writes each attempt's record, with its command,
        corner figures and the cause it removes.
-     - Done: doc/attempts/band_error_1.txt to band_error_3.txt, named in the
-       locked row's out_of_reach.
+     - Open: ``make band-attempts`` now writes doc/attempts/band_error_1.txt
+       to band_error_3.txt (bamir/attempts.py), but its run on the current
+       design was stopped before it ended, so the records are not yet
+       committed.
    * - R4.3
      - bamir_lo_dummy shared the top level's file.
      - minor
@@ -892,8 +909,8 @@ record are made.
      - 2.33 mA for 8 us is 61.5 nJ, and every mA spent on noise adds 26 nJ.
      - serious
      - 65 nJ at tt with inrush, and noise work priced in sigma^2 E.
-     - Done: energy_per_reading (energy testbench, tt). Open for the noise
-       attempts.
+     - Open: energy_per_reading reads 65.2 nJ at tt (energy testbench), and
+       the noise attempts will be priced in sigma^2 E.
    * - P2
      - The coupling capacitors lose their charge in sleep and bring about
        0.66 V back onto the quad gates at wake-up.
@@ -901,8 +918,9 @@ record are made.
      - Each coupling node is clamped to its line while en is low and until
        1.2 to 1.8 us after en rises (rppd and cap_cmim delay in bamir_ref),
        and each pair is shorted while clamped.
-     - wake_settling, wake_lo_balance and wake_release (wake testbench), and
-       ``make wake-readout``.
+     - wake_settling and wake_release met. Open: wake_lo_balance, 0.84 mV at
+       tt against 0.5 mV after three attempts (BAMIR design failures, item
+       8.7).
    * - P3
      - The start-up leg and the level shifters' followers keep static paths
        with en low.
@@ -923,5 +941,6 @@ record are made.
        in reset.
      - moderate
      - One en pin and one inverter in bamir_ref.
-     - Done: ``make mode-changes``, en held low through the supply ramps
-       (section 4.12).
+     - Done in the design: en_n comes from en in bamir_ref. The run that
+       covers it, en held low through both supply ramps in ``make
+       mode-changes``, was written but not run.

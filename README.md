@@ -129,20 +129,20 @@ samples at slow_cold and fast_hot each.
 | reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
 | supply_current | at most 3.8 mA | 2.33 mA, tt | 2.33 mA, tt | met |
 | powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | not run | met |
-| wake_settling, 5 us after en rises | at most 0.1% | 0.111%, slow_cold | not run | unmet, pending |
-| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.80 mV, slow_cold | not run | unmet, pending |
+| wake_settling, 5 us after en rises | at most 0.1% | 0.076%, slow_cold | not run | met |
+| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.84 mV, tt | not run | unmet, pending |
 | wake_release, clamp release after en rises | at most 2 us | 1.79 us, slow_cold | not run | met |
 | enable_startup, reference from en | 95 to 105% | 99.999%, fast_hot | 99.999%, fast_hot, the reference alone | met |
-| energy_per_reading, wake-up and both polarities | at most 65 nJ | 64.3 nJ, tt | not run | met |
+| energy_per_reading, wake-up and both polarities | at most 65 nJ | 65.2 nJ, tt | not run | unmet, pending |
 | bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF, the same testbench as ota_pm_differential | met |
 | model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.063%, slow_cold | not run | met |
 | band_error (stretch, model), 10 and 50 MHz | at most 5% | 153%, slow_cold | not run | unmet, gates nothing |
 | noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.208 ohm, fast_hot | not run | unmet, gates nothing |
 
 The two between-loads rows, error_fast_hot_low_supply and the six power-down
-rows are the project's own. wake_settling and wake_lo_balance are missed at
-slow_cold after three recorded attempts (doc/failures.rst, item 8.7) and
-stand in signoff/pending. The first two hold the loads between the locked 1 and 20 pF, where
+rows are the project's own. wake_lo_balance is missed after three recorded
+attempts and energy_per_reading by 0.3% (doc/failures.rst, items 8.3 and
+8.7), and both stand in signoff/pending. The first two hold the loads between the locked 1 and 20 pF, where
 Riso puts the lowest margin, and the third holds the crossing of the ff
 process, 85 C and 3.0 V, where the converter once failed. The drawn core
 (signoff/bamir_core.toml) has DRC with zero errors and LVS matched in the
