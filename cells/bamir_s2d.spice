@@ -60,10 +60,10 @@ XM37 lo_neg pol   lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33
 * same level.
 XM12 bias   en_n  vss    vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; splitter off
 XM13 gate   rel_n bias   vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; 2 pF, tens of ns
-XM14 rf_pos rel_n vcm_lo vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 4k into 2 pF
+XM14 rf_pos rel_n vcm_lo vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 8k into 2 pF
 XM15 rf_neg rel_n vcm_lo vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM16 rf_pos rel_n rf_neg vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; pair short
-XM17 lo_pos rel_n vcm_hi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 4k into 4 pF
+XM17 lo_pos rel_n vcm_hi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; about 8k into 4 pF
 XM18 lo_neg rel_n vcm_hi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM19 lo_pos rel_n lo_neg vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; pair short
 
