@@ -19,7 +19,9 @@ DECK = """BAMIR power-down run
 .include {root}/cells/bamir_mfb.spice
 .include top_metered.spice
 .include {root}/benches/bench_top.spice
-.option method=trap reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol=1e-4 pivtol=1e-18
 
 Vdd  vdd 0 {{vdd}}
 X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20 excite=0 en_start=0 enable=0

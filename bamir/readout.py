@@ -70,7 +70,9 @@ DECK = """BAMIR readout run {name}
 .include {root}/cells/bamir_mfb.spice
 .include {root}/cells/bamir_top.spice
 .include {root}/benches/bench_top.spice
-.option method=trap reltol={reltol}
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol={reltol} pivtol=1e-18
 
 Vdd  vdd 0 {{vdd}}
 X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx={rtx} excite={excite} polarity={polarity}{resonator}

@@ -40,6 +40,12 @@ Ren    en_drive    en    1k
 
 * ---------------------------------------------------------------- readout and loads
 Xtop  vdd vss vin vout pol pol_n en vdc1p vdc1n vdc2p vdc2n bamir_top
+
+* en_n and rel_n start from the levels that en_start gives them. Left to
+* gmin stepping, the enable inverter passes through mid-supply with every
+* switch of the extracted core half on: the operating point then takes about
+* a minute, and at fast_hot it ended where the transient could not start.
+.nodeset v(xtop.en_n)={vdd*(1-en_start)} v(xtop.rel_n)={vdd*(1-en_start)}
 Cl1p  vdc1p vss {cload}
 Cl1n  vdc1n vss {cload}
 Cl2p  vdc2p vss {cload}

@@ -5,7 +5,9 @@ BAMIR energy testbench, wake-up and both polarities of one reading
 .include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
-.option method=trap reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol=1e-4 pivtol=1e-18
 
 * en rises at 0, the excitation starts at 2 us, the first polarity is read
 * at 5 us, pol and pol_n swap there and the second polarity is read at 8 us.

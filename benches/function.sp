@@ -5,7 +5,9 @@ BAMIR function testbench, whole circuit at 20 ohm, both polarities
 .include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
-.option method=trap reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol=1e-4 pivtol=1e-18
 
 .param polarity = 1
 Vdd  vdd 0 {vdd}

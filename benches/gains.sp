@@ -9,6 +9,10 @@ BAMIR block gains and channel phase at the excitation frequency
 Vdd  vdd 0 {vdd}
 X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20
 
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option pivtol=1e-18
+
 .control
 * The source is a small-signal drive here, so the operating point is that of
 * the excitation-off state and the multipliers' quads sit balanced.

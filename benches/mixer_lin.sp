@@ -37,6 +37,14 @@ Rrf2n vcm_lo rf2n 100k
 XMfb1 0 ls1p ls1n sum1p sum1n fb1p fb1n vdc1p vdc1n bamir_mfb
 XMfb2 0 ls2p ls2n sum2p sum2n fb2p fb2n vdc2p vdc2n bamir_mfb
 
+
+* en is tied high, so en_n and rel_n start low: this spares the operating
+* point a minute of gmin stepping through the enable inverter.
+.nodeset v(en_n)=0 v(rel_n)=0
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option pivtol=1e-18
+
 .control
 set num_threads=1
 save v(xcore.mix1p) v(xcore.mix1n)

@@ -5,7 +5,9 @@ BAMIR mode testbench, en held low through a supply ramp
 .include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
-.option method=trap reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol=1e-4 pivtol=1e-18
 
 * The ramp starts from zero, so the transient runs from uic with every node
 * at zero, as a real power-on does.

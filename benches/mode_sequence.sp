@@ -5,7 +5,9 @@ BAMIR mode testbench, a reading after en or pol moved
 .include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
-.option method=trap reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol=1e-4 pivtol=1e-18
 
 * case 1: pol and pol_n swap at 1 us while en is low, en rises at 3 us and
 *         the excitation starts at 5 us, read at 8 us.

@@ -7,7 +7,9 @@ BAMIR model block run, channel gains, step, filter transfer and noise at a stati
 .include params.spice
 .include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
-.option method=trap reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol=1e-4 pivtol=1e-18
 
 * ---------------------------------------------------------------- readout
 * The reference, core and filters are wired as in bamir_top, and sources
@@ -48,6 +50,10 @@ Cl2n      vdc2n  0     10p
 Ediff1    diff   mid   vdc1p vdc1n 1
 Ediff2    mid    0     vdc2n vdc2p 1
 
+
+* en is tied high, so en_n and rel_n start low: this spares the operating
+* point a minute of gmin stepping through the enable inverter.
+.nodeset v(en_n)=0 v(rel_n)=0
 .control
 set wr_singlescale
 set wr_vecnames

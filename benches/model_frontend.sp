@@ -8,7 +8,9 @@ BAMIR model block run, converters and offsets at rest
 .include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
-.option reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option reltol=1e-4 pivtol=1e-18
 
 Vdd  vdd 0 {vdd}
 X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx={rtx} polarity={polarity}

@@ -7,7 +7,9 @@ BAMIR model block run, multiplier conversion at given drive amplitudes
 .include params.spice
 .include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
-.option method=trap reltol=1e-4
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option method=trap reltol=1e-4 pivtol=1e-18
 
 * ---------------------------------------------------------------- drive
 * Vin and Vout come from two sources through 50 ohm each, so their amplitude
@@ -27,6 +29,10 @@ Rpoln  poln_drive  pol_n  1k
 
 * ---------------------------------------------------------------- readout and loads
 Xtop   vdd 0 vin vout pol pol_n vdd vdc1p vdc1n vdc2p vdc2n bamir_top
+
+* en is tied high, so en_n and rel_n start low: this spares the operating
+* point the gmin stepping through the enable inverter.
+.nodeset v(xtop.en_n)=0 v(xtop.rel_n)=0
 Cl1p   vdc1p 0 10p
 Cl1n   vdc1n 0 10p
 Cl2p   vdc2p 0 10p

@@ -12,6 +12,10 @@ X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20 excite=0
 * ---------------------------------------------------------------- running reference
 .nodeset v(x1.xtop.vbn)=1.1 v(x1.xtop.vbp)={vdd-1.15} v(x1.xtop.xref.ncore)=0.2
 
+* A pivot tolerance of 1e-18 spares the extracted core a singular first
+* Newton step and gmin stepping (BAMIR design failures, item 8.10).
+.option pivtol=1e-18
+
 .control
 * The transient fallback of op is switched off, because a settled transient
 * would hide an operating point that did not converge.

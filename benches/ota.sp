@@ -70,6 +70,19 @@ Csv    olsv   0      1
 Bip    olip   0      v = 0.5*(v(sum1p)+v(sum1n)) + 0.5*v(olac) - 0.5*v(olsv)
 Bin    olin   0      v = 0.5*(v(sum1p)+v(sum1n)) - 0.5*v(olac) + 0.5*v(olsv)
 
+* ---------------------------------------------------------------- operating point
+* en_n and rel_n start at their en-high levels. Without this guess the
+* reference's enable inverter swings through gmin stepping with the switches
+* of both extracted cores half on, and each of the seven operating points
+* takes about a minute instead of a few seconds.
+.nodeset v(en_n)=0 v(rel_n)=0
+* With the default pivot tolerance every operating point began with a
+* singular matrix, reported at a node between two series rppd segments of an
+* extracted core, and went on to gmin stepping. A lower tolerance cuts each
+* operating point from 4.3 s to 1.6 s at tt, with the same solution
+* (BAMIR design failures, item 8.10).
+.option pivtol=1e-18
+
 * ---------------------------------------------------------------- analyses
 * Each probe is run twice (voltage, then current injection) and the two runs
 * are combined with Tian's formula. Opposite injections on the two sides open

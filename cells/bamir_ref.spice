@@ -27,13 +27,16 @@ XM6   nstart  vbn     vss     vss  sg13_hv_nmos w=2u  l=2u   ng=1 as=0.68p  ad=0
 XM7   vbp     nstart  vss     vss  sg13_hv_nmos w=2u  l=2u   ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   ; injector, off once running
 
 * ---------------------------------------------------------------- vcm_ref divider
-XR2   ndiv    ntop    vss  rppd  w=1u l=100u b=0
-XR3   ntop    nmid    vss  rppd  w=1u l=100u b=0
-XR4   nmid    vcm_ref vss  rppd  w=1u l=100u b=0
-XR5   vcm_ref nlow    vss  rppd  w=1u l=100u b=0
-XR6   nlow    nbot    vss  rppd  w=1u l=100u b=0
-XR7   nbot    vss     vss  rppd  w=1u l=100u b=0
-XC3   vcm_ref vss     cap_cmim w=36u l=36u
+* 640k in all, 5 uA: vcm_ref drives only gates. XC3 keeps its 160k source
+* settling in 80 ns after en rises, as the 40k divider with 1.9 pF did; a
+* 0.3 us vcm_ref left the LO pair 1.18 mV apart at 5 us instead of 0.83 mV.
+XR2   ndiv    ntop    vss  rppd  w=0.5u l=200u b=0   ; 400 squares a unit, a quarter of the current of 100
+XR3   ntop    nmid    vss  rppd  w=0.5u l=200u b=0
+XR4   nmid    vcm_ref vss  rppd  w=0.5u l=200u b=0
+XR5   vcm_ref nlow    vss  rppd  w=0.5u l=200u b=0
+XR6   nlow    nbot    vss  rppd  w=0.5u l=200u b=0
+XR7   nbot    vss     vss  rppd  w=0.5u l=200u b=0
+XC3   vcm_ref vss     cap_cmim w=18u l=18u                                                                     ; 0.5p, 80 ns with the 160k source
 
 * ---------------------------------------------------------------- vcm_lo replica
 * One rf device of bamir_mixer at Iu over one of its source resistors, so the
@@ -66,7 +69,7 @@ XM22  vbn     en_n    vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1  as=0.34p  a
 XM23  vbp     en      vdd     vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; every PMOS source off
 XM24  nsup    en_n    vdd     vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; XM5 needs well under 1 uA
 XM25  nstart  en_n    vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; injector off
-XM26  ndiv    en_n    vdd     vdd  sg13_hv_pmos w=10u  l=0.4u  ng=2  as=3.4p   ad=3.4p   ps=21.36u pd=21.36u  ; 0.5k in 160k, vcm_ref 6 mV low
+XM26  ndiv    en_n    vdd     vdd  sg13_hv_pmos w=10u  l=0.4u  ng=2  as=3.4p   ad=3.4p   ps=21.36u pd=21.36u  ; 0.5k in 640k, vcm_ref 1.3 mV low
 XM27  vcm_lo  en_n    vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; rf gates off
 XM28  vcm_hi  en_n    vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; quad gates off
 

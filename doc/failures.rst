@@ -401,8 +401,8 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    with the leg off its source and diode nodes floated, and the operating
    point failed at tt (gmin and source stepping both failed), so every
    testbench at tt started from a transient operating point and the settle
-   row read 0.153%. The permanent 4 Iu leg is kept and energy_per_reading
-   stands in signoff/pending at 65.2 nJ.
+   row read 0.153%. The permanent 4 Iu leg is kept; the energy per reading
+   is brought under 65 nJ by the vcm_ref divider (item 8.9).
 
 8.4 Splitter gate without its clamp
    A copy without the gate clamp XM13 left the splitter gate on its 700 kohm
@@ -465,3 +465,42 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    The leg switched only while clamped was dropped for the operating point
    failure of item 8.3. The kept design meets wake_settling and
    wake_release, and wake_lo_balance stands in signoff/pending.
+
+8.8 Operating points lost in gmin stepping through the enable inverter
+   With en tied high, every operating point still began from 0 V on en_n
+   and rel_n. Newton's first step was singular, and during gmin stepping the
+   enable inverter passed through mid-supply with the switches of both
+   extracted cores half on. The OTA testbench's seven operating points took
+   about a minute each (7 min 55 s for the five loads at tt, against 1 min
+   before the power-down switches), and two of its runs passed CI's
+   30-minute time-out. At fast_hot the 10 ohm run of the agreement
+   testbench converged to a point from which the transient could not start
+   (time step too small on pol at 5 ps). The testbenches now give en_n and
+   rel_n a .nodeset at the level that en sets: the OTA testbench takes
+   1 min 3 s at tt, and the fast_hot 10 ohm run reads 0.2117 V on
+   channel 1 in 51 s. The OTA outputs' operating point moved by 13 uV
+   (1.641724 V before, 1.641737 V after, tt).
+
+8.9 Energy per reading over its target
+   With the permanent 4 Iu vcm_hi leg of item 8.3 the reading took 65.22 nJ
+   at tt against 65 nJ (energy testbench, extracted core). The vcm_ref
+   divider drew 20 uA through 160k; it now has 640k of narrower and longer
+   rppd units and draws 5 uA, which gives 64.86 nJ. Its decoupling capacitor
+   was first left at 1.9 pF: vcm_ref then settled with 0.3 us after en
+   rose, and the LO pair of the Vout converter read 1.18 mV apart at 5 us
+   instead of 0.83 mV (wake testbench, tt). With 0.5 pF the divider settles
+   in 80 ns as before and the LO pair reads 0.83 mV.
+
+8.10 CI over its time with the power-down testbenches
+   With the fixes of item 8.8, ``make check`` still took 36 min 19 s of
+   wall time and 233 CPU minutes on 8 cores, against 30 min and 200 CPU
+   minutes. Sampling the simulator processes showed the OTA testbench at
+   about 1.6 CPU minutes a run and the model's multiplier runs next. Every
+   operating point with the extracted core began with a singular matrix,
+   reported at a node between two series rppd segments, and went on to gmin
+   stepping. All testbenches that simulate the extracted core now set a
+   pivot tolerance of 1e-18: the five OTA runs at slow_cold took 57 CPU
+   seconds instead of about 8 CPU minutes, the fast_hot 10 ohm readout run
+   22 s instead of 50 s and the wake testbench at tt 1 min 16 s instead of
+   2 min 40 s, each with the same figures (wake_lo_balance 0.829051 against
+   0.829049 mV, the OTA margins to the printed digit).

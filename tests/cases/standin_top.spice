@@ -42,6 +42,8 @@ Bload  vdd vss I={v(en) > v(vdd)/2 ? v(vdd)/standin_rsupply : standin_sleep}
 Rdelay en  endly 1k
 Cdelay endly vss {standin_release/1k}
 Brel   rel_n vss V={v(endly) > v(vdd)/2 ? 0 : v(vdd)}
+* en_n, as the reference's inverter makes it, for bench_top's .nodeset.
+Benn   en_n vss V={v(en) > v(vdd)/2 ? 0 : v(vdd)}
 Xs2d_out vss standin_lo
 Bref   vcm_ref vss V={v(vdd)/2}
 Rref   vcm_ref vss 1meg
