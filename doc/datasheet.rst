@@ -640,9 +640,11 @@ band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
 moves a reading by X tan(p). At 10 ohm and 10 MHz the 5% limit allows
 0.02 degree, where the design holds 1 degree at 30 MHz. The converters'
 input capacitance on Vout moves the reading by -X w C_in R_L, which is
-+4.4% at 10 MHz. The three attempts recorded by ``make band-attempts`` are
-given in the following table. The second and third are model variants that
-are not in the design.
++4.4% at 10 MHz. The three attempts recorded by ``make band-attempts`` in
+doc/attempts/band_error_1.txt to band_error_3.txt are given in the
+following table, from its run on the power-down design with the core
+extracted. The second and third are model variants that are not in the
+design.
 
 .. list-table::
    :header-rows: 1
@@ -652,13 +654,13 @@ are not in the design.
      - slow_cold
      - fast_hot
    * - 1, as built
-     - 57%
-     - 153%
-     - 148%
+     - 53%
+     - 158%
+     - 145%
    * - 2, multiplier phase trimmed at each frequency
      - 4.2%
      - 3.4%
-     - 7.3%
+     - 7.4%
    * - 3, phase trimmed and no converter input load
      - 6.7%
      - 7.8%

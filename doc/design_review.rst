@@ -885,10 +885,11 @@ record are made.
      - minor
      - ``make band-attempts`` writes each attempt's record, with its command,
        corner figures and the cause it removes.
-     - Open: ``make band-attempts`` now writes doc/attempts/band_error_1.txt
-       to band_error_3.txt (bamir/attempts.py), but its run on the current
-       design was stopped before it ended, so the records are not yet
-       committed.
+     - Done: ``make band-attempts`` (bamir/attempts.py) wrote
+       doc/attempts/band_error_1.txt to band_error_3.txt, whose worst
+       figures over tt, slow_cold and fast_hot are 158.2% as built, 7.37%
+       with the phase trim and 7.76% with the trim and no converter load,
+       each against 5%.
    * - R4.3
      - bamir_lo_dummy shared the top level's file.
      - minor
