@@ -174,7 +174,7 @@ The controller must keep to the timing in the following table.
      - 1.79 us
    * - Supply current with en low (powerdown_current)
      -
-     - 0.001 nA at slow_cold, 0.14 nA at tt
+     - 0.001 nA at slow_cold, 0.15 nA at tt
      - 12 nA at fast_hot
    * - Excitation start after en rises
      - 2 us
@@ -184,6 +184,13 @@ The controller must keep to the timing in the following table.
      - 3 us
      -
      -
+
+The excitation must be off while en is low and start again no earlier than
+2 us after en rises. An excitation left running while en fell at 4 us and
+rose at 6 us gave a reading 5 us later that was 0.80% to 3.2% off its
+final value (``make mode-changes``, design review section 4.12). pol and
+pol_n may be changed while en is low: a swap at 1 us before a wake-up left
+the reading within 0.1% of its final value.
 
 4 Electrical characteristics
 ============================
@@ -218,18 +225,18 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - error_typical, 10 and 30 ohm
      - <= 1.5%
-     - 0.066%
+     - 0.064%
      - tt
      - extracted
    * - error_corners
      - <= 3%
-     - 0.18%
+     - 0.19%
      - fast_hot
      - extracted
    * - error_mismatch
      - <= 3%
-     - 0.46%
-     - slow_cold, sample 3
+     - 0.61%
+     - fast_hot, sample 3
      - extracted
    * - error_fast_hot_low_supply, fast_hot at 3.0 V
      - <= 3%
@@ -238,12 +245,12 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - settling at 3 us
      - <= 0.1%
-     - 0.0031%
-     - fast_hot
+     - 0.0039%
+     - tt
      - extracted
    * - output_common_mode, 10 to 50 MHz
      - <= 50 mV
-     - 5.8 mV
+     - 5.9 mV
      - fast_hot, 30 MHz
      - extracted
    * - ota_pm_differential, 1 and 20 pF
@@ -258,12 +265,12 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - ota_pm_differential_between_loads, 2, 5 and 10 pF
      - >= 55 deg
-     - 74.8 deg
+     - 74.9 deg
      - fast_hot, 2 pF
      - extracted
    * - ota_pm_common_mode_between_loads, 2, 5 and 10 pF
      - >= 50 deg
-     - 61.0 deg
+     - 61.2 deg
      - fast_hot, 10 pF
      - extracted
    * - reference_startup, 1 us and 1 ms ramps
@@ -273,7 +280,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - supply_current
      - <= 3.8 mA
-     - 2.33 mA
+     - 2.45 mA
      - tt
      - extracted
    * - powerdown_current, en low
@@ -288,7 +295,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - wake_lo_balance, 5 and 8 us after en rises
      - <= 0.5 mV
-     - 0.84 mV, unmet
+     - 0.83 mV, unmet
      - tt, 5 us
      - extracted
    * - wake_release, clamp release after en rises
@@ -298,12 +305,12 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - enable_startup
      - 95 to 105%
-     - 99.999%
-     - fast_hot
+     - 99.998%
+     - tt
      - schematic
    * - energy_per_reading, wake-up and both polarities
      - <= 65 nJ
-     - 65.2 nJ, unmet
+     - 64.8 nJ
      - tt
      - extracted
    * - model_agreement, 10 and 30 ohm
@@ -313,12 +320,12 @@ the corner. The figures come from the CI run recorded in section 9.
      - model and extracted
    * - band_error, 10 and 50 MHz (stretch)
      - <= 5%
-     - 153%, unmet
+     - 158%, unmet
      - slow_cold, 50 MHz
      - model
    * - noise_sigma, 20 ohm (stretch, estimate)
      - <= 0.1 ohm
-     - 0.208 ohm, unmet
+     - 0.209 ohm, unmet
      - fast_hot
      - model
    * - bamir_core: ota_pm_differential, 1 and 20 pF
@@ -328,8 +335,8 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
 
 The six power-down rows are the design's own, after the targets of the
-design plan. wake_lo_balance and energy_per_reading are missed and stand in
-signoff/pending (BAMIR design failures, items 8.3 and 8.7). The power-down current at fast_hot splits into the
+design plan. wake_lo_balance is missed after three recorded attempts and
+stands in signoff/pending (BAMIR design failures, item 8.7). The power-down current at fast_hot splits into the
 core (6.2 nA), each converter (2.1 nA), the reference (1.5 nA) and the LO
 dummy load (0.03 nA), as printed by the powerdown testbench.
 
@@ -537,8 +544,8 @@ The filter outputs and the supply current through one reading are shown
 below, from the energy testbench at tt with the core extracted (``make
 wake-plot``). en rises at 0, the excitation starts at 2 us at 20 ohm, the
 first polarity is read at 5 us, pol and pol_n swap there and the second
-polarity is read at 8 us. The supply charge over the 8 us is 65.2 nJ at
-3.3 V, inrush included, which misses the 65 nJ target by 0.3%.
+polarity is read at 8 us. The supply charge over the 8 us is 64.8 nJ at
+3.3 V, inrush included, against the 65 nJ target.
 
 .. image:: wake_readout.png
 
@@ -685,8 +692,11 @@ from the GDS.
 CI runs ``.ci/run`` on a clean clone, which builds the gm/ID tables, runs
 pytest, draws and extracts the core and runs ``signoff run`` on
 signoff/bamir.toml and signoff/bamir_core.toml. The figures of sections 4
-and 7 come from its run on commit db90574, which ended in SIGNOFF PASS for
-both configurations in 1201 s. Each figure of this datasheet is rerun by
+and 7 come from its run on commit 88d80c3 with an empty HOME, which took
+789 s from the tables to the end of the checks and 93 CPU minutes for the
+whole run on 8 cores. It ended in SIGNOFF OPEN for signoff/bamir.toml,
+whose one failure, wake_lo_balance, stands in signoff/pending, and in
+SIGNOFF PASS for signoff/bamir_core.toml. Each figure of this datasheet is rerun by
 the command in the following table.
 
 .. list-table::
@@ -715,7 +725,7 @@ the command in the following table.
      - ``signoff sim signoff/bamir.toml powerdown wake enable energy``
    * - Wake-up plot, section 5.8
      - ``make wake-plot``
-   * - Readout after a wake-up and mode changes (written, not yet run)
+   * - Readout after a wake-up and mode changes, section 3.1
      - ``make wake-readout`` and ``make mode-changes``
    * - Layout picture and area, section 8
      - ``make layout`` and ``signoff run signoff/bamir_core.toml``
@@ -723,11 +733,13 @@ the command in the following table.
 10 Open items
 =============
 
-wake_lo_balance (0.84 mV at tt against 0.5 mV) and energy_per_reading
-(65.2 nJ against 65 nJ) are unmet and stand in signoff/pending. The readout
-after a wake-up and the mode changes (``make wake-readout`` and ``make
-mode-changes``) are written but have not been run on the kept design, so
-no figure of theirs is given.
+wake_lo_balance (0.83 mV at tt against 0.5 mV) is unmet after three
+recorded attempts and stands in signoff/pending. The readout after a
+wake-up (``make wake-readout``) reads within 0.057% at tt, 0.171% at
+slow_cold and 0.197% at fast_hot, beside 0.19% for error_corners in
+continuous operation, so the LO imbalance left at 5 us does not show in a
+reading. The mode changes are given in section 3.1 and in the design
+review, section 4.12.
 
 The stretch rows band_error and noise_sigma are unmet. They gate nothing and
 are printed by every run. Block targets of the design plan that no row

@@ -850,10 +850,56 @@ followed by a wake-up and a reading, and en dropped during an excitation
 and raised again followed by a reading (benches/mode_sequence.sp). ``make
 wake-readout`` reads 10 and 30 ohm at tt, slow_cold and fast_hot, each after
 its own wake-up, with the calibration of continuous operation held. Both
-targets are written, but their first runs were stopped before they ended
-and neither has been run on the kept design, so this section holds no table
-yet. The powerdown, wake, enable and energy testbenches, which CI runs, give
-the figures of the datasheet.
+were run once on the design at 88d80c3, with the core extracted, and every
+run printed its figure. Neither is part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow_cold
+     - fast_hot
+   * - en rises at 0, excitation at 2 us, en falls at 6 us: supply current
+       from 9 to 10 us, at 3.0 and 3.6 V
+     - 15.6, 20.1 nA
+     - 26.4, 35.2 nA
+     - 16.3, 23.8 nA
+   * - en low through a 1 us and a 1 ms supply ramp: supply current after
+       the ramp
+     - 0.45, 0.24 nA
+     - 0.26, 0.08 nA
+     - 12.1, 11.8 nA
+   * - The same ramps: highest vbn, the reference not started
+     - 50, 30 mV
+     - 53, 37 mV
+     - 46, 20 mV
+   * - pol and pol_n swapped at 1 us while asleep, en rises at 3 us,
+       excitation at 5 us: reading at 8 us against its final value
+     - 0.090%
+     - 0.097%
+     - 0.066%
+   * - en falls at 4 us during an excitation that runs on, and rises at
+       6 us: reading at 11 us against its final value
+     - 3.23%
+     - 2.44%
+     - 0.80%
+   * - Readout after a wake-up (``make wake-readout``), error at 10 and
+       30 ohm, calibration of continuous operation held
+     - 0.057%
+     - 0.171%
+     - 0.197%
+
+The supply current stays at most 35 nA after en falls and 12 nA through
+both ramps, against the 1 uA of powerdown_current, and vbn stays below
+53 mV, so the reference does not start while en is low (case P5). A pol
+swap while asleep costs nothing. The fifth run shows why the controller
+must restart the excitation at least 2 us after en rises: an excitation
+left running through the wake-up reaches the converters while they are
+still clamped, and the reading 5 us after en rises is up to 3.2% off its
+final value. The datasheet (section 3.1) states the rule. The readout after
+a wake-up stays within 0.2% at every corner, beside 0.19% for
+error_corners in continuous operation.
 
 5 Review of the whole readout and the power-down plan
 =====================================================
@@ -910,8 +956,8 @@ record are made.
      - 2.33 mA for 8 us is 61.5 nJ, and every mA spent on noise adds 26 nJ.
      - serious
      - 65 nJ at tt with inrush, and noise work priced in sigma^2 E.
-     - Open: energy_per_reading reads 65.2 nJ at tt (energy testbench), and
-       the noise attempts will be priced in sigma^2 E.
+     - energy_per_reading met: 64.80 nJ at tt (energy testbench). Open:
+       the noise attempts, to be priced in sigma^2 E.
    * - P2
      - The coupling capacitors lose their charge in sleep and bring about
        0.66 V back onto the quad gates at wake-up.
@@ -919,7 +965,7 @@ record are made.
      - Each coupling node is clamped to its line while en is low and until
        1.2 to 1.8 us after en rises (rppd and cap_cmim delay in bamir_ref),
        and each pair is shorted while clamped.
-     - wake_settling and wake_release met. Open: wake_lo_balance, 0.84 mV at
+     - wake_settling and wake_release met. Open: wake_lo_balance, 0.83 mV at
        tt against 0.5 mV after three attempts (BAMIR design failures, item
        8.7).
    * - P3
@@ -942,6 +988,6 @@ record are made.
        in reset.
      - moderate
      - One en pin and one inverter in bamir_ref.
-     - Done in the design: en_n comes from en in bamir_ref. The run that
-       covers it, en held low through both supply ramps in ``make
-       mode-changes``, was written but not run.
+     - Done: en_n comes from en in bamir_ref, and en held low through both
+       supply ramps in ``make mode-changes`` keeps the supply current at
+       most 12 nA and vbn at most 53 mV (section 4.12).

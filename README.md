@@ -91,8 +91,9 @@ their bias, the OTAs hold the filter outputs at vss and the level shifters'
 followers lose their drain supply. After en rises the converters' coupling
 nodes stay clamped to their bias lines until rel_n falls, 1.2 to 1.8 us
 later, which an rppd and cap_cmim delay in bamir_ref sets. The excitation
-must start 2 us after en rises, and each reading is taken 3 us after the
-excitation starts. The datasheet (section 3.1) gives the timing.
+must be off while en is low and start no earlier than 2 us after en rises,
+and each reading is taken 3 us after the excitation starts. A reading then
+takes 64.8 nJ at tt, wake-up included. The datasheet (section 3.1) gives the timing.
 
 The calibration coefficients are held off chip, since BAMIR has no logic.
 For the same reason there is no logic testbench, reset test or OpenROAD
@@ -107,7 +108,9 @@ run recorded in section 4, which simulates the drawn core from its
 extracted, finger-merged netlist. The schematic column comes from `signoff
 sim --schematic signoff/bamir.toml BENCH --corner tt,slow_cold,fast_hot
 --samples 5`, with the core simulated as the schematic (transistors, no wire
-loads), and was not run for the model rows. Each figure is the worst over
+loads), and was not run for the model rows. It was not rerun after the
+vcm_ref divider was cut to 5 uA (doc/failures.rst, item 8.9), which is why
+its supply current is lower. Each figure is the worst over
 the row's corners: tt, slow_cold and
 fast_hot unless the row names one, and for error_mismatch five fixed-seed
 samples at slow_cold and fast_hot each.
@@ -116,33 +119,32 @@ samples at slow_cold and fast_hot each.
 |---|---|---|---|---|
 | function_typical, uncalibrated error at 20 ohm | at most 10% | 0.41%, tt | 0.19%, tt | met |
 | function_corners | at most 10% | 0.51%, fast_hot | 0.33%, fast_hot | met |
-| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.066%, tt | 0.090%, tt | met |
-| error_corners | at most 3% | 0.18%, fast_hot | 0.20%, fast_hot | met |
-| error_mismatch | at most 3% | 0.46%, slow_cold sample 3 | 0.67%, fast_hot sample 1 | met |
+| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.064%, tt | 0.090%, tt | met |
+| error_corners | at most 3% | 0.19%, fast_hot | 0.20%, fast_hot | met |
+| error_mismatch | at most 3% | 0.61%, fast_hot sample 3 | 0.67%, fast_hot sample 1 | met |
 | error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.19%, fast_hot at 3.0 V | 0.16%, fast_hot at 3.0 V | met |
-| settling, 3 us after the excitation starts | at most 0.1% | 0.0031%, fast_hot | 0.0022%, tt | met |
-| output_common_mode, 10 to 50 MHz | at most 50 mV | 5.8 mV, fast_hot, 30 MHz | 5.5 mV, fast_hot, 30 MHz | met |
+| settling, 3 us after the excitation starts | at most 0.1% | 0.0039%, tt | 0.0022%, tt | met |
+| output_common_mode, 10 to 50 MHz | at most 50 mV | 5.9 mV, fast_hot, 30 MHz | 5.5 mV, fast_hot, 30 MHz | met |
 | ota_pm_differential, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF | met |
 | ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.3 deg, fast_hot, 20 pF | 70.8 deg, fast_hot, 20 pF | met |
-| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 74.8 deg, fast_hot, 2 pF | 78.6 deg, fast_hot, 2 pF | met |
-| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.0 deg, fast_hot, 10 pF | 67.9 deg, fast_hot, 10 pF | met |
+| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 74.9 deg, fast_hot, 2 pF | 78.6 deg, fast_hot, 2 pF | met |
+| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.2 deg, fast_hot, 10 pF | 67.9 deg, fast_hot, 10 pF | met |
 | reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
-| supply_current | at most 3.8 mA | 2.33 mA, tt | 2.33 mA, tt | met |
+| supply_current | at most 3.8 mA | 2.45 mA, tt | 2.33 mA, tt | met |
 | powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | not run | met |
 | wake_settling, 5 us after en rises | at most 0.1% | 0.076%, slow_cold | not run | met |
-| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.84 mV, tt | not run | unmet, pending |
+| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.83 mV, tt | not run | unmet, pending |
 | wake_release, clamp release after en rises | at most 2 us | 1.79 us, slow_cold | not run | met |
-| enable_startup, reference from en | 95 to 105% | 99.999%, fast_hot | 99.999%, fast_hot, the reference alone | met |
-| energy_per_reading, wake-up and both polarities | at most 65 nJ | 65.2 nJ, tt | not run | unmet, pending |
+| enable_startup, reference from en | 95 to 105% | 99.998%, tt | 99.999%, fast_hot, the reference alone | met |
+| energy_per_reading, wake-up and both polarities | at most 65 nJ | 64.8 nJ, tt | not run | met |
 | bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF, the same testbench as ota_pm_differential | met |
 | model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.063%, slow_cold | not run | met |
-| band_error (stretch, model), 10 and 50 MHz | at most 5% | 153%, slow_cold | not run | unmet, gates nothing |
-| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.208 ohm, fast_hot | not run | unmet, gates nothing |
+| band_error (stretch, model), 10 and 50 MHz | at most 5% | 158%, slow_cold | not run | unmet, gates nothing |
+| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.209 ohm, fast_hot | not run | unmet, gates nothing |
 
 The two between-loads rows, error_fast_hot_low_supply and the six power-down
 rows are the project's own. wake_lo_balance is missed after three recorded
-attempts and energy_per_reading by 0.3% (doc/failures.rst, items 8.3 and
-8.7), and both stand in signoff/pending. The first two hold the loads between the locked 1 and 20 pF, where
+attempts (doc/failures.rst, item 8.7) and stands in signoff/pending. The first two hold the loads between the locked 1 and 20 pF, where
 Riso puts the lowest margin, and the third holds the crossing of the ff
 process, 85 C and 3.0 V, where the converter once failed. The drawn core
 (signoff/bamir_core.toml) has DRC with zero errors and LVS matched in the
@@ -207,13 +209,17 @@ in doc/design_review.rst, section 4.
 
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
 gm/ID tables, runs pytest, draws and extracts the core and runs `signoff
-run` on both configurations. Its last run, on a clean clone of db90574 with
-an empty HOME, took 1201 s of wall time (20 minutes) from `make gmid` to the
-end of `make check`, and 139 CPU minutes on 8 cores. It ended in SIGNOFF
-PASS for both configurations, with signoff/pending empty. The stretch rows
-band_error and noise_sigma were printed as missed and gate nothing. The
-Results table in section 2 comes from that run, and an earlier run on
-8b3f58c gave the same figures.
+run` on both configurations. Its last run, on a clean clone of 88d80c3 with
+an empty HOME, took 789 s of wall time (13 minutes) from `make gmid` to the
+end of `make check`, and 806 s (13 min 26 s) and 93 CPU minutes for the
+whole of `.ci/run` on 8 cores. It ended in SIGNOFF OPEN for bamir, with
+wake_lo_balance as its only failure, which stands in signoff/pending after
+three recorded attempts, and in SIGNOFF PASS for bamir_core. The stretch
+rows band_error and noise_sigma were printed as missed and gate nothing.
+The Results table in section 2 comes from that run. The operating points
+of all testbenches start from the enable levels at a pivot tolerance of
+1e-18 (doc/failures.rst, items 8.8 and 8.10); before that, `make check` in
+the working tree took 36 min 19 s and 233 CPU minutes.
 
 The transient testbenches integrate with the trapezoidal method at a 0.5 ns
 maximum step, which reads an ideal readout exactly (BAMIR design failures,
