@@ -479,7 +479,10 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    rel_n a .nodeset at the level that en sets: the OTA testbench takes
    1 min 3 s at tt, and the fast_hot 10 ohm run reads 0.2117 V on
    channel 1 in 51 s. The OTA outputs' operating point moved by 13 uV
-   (1.641724 V before, 1.641737 V after, tt).
+   (1.641724 V before, 1.641737 V after, tt). The first pytest run after
+   the change failed 15 testbench tests, because the stand-in top of
+   tests/cases had no en_n node for the .nodeset to name, and ngspice
+   stopped on the .nodeset line; the stand-in now makes en_n from en.
 
 8.9 Energy per reading over its target
    With the permanent 4 Iu vcm_hi leg of item 8.3 the reading took 65.22 nJ
