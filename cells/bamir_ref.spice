@@ -30,7 +30,7 @@ XM7   vbp     nstart  vss     vss  sg13_hv_nmos w=2u  l=2u   ng=1 as=0.68p  ad=0
 * 640k in all, 5 uA: vcm_ref drives only gates. XC3 keeps its 160k source
 * settling in 80 ns after en rises, as the 40k divider with 1.9 pF did; a
 * 0.3 us vcm_ref left the LO pair 1.18 mV apart at 5 us instead of 0.83 mV.
-XR2   ndiv    ntop    vss  rppd  w=0.5u l=200u b=0   ; 400 squares a unit, a quarter of the current of 100
+XR2   ndiv    ntop    vss  rppd  w=0.5u l=200u b=0   ; 400 squares a unit, four times the old 100-square unit
 XR3   ntop    nmid    vss  rppd  w=0.5u l=200u b=0
 XR4   nmid    vcm_ref vss  rppd  w=0.5u l=200u b=0
 XR5   vcm_ref nlow    vss  rppd  w=0.5u l=200u b=0

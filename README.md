@@ -93,7 +93,7 @@ nodes stay clamped to their bias lines until rel_n falls, 1.2 to 1.8 us
 later, which an rppd and cap_cmim delay in bamir_ref sets. The excitation
 must be off while en is low and start no earlier than 2 us after en rises,
 and each reading is taken 3 us after the excitation starts. A reading then
-takes 64.8 nJ at tt, wake-up included. The datasheet (section 3.1) gives the timing.
+takes 64.8 nJ at tt, wake-up included (energy testbench, the CI run of section 4). The datasheet (section 3.1) gives the timing.
 
 The calibration coefficients are held off chip, since BAMIR has no logic.
 For the same reason there is no logic testbench, reset test or OpenROAD
