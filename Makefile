@@ -8,7 +8,7 @@ CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
         tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings model-records \
-        band-attempts model-fault resistor-noise curves wake-plot wake-readout mode-changes layout extract clean
+        band-attempts noise-attempts model-fault resistor-noise curves wake-plot wake-readout mode-changes layout extract clean
 
 all: gmid
 
@@ -169,6 +169,29 @@ band-attempts: extract
 	@[ $$(cat build/band_attempts/spec/band_attempts/*/command.log | grep -c '^phase_trim_no_load_band_error_pct = [-0-9]') -eq 3 ] || \
 	  { echo "band-attempts: a corner printed no attempts"; exit 1; }
 	python3 -m bamir.attempts build/band_attempts doc/attempts
+
+# noise_sigma attempts. Attempt N is the design of NOISE_BASE with the
+# patches doc/attempts/noise_sigma_1.patch to _N.patch applied, and attempt 0
+# is that design as it was. Each runs on the schematic in a copy of the tree:
+# the model at the three corners and the transistor rows that the attempts
+# can move, at each row's own corners. The records go to doc/attempts.
+NOISE_BASE     := HEAD
+NOISE_ATTEMPTS := 0 1 2 3
+noise-attempts: $(PYTHON)
+	@for number in $(NOISE_ATTEMPTS); do \
+	  tree=build/noise_attempts/$$number; rm -rf $$tree; mkdir -p $$tree; \
+	  git archive $(NOISE_BASE) | tar -xf - -C $$tree || exit 1; \
+	  for patch in $$(seq 1 $$number); do \
+	    patch -s -d $$tree -p1 < doc/attempts/noise_sigma_$$patch.patch || exit 1; \
+	  done; \
+	  ln -s $(CURDIR)/.venv $$tree/.venv; \
+	  (cd $$tree && mkdir -p run && BAMIR_WORKERS=2 signoff sim -j 3 --schematic --out run/model benches/records.toml noise_model \
+	     --corner tt,slow_cold,fast_hot > run/model.log 2>&1; \
+	   BAMIR_WORKERS=2 signoff sim -j 3 --schematic --samples 0 --out run/rows signoff/bamir.toml \
+	     readout settle wake energy ota > run/rows.log 2>&1); \
+	  cat $$tree/run/model.log $$tree/run/rows.log; \
+	done
+	$(PYTHON) -m bamir.noise_attempts build/noise_attempts doc/attempts
 
 # The model at tt on the clean tree and on a copy with the isolation-resistor
 # fault, which must move the filter's 2f attenuation.

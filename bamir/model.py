@@ -40,8 +40,11 @@ readout.
 Block parameters come from the decks benches/model_frontend.sp,
 model_multiplier.sp and model_channel.sp, run at a corner and at the
 calibration point.  Noise is an estimate, because ngspice has no periodic
-noise analysis: .noise of the channel with the LO held at each of its two
-extremes, and of the converters at the excitation frequency, mixed down.
+noise analysis: .noise of the channel with the LO held at static levels
+that sample its period, averaged, and of the converters at the excitation
+frequency, mixed down.  The energy of a reading is the quiescent supply
+current times vdd over the 8 us from en rising to the second polarity's
+reading, so it leaves out the inrush.
 """
 
 import cmath
@@ -69,6 +72,7 @@ L_TX = readout.L_TX
 C_TX = 9.4e-12
 READ_TIME = 3e-6
 POLARITY_GAP = 3e-6
+READING_SPAN = 8e-6
 
 # ---------------------------------------------------------------- block run settings
 FRONTEND_BAND = (10e6, 50e6, 81)
@@ -78,6 +82,9 @@ MULTIPLIER_WINDOW = 0.4e-6
 STEP = 0.02
 STEP_TIME = 10e-9
 STEP_STOP = 10e-6
+# LO levels of the noise runs, as fractions of its amplitude: the sine at the
+# midpoints of four equal steps of a quarter period, with both signs.
+LO_FRACTIONS = tuple(sign * math.sin((k + 0.5) * math.pi / 8) for k in range(4) for sign in (1, -1))
 POLARITIES = {"straight": 1, "reversed": 0}
 
 
@@ -192,6 +199,7 @@ class Frontend:
     offsets: dict
     mix_offsets: dict
     rf_noise: tuple
+    supply_current: float
 
     def at(self, name, freq, polarity=None):
         values = getattr(self, name)
@@ -209,7 +217,7 @@ class Frontend:
 FRONTEND_COLUMNS = ("rf1_re", "rf1_im", "rf2_re", "rf2_im", "lo_re", "lo_im",
                     "yin_re", "yin_im", "yout_re", "yout_im")
 FRONTEND_FIGURES = ("offset1", "offset2", "mix1_offset", "mix2_offset", "frontend_points",
-                    "rf1_noise_density", "rf2_noise_density")
+                    "rf1_noise_density", "rf2_noise_density", "supply_current")
 
 
 def frontend_from(results):
@@ -234,6 +242,7 @@ def frontend_from(results):
         mix_offsets={polarity: (figures["mix1_offset"], figures["mix2_offset"])
                      for polarity, (figures, _) in results.items()},
         rf_noise=(results["straight"][0]["rf1_noise_density"], results["straight"][0]["rf2_noise_density"]),
+        supply_current=results["straight"][0]["supply_current"],
     )
 
 
@@ -267,14 +276,14 @@ NOISE_OUTPUTS = ("noise1", "noise2", "noisediff")
 def channel_from(figures, ripple, baseband, noise):
     spectra = {}
     freqs = None
-    for extreme in ("plus", "minus"):
+    for point in range(len(LO_FRACTIONS)):
         for output in NOISE_OUTPUTS:
-            table = noise[f"{output}_{extreme}"]
+            table = noise[f"{output}_{point}"]
             if freqs is None:
                 freqs = table["frequency"]
             elif not np.array_equal(freqs, table["frequency"]):
                 raise ModelError("noise runs differ in frequency")
-            spectra[(output, extreme)] = table["onoise_spectrum"] ** 2
+            spectra[(output, point)] = table["onoise_spectrum"] ** 2
     ls_gain = (figures["ls1_gain"], figures["ls2_gain"])
     filter_gain = (figures["filter1_gain"], figures["filter2_gain"])
     return Channel(
@@ -464,18 +473,19 @@ def _measure(work, header, netlist, readings, band, pool):
     def channel_run():
         folder = os.path.join(work, "channel")
         start, stop, points = RIPPLE_BAND
+        lo_points = {f"lo_point{k}": lo_static * fraction for k, fraction in enumerate(LO_FRACTIONS)}
         figures = run_deck(folder, "model_channel.sp", header, netlist,
                            {"lo_static": lo_static, "step": STEP, "t_step": STEP_TIME,
-                            "t_stop": STEP_STOP, "points": points, "fstart": start, "fstop": stop},
-                           CHANNEL_FIGURES)
+                            "t_stop": STEP_STOP, "points": points, "fstart": start, "fstop": stop}
+                           | lo_points, CHANNEL_FIGURES)
         if abs(figures["lo_split"] - lo_static) > 0.01 * lo_static:
             raise ModelError(f"{folder}: LO split {figures['lo_split']:g} V, {lo_static:g} V was set")
         ripple = read_table(os.path.join(folder, "ripple_path.txt"),
                             ("path1_re", "path1_im", "path2_re", "path2_im"))
         baseband = read_table(os.path.join(folder, "baseband_path.txt"), ("path1_mag", "path2_mag"))
-        noise = {f"{output}_{extreme}": read_table(os.path.join(folder, f"{output}_{extreme}.txt"),
-                                                   ("onoise_spectrum",))
-                 for output in NOISE_OUTPUTS for extreme in ("plus", "minus")}
+        noise = {f"{output}_{point}": read_table(os.path.join(folder, f"{output}_{point}.txt"),
+                                                 ("onoise_spectrum",))
+                 for output in NOISE_OUTPUTS for point in range(len(LO_FRACTIONS))}
         solver(folder)
         return channel_from(figures, ripple, baseband, noise)
 
@@ -555,14 +565,12 @@ def on_grid(freqs, spectrum, fine):
     return np.exp(np.interp(np.log(fine), np.log(freqs), np.log(np.maximum(spectrum, 1e-300))))
 
 
-def output_spectra(point, rtx, fine):
-    """Output noise spectra of both channels and their cross-spectrum, per LO extreme.
+def mixed_spectra(point, rtx, fine):
+    """Converter noise at each channel's output, mixed down, on the fine grid.
 
-    The channel deck gives the noise of the multipliers, level shifters,
-    filters and reference with the LO held static.  Converter noise near the
-    excitation frequency is mixed down by the LO, so it reaches the output as
-    2 (G |l|)^2 S_rf through the filter's baseband response.  The two
-    converters' noise is taken as independent.
+    Converter noise near the excitation frequency is mixed down by the LO,
+    so it reaches the output as 2 (G |l|)^2 S_rf through the filter's
+    baseband response.
     """
     channel, frontend = point.channel, point.frontend
     _, vout = resonator(FREQ, rtx, reactance(FREQ), frontend.at("y_in", FREQ), frontend.at("y_out", FREQ))
@@ -572,11 +580,23 @@ def output_spectra(point, rtx, fine):
     for k in (0, 1):
         response = on_grid(channel.baseband_freqs, channel.baseband_path[k] ** 2, fine)
         mixed.append(2 * (law.gain(k, lo) * lo) ** 2 * frontend.rf_noise[k] ** 2 * response)
+    return mixed
+
+
+def output_spectra(point, rtx, fine):
+    """Output noise spectra of both channels and their cross-spectrum, per static LO level.
+
+    The channel deck gives the noise of the multipliers, level shifters,
+    filters and reference with the LO held static, and the converters' noise
+    is added mixed down.  The two converters' noise is taken as independent.
+    """
+    channel = point.channel
+    mixed = mixed_spectra(point, rtx, fine)
     spectra = {}
-    for extreme in ("plus", "minus"):
-        s1, s2, sd = (on_grid(channel.noise_freqs, channel.noise[(output, extreme)], fine)
+    for level in sorted({key[1] for key in channel.noise}):
+        s1, s2, sd = (on_grid(channel.noise_freqs, channel.noise[(output, level)], fine)
                       for output in NOISE_OUTPUTS)
-        spectra[extreme] = (s1 + mixed[0], s2 + mixed[1], (s1 + s2 - sd) / 2)
+        spectra[level] = (s1 + mixed[0], s2 + mixed[1], (s1 + s2 - sd) / 2)
     return spectra
 
 
@@ -593,18 +613,24 @@ def reading_sigma(point, rtx=calibration.R_CAL):
     signal = signals(point, FREQ, rtx, reactance(FREQ))
     v1, v2 = signal["vdc1"], signal["vdc2"]
     fine, weight = reading_weight(point.channel.noise_freqs)
+    levels = output_spectra(point, rtx, fine).values()
     variance = 0.0
-    for s1, s2, cross in output_spectra(point, rtx, fine).values():
+    for s1, s2, cross in levels:
         relative = s1 / v1 ** 2 + s2 / v2 ** 2 - 2 * cross / (v1 * v2)
-        variance += np.trapezoid(relative * weight, fine) / 2
+        variance += np.trapezoid(relative * weight, fine) / len(levels)
     if not variance > 0:
         raise ModelError("ratio noise is not positive, a device model made negative noise")
     return (1 + rtx / R_LOAD) * R_LOAD * math.sqrt(variance)
 
 
 def channel_noise_uv(point, rtx=calibration.R_CAL):
-    """Output noise of each channel in uV rms, reading-weighted, both extremes averaged."""
+    """Output noise of each channel in uV rms, reading-weighted, averaged over the LO levels."""
     fine, weight = reading_weight(point.channel.noise_freqs)
     spectra = list(output_spectra(point, rtx, fine).values())
-    return [1e6 * math.sqrt(sum(np.trapezoid(extreme[k] * weight, fine) for extreme in spectra) / 2)
+    return [1e6 * math.sqrt(sum(np.trapezoid(level[k] * weight, fine) for level in spectra) / len(spectra))
             for k in (0, 1)]
+
+
+def energy_nj(point, vdd):
+    """Energy of one reading in nJ from the quiescent supply current, inrush left out."""
+    return 1e9 * vdd * point.frontend.supply_current * READING_SPAN

@@ -7,6 +7,7 @@ import concurrent.futures
 import dataclasses
 import math
 import os
+import re
 import sys
 
 from bamir import calibration, model
@@ -14,7 +15,8 @@ from bamir.readout import BenchError, CAL_TEMP, CAL_VDD, READINGS_OHM, header_at
 
 BAND_HZ = (10e6, 50e6)
 NOTE = ("note: noise figures are estimates, because the multiplier is time-varying: .noise of the "
-        "channel with the LO held at each extreme, and of the converters at the excitation frequency")
+        "channel with the LO held at levels over its period, and of the converters at the excitation "
+        "frequency. The energy is the quiescent supply current over 8 us, without the inrush")
 
 
 def run_command(name, body):
@@ -113,12 +115,24 @@ def print_band(cal, corner, prefix="band"):
     show("band_error_pct" if prefix == "band" else f"{prefix}_band_error_pct", abs(calibration.worst(errors)))
 
 
-def print_noise(corner):
+def supply_of(header):
+    found = re.findall(r"(?m)^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header)
+    if len(found) != 1:
+        raise BenchError(f"header holds {len(found)} vdd lines, expected one")
+    return float(found[0])
+
+
+def print_noise(corner, vdd):
     print(NOTE)
     noise1, noise2 = model.channel_noise_uv(corner)
+    sigma = model.reading_sigma(corner)
+    energy = model.energy_nj(corner, vdd)
     show("noise1_uv", noise1)
     show("noise2_uv", noise2)
-    show("sigma_ohm", model.reading_sigma(corner))
+    show("supply_ma", 1e3 * corner.frontend.supply_current)
+    show("energy_nj", energy)
+    show("sigma_ohm", sigma)
+    show("sigma2_energy", sigma ** 2 * energy)
 
 
 # ---------------------------------------------------------------- band attempts
@@ -151,17 +165,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bamir.model_bench")
     parser.add_argument("--band-attempts", action="store_true",
                         help="print band_error as built and with two of its causes removed")
+    parser.add_argument("--no-band", action="store_true",
+                        help="leave out the runs and figures at 10 and 50 MHz")
     args = parser.parse_args(argv)
 
     def body(header, netlist, work):
-        cal, corner = measure_pair(work, header, netlist, READINGS_OHM, BAND_HZ)
+        band = () if args.no_band else BAND_HZ
+        cal, corner = measure_pair(work, header, netlist, READINGS_OHM, band)
         if args.band_attempts:
             print_band_attempts(cal, corner)
             return 0
         print_blocks(cal, corner)
         print_readings(cal, corner)
-        print_band(cal, corner)
-        print_noise(corner)
+        if band:
+            print_band(cal, corner)
+        print_noise(corner, supply_of(header))
         return 0
 
     return run_command("model", body)

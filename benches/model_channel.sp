@@ -5,55 +5,11 @@ BAMIR model block run, channel gains, step, filter transfer and noise at a stati
 .include header.spice
 .include netlist.spice
 .include params.spice
-.include cells/bamir_mfb.spice
-.include cells/bamir_top.spice
+.include benches/model_channel_circuit.spice
 * A pivot tolerance of 1e-18 spares the extracted core a singular first
 * Newton step and gmin stepping (BAMIR design failures, item 8.10).
 .option method=trap reltol=1e-4 pivtol=1e-18
 
-* ---------------------------------------------------------------- readout
-* The reference, core and filters are wired as in bamir_top, and sources
-* take the converters' place. The LO sources hold the quads at one static
-* state, the rf sources carry the AC drive, and the sources between the level
-* shifters and the MFB networks carry the step. The converters are left out
-* because their noise reaches the output only after mixing, which the
-* frontend deck takes at the excitation frequency.
-Vdd       vdd 0 {vdd}
-Xref      vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref vdd en_n rel_n              bamir_ref
-Xcore     vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
-+         ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
-+         fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n vdd en_n                 bamir_core
-Xmfb1     0 mfb1p mfb1n sum1p sum1n fb1p fb1n vdc1p vdc1n                 bamir_mfb
-Xmfb2     0 mfb2p mfb2n sum2p sum2n fb2p fb2n vdc2p vdc2n                 bamir_mfb
-
-* ---------------------------------------------------------------- static LO, rf drive and step
-Vlop      lop    vcm_hi dc {lo_static/2}
-Vlon      lon    vcm_hi dc {-lo_static/2}
-Vrf1p     rf1p   vcm_lo dc 0 ac 0
-Vrf1n     rf1n   vcm_lo dc 0 ac 0
-Vrf2p     rf2p   vcm_lo dc 0 ac 0
-Vrf2n     rf2n   vcm_lo dc 0 ac 0
-Vstep1p   mfb1p  ls1p   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {step/2})
-Vstep1n   mfb1n  ls1n   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {-step/2})
-Vstep2p   mfb2p  ls2p   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {step/2})
-Vstep2n   mfb2n  ls2n   dc 0 pwl(0 0 {t_step} 0 {t_step + 1n} {-step/2})
-
-* ---------------------------------------------------------------- loads
-Cl1p      vdc1p  0     10p
-Cl1n      vdc1n  0     10p
-Cl2p      vdc2p  0     10p
-Cl2n      vdc2n  0     10p
-
-* ---------------------------------------------------------------- channel difference
-* The noise of vdc1 - vdc2, with those of each channel, gives their
-* cross-spectrum, so the ratio's noise keeps the correlation between channels.
-Ediff1    diff   mid   vdc1p vdc1n 1
-Ediff2    mid    0     vdc2n vdc2p 1
-
-
-* en is tied high, so en_n and rel_n start low: this spares the operating
-* point a minute of gmin stepping through the enable inverter.
-.nodeset v(en_n)=0 v(rel_n)=0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -114,28 +70,25 @@ alter @Vrf1n[acmag] = 0
 alter @Vrf2p[acmag] = 0
 alter @Vrf2n[acmag] = 0
 
-* ---------------------------------------------------------------- noise at both LO extremes
-* Each noise run leaves its spectrum in the plot before the current one.
-noise v(vdc1p,vdc1n) Vrf1p dec 20 100 100meg
-setplot previous
-wrdata noise1_plus.txt onoise_spectrum
-noise v(vdc2p,vdc2n) Vrf1p dec 20 100 100meg
-setplot previous
-wrdata noise2_plus.txt onoise_spectrum
-noise v(diff) Vrf1p dec 20 100 100meg
-setplot previous
-wrdata noisediff_plus.txt onoise_spectrum
-alter @Vlop[dc] = -lo_static/2
-alter @Vlon[dc] = lo_static/2
-noise v(vdc1p,vdc1n) Vrf1p dec 20 100 100meg
-setplot previous
-wrdata noise1_minus.txt onoise_spectrum
-noise v(vdc2p,vdc2n) Vrf1p dec 20 100 100meg
-setplot previous
-wrdata noise2_minus.txt onoise_spectrum
-noise v(diff) Vrf1p dec 20 100 100meg
-setplot previous
-wrdata noisediff_minus.txt onoise_spectrum
+* ---------------------------------------------------------------- noise over the LO cycle
+* The quads' noise and the rf path's gain follow the LO, so .noise runs at
+* static LO levels lo_point0 to lo_point7, which sample one LO period, and
+* the model averages them. Each noise run leaves its spectrum in the plot
+* before the current one.
+foreach point 0 1 2 3 4 5 6 7
+  let lo_value = lo_point{$point}
+  alter @Vlop[dc] = lo_value/2
+  alter @Vlon[dc] = -lo_value/2
+  noise v(vdc1p,vdc1n) Vrf1p dec 20 100 100meg
+  setplot previous
+  wrdata noise1_{$point}.txt onoise_spectrum
+  noise v(vdc2p,vdc2n) Vrf1p dec 20 100 100meg
+  setplot previous
+  wrdata noise2_{$point}.txt onoise_spectrum
+  noise v(diff) Vrf1p dec 20 100 100meg
+  setplot previous
+  wrdata noisediff_{$point}.txt onoise_spectrum
+end
 alter @Vlop[dc] = lo_static/2
 alter @Vlon[dc] = -lo_static/2
 

@@ -36,6 +36,8 @@ echo "offset1 = $&offset1"
 echo "offset2 = $&offset2"
 echo "mix1_offset = $&mix1_offset"
 echo "mix2_offset = $&mix2_offset"
+let supply = -i(vdd)
+echo "supply_current = $&supply"
 
 * ---------------------------------------------------------------- converters
 alter @v.x1.vsrc[acmag] = 1

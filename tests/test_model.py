@@ -10,11 +10,12 @@ import pytest
 from bamir import calibration, model
 
 BAND = np.array([5e6, 120e6])
+LEVELS = range(len(model.LO_FRACTIONS))
 
 
 # ---------------------------------------------------------------- ideal blocks
 def ideal_point(freqs=(model.FREQ,), gain1=1.0, gain2=1.0, phase_deg=0.0, c_in=0.0,
-                offsets=((0.010, -0.020), (-0.004, 0.030)), rf_noise=(0.0, 0.0)):
+                offsets=((0.010, -0.020), (-0.004, 0.030)), rf_noise=(0.0, 0.0), supply=2e-3):
     """Converters of unit gain, equal multipliers and a filter gain of 2."""
     ones = np.ones(2, dtype=complex)
     y_out = 1j * 2 * math.pi * BAND * c_in
@@ -23,7 +24,8 @@ def ideal_point(freqs=(model.FREQ,), gain1=1.0, gain2=1.0, phase_deg=0.0, c_in=0
         y_in=np.zeros(2, dtype=complex), y_out=y_out,
         offsets={"straight": {"vdc1": offsets[0][0], "vdc2": offsets[0][1]},
                  "reversed": {"vdc1": offsets[1][0], "vdc2": offsets[1][1]}},
-        mix_offsets={"straight": (0.0, 0.0), "reversed": (0.0, 0.0)}, rf_noise=rf_noise)
+        mix_offsets={"straight": (0.0, 0.0), "reversed": (0.0, 0.0)}, rf_noise=rf_noise,
+        supply_current=supply)
     noise_freqs = np.logspace(2, 8, 61)
     flat = np.full(61, 1e-16)
     channel = model.Channel(
@@ -31,8 +33,8 @@ def ideal_point(freqs=(model.FREQ,), gain1=1.0, gain2=1.0, phase_deg=0.0, c_in=0
         ripple_freqs=np.array([10e6, 240e6]), ripple_path=(np.zeros(2, complex), np.zeros(2, complex)),
         baseband_freqs=np.array([100.0, 1e8]), baseband_path=(np.full(2, 2.0), np.full(2, 2.0)),
         noise_freqs=noise_freqs,
-        noise={(output, extreme): flat for output in ("noise1", "noise2")
-               for extreme in ("plus", "minus")} | {("noisediff", e): 2 * flat for e in ("plus", "minus")})
+        noise={(output, level): flat for output in ("noise1", "noise2") for level in LEVELS}
+        | {("noisediff", level): 2 * flat for level in LEVELS})
     laws = {f: model.Law(freq=f, phase=math.radians(phase_deg), gain1=np.array([10.0 * gain1]),
                          gain2=np.array([10.0 * gain2]), second=(0j, 0j)) for f in freqs}
     return model.Point(frontend=frontend, channel=channel, laws=laws)
@@ -185,8 +187,8 @@ def test_sigma_known_answer():
 
 def test_correlated_noise_cancels():
     point = ideal_point()
-    for extreme in ("plus", "minus"):
-        point.channel.noise[("noisediff", extreme)] = np.zeros(61)
+    for level in LEVELS:
+        point.channel.noise[("noisediff", level)] = np.zeros(61)
     signal = model.signals(point, model.FREQ, 20.0, model.reactance(model.FREQ))
     # fully correlated equal noise leaves (1/V1 - 1/V2)^2 of it
     relative = 1e-16 * (1e8 / 2) * (1 / signal["vdc1"] - 1 / signal["vdc2"]) ** 2
@@ -204,6 +206,34 @@ def test_mixed_converter_noise_known_answer():
     noise1, noise2 = model.channel_noise_uv(point)
     assert noise1 == pytest.approx(1e6 * math.sqrt(density * 1e8 / 2), rel=0.01)
     assert noise2 == pytest.approx(noise1, rel=1e-9)
+
+
+def test_noise_levels_average_as_power():
+    # Half the LO levels at 1e-16 V^2/Hz and half at 3e-16 read as 2e-16
+    point = ideal_point()
+    for level in LEVELS:
+        density = 1e-16 if level % 2 else 3e-16
+        for output in ("noise1", "noise2"):
+            point.channel.noise[(output, level)] = np.full(61, density)
+        point.channel.noise[("noisediff", level)] = np.full(61, 2 * density)
+    noise1, noise2 = model.channel_noise_uv(point)
+    assert noise1 == pytest.approx(1e6 * math.sqrt(2e-16 * 1e8 / 2), rel=0.01)
+    assert noise2 == pytest.approx(noise1, rel=1e-9)
+
+
+def test_lo_levels_sample_the_period():
+    # Midpoints of a quarter period: mean of sin^2 is exactly one half, signs balance
+    fractions = np.array(model.LO_FRACTIONS)
+    assert len(fractions) == 8
+    assert np.mean(fractions ** 2) == pytest.approx(0.5, abs=1e-12)
+    assert np.sum(fractions) == pytest.approx(0.0, abs=1e-12)
+    assert max(abs(fractions)) == pytest.approx(math.sin(7 * math.pi / 16), abs=1e-12)
+
+
+def test_energy_known_answer():
+    # 2 mA at 3.3 V over 8 us is 52.8 nJ
+    assert model.energy_nj(ideal_point(supply=2e-3), 3.3) == pytest.approx(52.8, rel=1e-9)
+    assert model.energy_nj(ideal_point(supply=1e-3), 3.3) == pytest.approx(26.4, rel=1e-9)
 
 
 # ---------------------------------------------------------------- block results
@@ -255,3 +285,12 @@ def test_phase_trim_removes_band_phase_error():
     trimmed = model_bench.phase_trimmed(point)
     assert reading(cal, trimmed, 10.0, 10e6) == pytest.approx(10.0, abs=1e-9)
     assert trimmed.law(model.FREQ).phase == point.law(model.FREQ).phase
+
+
+def test_supply_read_from_header():
+    from bamir import model_bench
+    assert model_bench.supply_of("* run\n.temp 85\n.param vdd=3.6\n") == pytest.approx(3.6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.supply_of("* run\n.temp 85\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.supply_of(".param vdd=3.0\n.param vdd=3.6\n")
