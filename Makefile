@@ -72,7 +72,7 @@ cmfb-weak:
 	[ $$runs -gt 0 ] && [ $$margins -eq $$runs ] || \
 	  { echo "cmfb-weak: $$margins of $$runs runs printed a CMFB margin"; exit 1; }
 
-# Channel offsets, multiplier load margins and quad gm/ID with the excitation off, per
+# Channel offsets, quad margins out of saturation and quad gm/ID with the excitation off, per
 # corner and mismatch sample. Device probes need the schematic, which at DC
 # equals the extracted core.
 op-margins:
@@ -83,7 +83,7 @@ op-margins:
 	@printf '%-20s %9s %9s %9s %9s %9s %9s\n' run mixer1_mv mixer2_mv filter1_mv filter2_mv margin_mv quad_gmid
 	@runs=0; for log in build/op_margins_nominal/spec/op/*/run.log build/op_margins/spec/op/*/run.log; do \
 	  run=$$(basename $$(dirname $$log)); \
-	  values=$$(for name in mixer1_offset_mv mixer2_offset_mv filter1_offset_mv filter2_offset_mv load_margin_mv quad_gm_id; do \
+	  values=$$(for name in mixer1_offset_mv mixer2_offset_mv filter1_offset_mv filter2_offset_mv quad_margin_mv quad_gm_id; do \
 	    sed -n "s/^$$name = \([-0-9.eE+]*\)$$/\1/p" $$log; done); \
 	  [ $$(echo $$values | wc -w) -eq 6 ] || { echo "op-margins: $$run printed no figures"; exit 1; }; \
 	  printf '%-20s %9.1f %9.1f %9.1f %9.1f %9.1f %9.1f\n' $$run $$values; runs=$$((runs + 1)); \
@@ -170,27 +170,32 @@ band-attempts: extract
 	  { echo "band-attempts: a corner printed no attempts"; exit 1; }
 	python3 -m bamir.attempts build/band_attempts doc/attempts
 
-# noise_sigma attempts. Attempt N is the design of NOISE_BASE with the
+# noise_sigma attempts. Attempt N is the cells of NOISE_BASE with the
 # patches doc/attempts/noise_sigma_1.patch to _N.patch applied, and attempt 0
-# is that design as it was. Each runs on the schematic in a copy of the tree:
-# the model at the three corners and the transistor rows that the attempts
-# can move, at each row's own corners. The records go to doc/attempts.
-NOISE_BASE     := HEAD
+# is those cells as they were. Each runs on the schematic in a copy of this
+# tree with those cells: the model at the three corners and the transistor
+# rows that the attempts can move, at each row's own corners, and the
+# multiplier's flatness. The attempts run side by side. The records go to
+# doc/attempts.
+NOISE_BASE     := 255e8fd400bde4e7ae4c28a7757939e1cb5b9f47
 NOISE_ATTEMPTS := 0 1 2 3
 noise-attempts: $(PYTHON)
 	@for number in $(NOISE_ATTEMPTS); do \
 	  tree=build/noise_attempts/$$number; rm -rf $$tree; mkdir -p $$tree; \
-	  git archive $(NOISE_BASE) | tar -xf - -C $$tree || exit 1; \
+	  git ls-files | grep -v '^cells/' | tar -cf - -T - | tar -xf - -C $$tree || exit 1; \
+	  git archive $(NOISE_BASE) cells | tar -xf - -C $$tree || exit 1; \
 	  for patch in $$(seq 1 $$number); do \
 	    patch -s -d $$tree -p1 < doc/attempts/noise_sigma_$$patch.patch || exit 1; \
 	  done; \
 	  ln -s $(CURDIR)/.venv $$tree/.venv; \
-	  (cd $$tree && mkdir -p run && BAMIR_WORKERS=2 signoff sim -j 3 --schematic --out run/model benches/records.toml noise_model \
+	  (cd $$tree && mkdir -p run && BAMIR_WORKERS=1 signoff sim -j 3 --schematic --out run/model benches/records.toml noise_model \
 	     --corner tt,slow_cold,fast_hot > run/model.log 2>&1; \
-	   BAMIR_WORKERS=2 signoff sim -j 3 --schematic --samples 0 --out run/rows signoff/bamir.toml \
-	     readout settle wake energy ota > run/rows.log 2>&1); \
-	  cat $$tree/run/model.log $$tree/run/rows.log; \
-	done
+	   BAMIR_WORKERS=1 signoff sim -j 3 --schematic --samples 0 --out run/rows signoff/bamir.toml \
+	     readout settle wake energy ota > run/rows.log 2>&1; \
+	   signoff sim -j 3 --schematic --out run/lin signoff/bamir.toml mixer_lin \
+	     --corner tt,slow_cold,fast_hot > run/lin.log 2>&1) & \
+	done; wait
+	@for number in $(NOISE_ATTEMPTS); do cat build/noise_attempts/$$number/run/*.log; done
 	$(PYTHON) -m bamir.noise_attempts build/noise_attempts doc/attempts
 
 # The model at tt on the clean tree and on a copy with the isolation-resistor
@@ -262,6 +267,42 @@ mode-changes: extract
 	  [ $$printed -eq 6 ] || { echo "mode-changes: $$bench printed $$figure in $$printed of 6 runs"; failed="$$failed $$bench"; }; \
 	done; \
 	[ -z "$$failed" ] || { echo "mode-changes: failed:$$failed"; exit 1; }
+
+# Readout error and filter offsets over fixed-seed mismatch samples at
+# slow_cold and fast_hot, and the error histogram for the datasheet. Some
+# samples may miss error_mismatch, so signoff's exit status is dropped in the
+# pipe to tee, and bamir.mismatch fails instead unless every sample printed
+# its figures.
+MISMATCH_SAMPLES ?= 25
+MISMATCH_JOBS    ?= 2
+MISMATCH_WORKERS ?= 4
+
+mismatch-record: $(PYTHON) extract
+	@mkdir -p build
+	BAMIR_WORKERS=$(MISMATCH_WORKERS) signoff sim -j $(MISMATCH_JOBS) --out build/mismatch_record \
+	  signoff/bamir.toml readout --corner slow_cold,fast_hot --samples $(MISMATCH_SAMPLES) \
+	  2>&1 | tee build/mismatch_record.log
+	$(PYTHON) -m bamir.mismatch build/mismatch_record doc/mismatch_error.png --samples $(MISMATCH_SAMPLES)
+
+# Shares of each channel's reading-weighted output noise by device group, and
+# the converters' mixed-down share, at each corner. The breakdown is of the
+# schematic, because the groups match schematic instance names and the
+# extracted core carries Magic's. A corner prints its totals only when its
+# device spectra sum to the output noise and the total agrees with the model.
+# signoff's exit status is dropped so that every corner's log is shown, and
+# the target fails instead unless all three printed their totals.
+noise-breakdown: $(PYTHON)
+	@mkdir -p build
+	@BAMIR_WORKERS=2 signoff sim -j 1 --schematic --out build/noise_breakdown benches/records.toml noise_breakdown \
+	  --corner tt,slow_cold,fast_hot > build/noise_breakdown.log 2>&1 || true
+	@echo "noise breakdown of the schematic"
+	@for corner in $(CORNERS); do \
+	  log=build/noise_breakdown/spec/noise_breakdown/$$corner/command.log; \
+	  if [ -f $$log ]; then cat $$log; else echo "noise-breakdown: $$corner left no log"; fi; echo; \
+	done
+	@cat build/noise_breakdown.log
+	@[ $$(cat build/noise_breakdown/spec/noise_breakdown/*/command.log | grep -c '^breakdown2_uv = [0-9]') -eq 3 ] || \
+	  { echo "noise-breakdown: a corner printed no breakdown"; exit 1; }
 
 # ---------------------------------------------------------------- layout
 layout:

@@ -16,9 +16,10 @@ ATTEMPTS = (
      "R1 8.4k (the level shifter adds about 1.5k), R2 20k, R3 17.2k, C1 21.6 pF and "
      "C2 2.9 pF in bamir_mfb, so the filter response stays and its resistors' noise halves"),
     ("quad current lowered",
-     "bleeds XM9 and XM10 at 1.25 Iu so each quad pair carries 0.75 Iu, loads 95k for the same "
-     "drop, 2f capacitors 0.26 pF for the same pole, and the LO crossbar NMOS of bamir_s2d at "
-     "1.4u to delay the LO by the extra tail lag of the rf current"),
+     "bleeds XM9 and XM10 at 1.25 Iu so each quad pair carries 0.75 Iu, loads 66k into a shared "
+     "10k to vdd that keeps the output common mode, 2f capacitors 0.37 pF, the LO dummy at 0.75 Iu "
+     "a pair, and 8 um rppd in series with the LO crossbar of bamir_s2d to delay the LO by the "
+     "extra tail lag of the rf current"),
 )
 MODEL_FIGURES = ("sigma_ohm", "energy_nj", "sigma2_energy", "noise1_uv", "noise2_uv", "phase_deg")
 FIGURE = re.compile(r"(?m)^(\S+) = (\S+)\s*$")
@@ -89,17 +90,33 @@ def limits_of(text):
     return limits
 
 
+def flatness(log):
+    """flatness_pct of one mixer_lin run.log."""
+    found = dict(FIGURE.findall(log))
+    try:
+        return float(found["flatness_pct"])
+    except KeyError:
+        raise RecordError("flatness_pct not printed")
+    except ValueError:
+        raise RecordError(f"flatness_pct = {found['flatness_pct']} is not a number")
+
+
 def load(run):
-    """Model figures per corner and row values of one attempt's run folder."""
+    """Model figures and flatness per corner and row values of one attempt's run folder."""
     model = {}
     for corner in CORNERS:
-        path = os.path.join(run, "model", "spec", "noise_model", corner, "command.log")
-        try:
-            model[corner] = model_figures(open(path).read())
-        except OSError as error:
-            raise RecordError(f"{path}: {error}")
-        except RecordError as error:
-            raise RecordError(f"{path}: {error}")
+        for path, read in ((os.path.join(run, "model", "spec", "noise_model", corner, "command.log"), model_figures),
+                           (os.path.join(run, "lin", "spec", "mixer_lin", corner, "run.log"), flatness)):
+            try:
+                figures = read(open(path).read())
+            except OSError as error:
+                raise RecordError(f"{path}: {error}")
+            except RecordError as error:
+                raise RecordError(f"{path}: {error}")
+            if isinstance(figures, dict):
+                model[corner] = figures
+            else:
+                model[corner]["flatness_pct"] = figures
     return model, row_values(os.path.join(run, "rows", "spec", "values.csv"))
 
 
@@ -125,15 +142,19 @@ def record(number, before, after, limits):
              "before    the design with the attempts before this one",
              "",
              "Model at 20 ohm: reading sigma, energy per reading from the quiescent supply",
-             "current over 8 us, and their figure of merit sigma^2 E.",
+             "current over 8 us, their figure of merit sigma^2 E in ohm^2 nJ, and the",
+             "effective phase. Multiplier flatness from 62.5 to 100 mV rf (mixer_lin",
+             "testbench, target 0.1%).",
              "",
              f"{'corner':<10} {'sigma_ohm':>10} {'before':>10} {'energy_nj':>10} {'before':>10}"
-             f" {'sigma2_E':>10} {'before':>10} {'phase_deg':>10} {'before':>10}"]
+             f" {'sigma2_E':>10} {'before':>10} {'phase_deg':>10} {'before':>10}"
+             f" {'flat_pct':>10} {'before':>10}"]
     for corner in CORNERS:
         a, b = model_after[corner], model_before[corner]
         lines.append(f"{corner:<10} {a['sigma_ohm']:>10.4g} {b['sigma_ohm']:>10.4g} {a['energy_nj']:>10.4g}"
                      f" {b['energy_nj']:>10.4g} {a['sigma2_energy']:>10.4g} {b['sigma2_energy']:>10.4g}"
-                     f" {a['phase_deg']:>10.3g} {b['phase_deg']:>10.3g}")
+                     f" {a['phase_deg']:>10.3g} {b['phase_deg']:>10.3g}"
+                     f" {a['flatness_pct']:>10.3g} {b['flatness_pct']:>10.3g}")
     lines += ["", "Transistor rows, worst over the corners run, before and after.", "",
               f"{'row':<36} {'limit':>10} {'before':>10} {'after':>10}  {'where (after)':<22} status"]
     for row in sorted(rows_after):

@@ -9,7 +9,8 @@ Readings at 10 and 30 ohm follow at the corner's supply and temperature,
 each in both polarities, with the calibration held.  Each output is the
 differential filter output 3 us after the excitation starts, or the
 operating point with the excitation off.  The same runs also give the error
-of each polarity read alone.
+of each polarity read alone, and each channel's filter output offset, the
+mean of its two excitation-off outputs.
 
 With --phase the readings are replaced by 20 ohm at X = +10 and -10 ohm, set
 by C_TX, and the bench prints the effective phase between the rf and LO paths.
@@ -102,7 +103,8 @@ let d2 = v(vdc2p)[last] - v(vdc2n)[last]"""
 # With the excitation off the output never leaves the operating point, so
 # the operating point alone is taken, with no transient fallback to hide a
 # failed one and a check that the reference runs.
-OPERATING_POINT = """optran 1 1 1 0 0 0
+OPERATING_POINT = """* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 op
 if v(x1.xtop.vbn) < 0.5
   echo "run {name}: reference in its zero-current state"
@@ -232,6 +234,9 @@ def main(argv=None):
         return 1
 
     signals = calibration.channel_signals(polarities("cal"), offsets)
+    for number, channel in enumerate(calibration.CHANNELS, 1):
+        offset = (offsets["straight"][channel] + offsets["reversed"][channel]) / 2
+        print(f"offset{number}_mv = {offset * 1e3:.6g}")
     print(f"cal_vdc1_mv = {signals['vdc1'] * 1e3:.6g}")
     print(f"cal_vdc2_mv = {signals['vdc2'] * 1e3:.6g}")
     print(f"gain_coefficient = {gain:.6g}")

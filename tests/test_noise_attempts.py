@@ -36,6 +36,9 @@ def write_run(root, sigma, rows):
         folder = root / "model" / "spec" / "noise_model" / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(model_log(sigma * factor, 60.0 * factor))
+        folder = root / "lin" / "spec" / "mixer_lin" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"gain_62 = 1.5\nflatness_pct = {0.05 * factor}\n")
     table = root / "rows" / "spec"
     table.mkdir(parents=True)
     text = "row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},%,schematic\n"
@@ -85,6 +88,7 @@ def test_record_compares_before_and_after(tmp_path):
     # sigma 0.1 after, 0.2 before; sigma^2 E 0.6 after, 2.4 before
     assert tt.split()[1:3] == ["0.1", "0.2"]
     assert tt.split()[5:7] == ["0.6", "2.4"]
+    assert tt.split()[9:11] == ["0.05", "0.05"]
     row = next(line for line in lines if line.startswith("error_corners"))
     assert row.split()[1:6] == ["<=", "3", "0.3", "3.5", "fast_hot"]
     assert row.endswith("MISSED")
@@ -108,5 +112,12 @@ def test_missing_run_fails(tmp_path):
 
 def test_garbled_row_value_fails(tmp_path):
     write_run(tmp_path / "0", 0.2, [("error_corners", "tt", "nan?")])
+    with pytest.raises(noise_attempts.RecordError):
+        noise_attempts.load(tmp_path / "0")
+
+
+def test_missing_flatness_fails(tmp_path):
+    write_run(tmp_path / "0", 0.2, [("error_corners", "tt", 0.1)])
+    (tmp_path / "0" / "lin" / "spec" / "mixer_lin" / "tt" / "run.log").write_text("gain_62 = 1.5\n")
     with pytest.raises(noise_attempts.RecordError):
         noise_attempts.load(tmp_path / "0")
