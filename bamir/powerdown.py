@@ -28,7 +28,8 @@ X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20 excite=0 en_start=0 enable
 
 .control
 save i(vdd) v(x1.xtop.vbn) {meters}
-optran 1 1 1 0 0 0
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 op
 let op_check = 1e30
 let op_check = v(x1.xtop.vbn)

@@ -27,7 +27,8 @@ XMprobe nprobe  vbn     0       0       sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=
 set num_threads=1
 
 * ---------------------------------------------------------------- operating point
-optran 1 1 1 0 0 0
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 op
 let op_check = 0
 let op_check = v(nstop)

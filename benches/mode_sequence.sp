@@ -31,7 +31,8 @@ X1    vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20 en_start=0 enable=1 wake=
 
 .control
 save v(vdc1p) v(vdc1n) v(vdc2p) v(vdc2n) v(nread) v(nstop)
-optran 1 1 1 0 0 0
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 run
 let last = length(time) - 1
 let read = v(nread)[0]

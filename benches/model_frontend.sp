@@ -22,7 +22,8 @@ set noaskquit
 
 * ---------------------------------------------------------------- offsets
 * The sine source is zero at DC, so this is the excitation-off state.
-optran 1 1 1 0 0 0
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 op
 if v(x1.xtop.vbn) < 0.5
   echo "frontend: reference in its zero-current state"

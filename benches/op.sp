@@ -1,4 +1,4 @@
-BAMIR operating point, channel offsets and multiplier load margins
+BAMIR operating point, channel offsets and quad margins
 * ============================================================================
 * op.sp  offsets and saturation margins with the excitation off
 * ============================================================================
@@ -19,7 +19,8 @@ X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20 excite=0
 .control
 * The transient fallback of op is switched off, because a settled transient
 * would hide an operating point that did not converge.
-optran 1 1 1 0 0 0
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 op
 if length(v(vdc1p)) < 1
   echo "op: no operating point"
@@ -45,24 +46,24 @@ if abs(filter2_mv) > worst_offset
 end
 echo "filter_offset_mv = $&worst_offset"
 
-* ---------------------------------------------------------------- load margins
-* Vds - Vdsat of each multiplier load PMOS, the smallest of the four.
-let margin = 1e3
+* ---------------------------------------------------------------- quad margins
+* Vds - Vdsat of each quad device, the smallest of the eight.
+let margin = 1e6
 foreach mixer xmix1 xmix2
-  foreach device xm7 xm8
-    let vds = abs(@n.x1.xtop.xcore.{$mixer}.{$device}.nsg13_hv_pmos[vds])
-    let vdsat = abs(@n.x1.xtop.xcore.{$mixer}.{$device}.nsg13_hv_pmos[vdss])
+  foreach device xm3 xm4 xm5 xm6
+    let vds = abs(@n.x1.xtop.xcore.{$mixer}.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.x1.xtop.xcore.{$mixer}.{$device}.nsg13_hv_nmos[vdss])
     let this = 1000*(vds - vdsat)
     if this < margin
       let margin = this
     end
   end
 end
-if margin > 999
-  echo "op: no load margin measured"
+if margin > 1e5
+  echo "op: no quad margin measured"
   quit 1
 end
-echo "load_margin_mv = $&margin"
+echo "quad_margin_mv = $&margin"
 
 * ---------------------------------------------------------------- quad inversion
 * gm/ID of each quad device, the lowest of the eight.

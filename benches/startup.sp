@@ -30,7 +30,8 @@ set num_threads=1
 * ---------------------------------------------------------------- operating point
 * The transient fallback of op is switched off, because it hides a failed
 * operating point behind a settled transient.
-optran 1 1 1 0 0 0
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 op
 let op_check = 0
 let op_check = v(nstop)

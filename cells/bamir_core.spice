@@ -9,12 +9,12 @@
 + sum1p sum1n sum2p sum2n out1p out1n out2p out2n cm1p cm1n cm2p cm2n en en_n
 
 * ---------------------------------------------------------------- channel 1
-XMIX1 vdd vss rf1p rf1n lop lon mix1p mix1n vbp en                     bamir_mixer
+XMIX1 vdd vss rf1p rf1n lop lon mix1p mix1n vbp                        bamir_mixer
 XLS1  vdd vss mix1p mix1n ls1p ls1n vbn en_n                           bamir_ls
 XOTA1 vdd vss sum1p sum1n out1p out1n cm1p cm1n vcm_ref vbn vbp en en_n bamir_ota
 
 * ---------------------------------------------------------------- channel 2
-XMIX2 vdd vss rf2p rf2n lop lon mix2p mix2n vbp en                     bamir_mixer
+XMIX2 vdd vss rf2p rf2n lop lon mix2p mix2n vbp                        bamir_mixer
 XLS2  vdd vss mix2p mix2n ls2p ls2n vbn en_n                           bamir_ls
 XOTA2 vdd vss sum2p sum2n out2p out2n cm2p cm2n vcm_ref vbn vbp en en_n bamir_ota
 

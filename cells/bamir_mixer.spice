@@ -1,7 +1,7 @@
 * ============================================================================
 * bamir_mixer.spice  Gilbert multiplier, weak-inversion quad
 * ============================================================================
-.subckt bamir_mixer vdd vss rfp rfn lop lon outp outn vbp en
+.subckt bamir_mixer vdd vss rfp rfn lop lon outp outn vbp
 
 * ---------------------------------------------------------------- rf pair
 * Each source runs to vss through two source resistor units of bamir_ref's
@@ -30,23 +30,15 @@ XM5  outn   lon  tail_b vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    p
 XM6  outp   lop  tail_b vss sg13_hv_nmos w=100u l=1u ng=20 as=34p    ad=34p    ps=213.6u pd=213.6u
 
 * ---------------------------------------------------------------- loads
-* The PMOS gates sit on the midpoint of the load resistors, so the PMOS are
-* diodes for the common mode and the rppd pair is the differential load.
-* The output common mode is vdd less one Vsg, which holds each PMOS a
-* threshold out of triode whatever its mismatch.
-XM7  outp   cmid vdd  vdd sg13_hv_pmos w=40u  l=2u   ng=4  as=13.6p  ad=13.6p  ps=82.72u pd=82.72u  ; 1.25 Iu
-XM8  outn   cmid vdd  vdd sg13_hv_pmos w=40u  l=2u   ng=4  as=13.6p  ad=13.6p  ps=82.72u pd=82.72u
-XR5  outp   cmid vss  rppd w=1u l=220u b=0   ; 57k a side
-XR6  outn   cmid vss  rppd w=1u l=220u b=0
+* Plain resistors to vdd. A PMOS current source made five times the noise
+* current of its 57k load at the same current, and with no load devices there
+* is no common-mode loop to stabilise. The output common mode is vdd less
+* 1.25 Iu R, which tracks the rppd-based Iu.
+XR5  outp   vdd  vss  rppd w=1u l=220u b=0   ; 57k a side, 1.0 V drop at tt
+XR6  outn   vdd  vss  rppd w=1u l=220u b=0
 
 * ---------------------------------------------------------------- 2f pre-filter
-* The two capacitors meet at cmid, so they also close the PMOS gates to the
-* outputs at high frequency. A single capacitor across the outputs left the
-* common-mode loop through cmid with 37 degrees of margin at 27 MHz.
-XC1  outp   cmid cap_cmim w=17u l=17u        ; 0.43p, 0.22p across, 6 MHz with the loads
-XC2  outn   cmid cap_cmim w=17u l=17u
-
-* ---------------------------------------------------------------- power-down
-XM11 cmid   en   vdd  vdd  sg13_hv_pmos w=1u   l=0.4u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; holds a node with no current, smallest
+XC1  outp   vdd  cap_cmim w=17u l=17u        ; 0.43p, 6 MHz with the loads
+XC2  outn   vdd  cap_cmim w=17u l=17u
 
 .ends bamir_mixer

@@ -22,10 +22,11 @@ XC2  source rf_pos cap_cmim w=36u l=37u
 XC3  drain  rf_neg cap_cmim w=36u l=37u
 XC4  source lo_pos cap_cmim w=52u l=52u   ; 4 pF against the quad gate load
 XC5  drain  lo_neg cap_cmim w=52u l=52u
-XR4  vcm_lo rf_pos vss rhigh w=0.5u l=300u b=0   ; 1 Mohm, no DC current
-XR5  vcm_lo rf_neg vss rhigh w=0.5u l=300u b=0
-XR6  vcm_hi lo_pos vss rhigh w=0.5u l=300u b=0
+XR4  vcm_lo rf_pos vss rhigh w=0.5u l=120u b=0   ; 400k, rf gates settle before the first reading
+XR5  vcm_lo rf_neg vss rhigh w=0.5u l=120u b=0
+XR6  vcm_hi lo_pos vss rhigh w=0.5u l=300u b=0   ; 1 Mohm, no DC current
 XR7  vcm_hi lo_neg vss rhigh w=0.5u l=300u b=0
+XR8  lo_pos lo_neg vss rhigh w=0.5u l=120u b=0   ; 400k, the pair's difference settles in 1 us
 
 * ---------------------------------------------------------------- rf crossbar, held straight
 * The off branch stays in place so the rf outputs see the same crossbar load
@@ -43,14 +44,15 @@ XM27 rf_neg vdd  rfp vdd sg13_hv_pmos w=8u l=0.4u  ng=1 as=2.72p ad=2.72p ps=16.
 * The narrow NMOS is deliberate. The crossbar's resistance into the quad gates
 * delays the LO by about as much as the multiplier's tail nodes delay the rf
 * current. A 4u switch put the effective phase near -2 degrees, a 2u one at
-* +1.7 degrees at slow_cold with the drawn core.
-XM30 lo_pos pol   lop vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* +1.7 degrees at slow_cold with the drawn core. 2.4u gives -0.41, +0.80 and
+* -0.94 degrees at tt, slow_cold and fast_hot.
+XM30 lo_pos pol   lop vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 XM31 lo_pos pol_n lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XM32 lo_neg pol   lon vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM32 lo_neg pol   lon vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 XM33 lo_neg pol_n lon vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XM34 lo_pos pol_n lon vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM34 lo_pos pol_n lon vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 XM35 lo_pos pol   lon vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
-XM36 lo_neg pol_n lop vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XM36 lo_neg pol_n lop vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 XM37 lo_neg pol   lop vdd sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 
 * ---------------------------------------------------------------- power-down and clamps

@@ -18,9 +18,9 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 # ---------------------------------------------------------------- floorplan
 # Half-cell x runs outwards from the centre line. Channel 2 is the half cell
 # as drawn and channel 1 its mirror image. The multiplier stands above the
-# level shifter, the OTA below it, and the power-down switches of both have
-# a PMOS row between them. lop and lon are shared by both halves and run on
-# the centre tracks at x = -3 and +3.
+# level shifter, the OTA below it, and the level shifter's drain switch shares
+# a PMOS row with the quad bleeds between them. lop and lon are shared by both
+# halves and run on the centre tracks at x = -3 and +3.
 ROW_X     = 6.0                                                  # first device column
 ROW_GAP   = 1.5                                                  # between rows
 MIXER_GAP = 2.0                                                  # switch row to multiplier
@@ -90,8 +90,8 @@ def bus(net, y, x, width=0.4):
     return buses[-1]
 
 
-def trunk(net, entries, reach=()):
-    x, cuts = trunks[net], 2 if net in SUPPLY else 1
+def trunk(net, entries, reach=(), x=None):
+    x, cuts = trunks[net] if x is None else x, 2 if net in SUPPLY else 1
     ys = [entry[1] for entry in entries] + list(reach)
     wire("Metal3", x, min(ys), x, max(ys), 1.0 if net in SUPPLY else 0.3)
     for entry in entries:
@@ -305,7 +305,6 @@ MOS_SIZES = {
     "rf":    ("n",   48.0,  0.5,   8),       # XM1 XM2
     "quad":  ("n",  100.0,  1.0,  20),       # XM3 to XM6
     "bleed": ("p",    6.0,  2.0,   1),       # XM9 XM10
-    "load":  ("p",   40.0,  2.0,   4),       # XM7 XM8
 }
 #              w      l    segments
 RES_SIZES = {
@@ -328,13 +327,17 @@ def row_from(bottom, parts, below, above, tie, start=ROW_X):
     return mos_row(bottom + depths(below)[-1] + 0.9, parts, below, above, tie, start=start)
 
 
-# ---------------------------------------------------------------- power-down switches
-# The multiplier's cmid pull-up XM11 and the level shifter's drain switch XM5
-# sit in one PMOS row above the level shifter, under the loads.
+# ---------------------------------------------------------------- switch and bleeds
+# The level shifter's drain switch XM5 and the quad bleeds share one PMOS row
+# above the level shifter. XM10 is drawn drain first, so the bleeds are mirror
+# images between their dummies.
+bleed_a, bleed_b = units("bleed", ("vbp", "vbp"), ("tail_a", "vdd"), ("vdd", "tail_b"), 1)
+bleed_dummy = dummy("p", bleed_a["ws"], bleed_a["l"], 1, "vdd")
 switch = row_from(shifter["top"] + ROW_GAP, [
-    unit("p", 1, 0.4, 1, "en", "cmid", "vdd"),     # XM11
     unit("p", 5, 0.4, 4, "en_n", "drain", "vdd"),  # XM5
-], ["cmid", "drain", "vdd"], ["en", "en_n"], "ntap1")
+    bleed_dummy, bleed_a, bleed_b, bleed_dummy,
+], ["tail_a", "tail_b", "drain", "vdd"], ["vbp", "en_n"], "ntap1")
+rect("NWell", ROW_X - 1.0, switch["levels"][("sd", "vdd")][1] - 1.5, switch["end"] + 1.0, switch["y"] + bleed_a["ws"] + 1.0)
 
 # ---------------------------------------------------------------- multiplier rows
 # Quad units A to D are XM3 to XM6. Both rows are palindromes and the second
@@ -343,32 +346,22 @@ switch = row_from(shifter["top"] + ROW_GAP, [
 rf_a, rf_b = units("rf", ("rfp", "rfn"), ("tail_a", "tail_b"), ("src_a", "src_b"), 4)
 quad = dict(zip("ABCD", units("quad", ("lop", "lon", "lon", "lop"), ("mixn", "mixp", "mixn", "mixp"),
                               ("tail_a", "tail_a", "tail_b", "tail_b"), 4)))
-load_p, load_n = units("load", ("cmid", "cmid"), ("mixp", "mixn"), ("vdd", "vdd"), 4)
-bleed_a, bleed_b = units("bleed", ("vbp", "vbp"), ("tail_a", "tail_b"), ("vdd", "vdd"), 1)
 rf_dummy = dummy("n", rf_a["ws"], rf_a["l"], 1, "vss")
 quad_dummy = dummy("n", quad["A"]["ws"], quad["A"]["l"], 1, "vss")
-load_dummy = dummy("p", load_p["ws"], load_p["l"], 1, "vdd")
 
 mixer_rows, bottom = [], switch["top"] + MIXER_GAP
-for parts, below, above, tie in (
-    ([load_dummy, load_p, load_n, load_n, load_p, bleed_a, bleed_b, load_p, load_n, load_n, load_p, load_dummy],
-     ["mixp", "tail_a", "tail_b", "mixn", "vdd"], ["cmid", "vbp"], "ntap1"),
-    ([quad_dummy] + [quad[name] for name in "ABCDDCBA"] + [quad_dummy],
-     ["mixp", "tail_a", "tail_b", "mixn", "vss"], ["lop", "lon"], "ptap1"),
-    ([quad_dummy] + [quad[name] for name in "DCBAABCD"] + [quad_dummy],
-     ["mixp", "tail_a", "tail_b", "mixn", "vss"], ["lop", "lon"], "ptap1"),
-):
-    mixer_rows.append(row_from(bottom, parts, below, above, tie))
+for order in ("ABCDDCBA", "DCBAABCD"):
+    parts = [quad_dummy] + [quad[name] for name in order] + [quad_dummy]
+    mixer_rows.append(row_from(bottom, parts, ["mixp", "tail_a", "tail_b", "mixn", "vss"], ["lop", "lon"], "ptap1"))
     bottom = mixer_rows[-1]["top"] + ROW_GAP
-loads, quad_low, quad_high = mixer_rows
-rect("NWell", ROW_X - 1.0, switch["levels"][("sd", "vdd")][1] - 1.5, loads["end"] + 1.0, loads["y"] + load_p["ws"] + 1.0)
+quad_low, quad_high = mixer_rows
 
 # ---------------------------------------------------------------- multiplier resistors
 # Segments are joined by Metal2 bridges, above and below the strips by turns.
 # Every other resistor bridges on a second level, so that its bridges can
 # overlap those of its neighbours. A dummy strip has one end on each vss bus.
 STRIP_PITCH = 2.0
-terminals = ["mixp", "cmid", "mixn", "src_a", "vss", "src_b"]
+terminals = ["mixp", "vdd", "mixn", "src_a", "vss", "src_b"]
 res_bottom = bottom + 2.4 + 0.7 * len(terminals)
 res_top = res_bottom + SEGMENT
 res_below = {net: res_bottom - 2.4 - 0.7 * index for index, net in enumerate(terminals)}
@@ -407,7 +400,7 @@ for group, order in (("source", source_order), ("load", load_order)):
     width, length, segments = RES_SIZES[group]
     assert width == 1.0 and length == segments * SEGMENT, f"{group}: {length:g} um in {segments} segments"
     assert all(order.count(name) == segments for name in order if name not in dummies), group
-array_end = resistor_array(ROW_X, load_order, {"XR5": ("mixp", "cmid"), "XR6": ("mixn", "cmid"), **dummies})
+array_end = resistor_array(ROW_X, load_order, {"XR5": ("mixp", "vdd"), "XR6": ("mixn", "vdd"), **dummies})
 array_end = resistor_array(array_end + 2.0, source_order,
                            {"XR1": ("src_a", "vss"), "XR3": ("src_b", "vss"), "XR2": ("src_a", "vss"),
                             "XR4": ("src_b", "vss"), **dummies})
@@ -423,14 +416,15 @@ mixer_rows.append(rf_row)
 mixer_right = max(row["end"] for row in mixer_rows)
 rect("ThickGateOx", ROW_X - 1.0, switch["bottom"], mixer_right + 1.0, quad_high["y"] + quad["A"]["ws"] + 1.0)
 rect("ThickGateOx", rf_start - 1.0, rf_row["bottom"], rf_row["end"] + 1.0, rf_row["y"] + rf_a["ws"] + 1.0)
-mixer = {name: row["levels"] for name, row in zip(("loads", "quad_low", "quad_high", "rf"), mixer_rows)}
+mixer = {name: row["levels"] for name, row in zip(("quad_low", "quad_high", "rf"), mixer_rows)}
 
 # ---------------------------------------------------------------- multiplier trunks
 # Own Metal3 trunks right of the rows, the source lines between the source
 # resistors and the rf pair. The supply trunks of the level shifter are
 # carried up through the multiplier, and its follower drains join XM5 on the
-# last trunk.
-for index, net in enumerate(["tail_a", "mixp", "cmid", "mixn", "tail_b", "drain"]):
+# last trunk. The plates trunk is a second vdd trunk, for the loads and the
+# bottom plates of XC1 and XC2.
+for index, net in enumerate(["tail_a", "mixp", "plates", "mixn", "tail_b", "drain"]):
     trunks[net] = mixer_right + 2.5 + 1.0 * index
 trunks["src_a"], trunks["src_b"] = array_end + 1.0, array_end + 2.0
 
@@ -439,32 +433,30 @@ def res_lines(net, levels=res_below):
     return [entry for entry in buses if entry[0] == net and abs(entry[1] - levels[net]) < 1e-6]
 
 
-# XC1 and XC2 above the rf pair, mirrored about the cmid trunk, where their
+# XC1 and XC2 above the rf pair, mirrored about the plates trunk, where their
 # bottom plates (Metal5) abut. Each top plate (TopMetal1) drops to a landing
 # 2 um out from that trunk and jogs back in to its output trunk, because the
 # output trunks are too close for two TopMetal1 landings side by side.
 cap_landing = rf_row["top"] + 2.0
 cap_bottom = cap_landing + 2.5
 for side, net in ((-1, "mixp"), (1, "mixn")):
-    centre = trunks["cmid"] + side * (0.6 + CAP_SIDE / 2)
+    centre = trunks["plates"] + side * (0.6 + CAP_SIDE / 2)
     pcell("cmim", centre - CAP_SIDE / 2, cap_bottom, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
-    landing = trunks["cmid"] + 2.0 * side
+    landing = trunks["plates"] + 2.0 * side
     wire("Metal3", trunks[net], cap_landing, landing, cap_landing)
     via(landing, cap_landing, 3, 6)
     wire("TopMetal1", landing, cap_landing, landing, cap_bottom + 3.0, 1.64)
-via(trunks["cmid"], cap_bottom + 1.0, 3, 5)
+via(trunks["plates"], cap_bottom + 1.0, 3, 5)
 
 for net in ("mixp", "mixn"):
-    trunk(net, [lines["shifter"][("gate", net)]] + [mixer[row][("sd", net)] for row in ("loads", "quad_low", "quad_high")]
+    trunk(net, [lines["shifter"][("gate", net)]] + [mixer[row][("sd", net)] for row in ("quad_low", "quad_high")]
           + res_lines(net), reach=[cap_landing])
 for net in ("tail_a", "tail_b"):
-    trunk(net, [mixer[row][("sd", net)] for row in mixer])
+    trunk(net, [switch["levels"][("sd", net)]] + [mixer[row][("sd", net)] for row in mixer])
 for net in ("src_a", "src_b"):
     trunk(net, [mixer["rf"][("sd", net)]] + res_lines(net))
-trunk("cmid", [switch["levels"][("sd", "cmid")], mixer["loads"][("gate", "cmid")]] + res_lines("cmid"),
-      reach=[cap_bottom + 1.0])
 trunk("drain", [lines["shifter"][("sd", "drain")], switch["levels"][("sd", "drain")]])
-trunk("vdd", [switch["levels"][("sd", "vdd")], mixer["loads"][("sd", "vdd")]])
+trunk("vdd", [switch["levels"][("sd", "vdd")]] + res_lines("vdd"), reach=[cap_bottom + 1.0], x=trunks["plates"])
 trunk("vss", [lines["shifter"][("sd", "vss")]] + [mixer[row][("sd", "vss")] for row in ("quad_low", "quad_high", "rf")]
       + res_lines("vss") + res_lines("vss", res_above))
 mixer_top = res_above["vss"] + 1.0
@@ -499,8 +491,8 @@ for net in LO:
 
 shared = [lines["sources"][("sd", "vdd")], switch["levels"][("sd", "vdd")], lines["nmos"][("sd", "vss")],
           lines["shifter"][("sd", "vss")], lines["shifter"][("gate", "vbn")], lines["nmos"][("gate", "vbn")],
-          lines["sources"][("gate", "vbp")], lines["inputs"][("gate", "vcm_ref")], mixer["loads"][("gate", "vbp")],
-          switch["levels"][("gate", "en")], lines["inputs"][("gate", "en")],
+          lines["sources"][("gate", "vbp")], lines["inputs"][("gate", "vcm_ref")], switch["levels"][("gate", "vbp")],
+          lines["inputs"][("gate", "en")],
           switch["levels"][("gate", "en_n")], lines["nmos"][("gate", "en_n")]]
 for entry in shared:
     bus(entry[0], entry[1], 0.0)
