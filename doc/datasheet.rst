@@ -143,7 +143,7 @@ passives) and fast_hot (ff, 85 C, 3.6 V, bcs passives).
 With en low every block is off. The reference pulls vbn, vcm_lo and vcm_hi
 to vss and vbp to vdd, its start-up leg and vcm_ref divider lose their
 supply, each converter's splitter bias is pulled to vss, each multiplier's
-load gate goes to vdd, each OTA's first-stage drains go to vdd so that its
+outputs rise to vdd through their loads, each OTA's first-stage drains go to vdd so that its
 output devices hold the filter outputs at vss, and the level shifters'
 followers lose their drain supply. No output, gate or bias line floats and
 no static path is left. The complement of en is made by one inverter in
@@ -188,9 +188,12 @@ The controller must keep to the timing in the following table.
 The excitation must be off while en is low and start again no earlier than
 2 us after en rises. An excitation left running while en fell at 4 us and
 rose at 6 us gave a reading 5 us later that was 0.80% to 3.2% off its
-final value (``make mode-changes``, design review section 4.12). pol and
-pol_n may be changed while en is low: a swap at 1 us before a wake-up left
-the reading within 0.1% of its final value.
+final value (``make mode-changes``, design review section 4.12, on the
+design before the noise work). pol and pol_n may be changed while en is
+low: a swap at 1 us before a wake-up left the reading within 0.1% of its
+final value. Readings at 10 and 30 ohm, each after its own wake-up with the
+calibration of continuous operation held, are within 0.065% at tt, 0.21%
+at slow_cold and 0.22% at fast_hot (``make wake-readout``).
 
 4 Electrical characteristics
 ============================
@@ -215,17 +218,17 @@ the corner. The figures come from the CI run recorded in section 9.
      - View
    * - function_typical, uncalibrated error at 20 ohm
      - <= 10%
-     - 0.41%
+     - 0.28%
      - tt
      - extracted
    * - function_corners
      - <= 10%
-     - 0.51%
+     - 0.35%
      - fast_hot
      - extracted
    * - error_typical, 10 and 30 ohm
      - <= 1.5%
-     - 0.064%
+     - 0.086%
      - tt
      - extracted
    * - error_corners
@@ -235,42 +238,42 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - error_mismatch
      - <= 3%
-     - 0.61%
-     - fast_hot, sample 3
+     - 0.42%
+     - fast_hot, sample 1
      - extracted
    * - error_fast_hot_low_supply, fast_hot at 3.0 V
      - <= 3%
-     - 0.19%
+     - 0.17%
      - fast_hot, 3.0 V
      - extracted
    * - settling at 3 us
      - <= 0.1%
-     - 0.0039%
-     - tt
+     - 0.0026%
+     - fast_hot
      - extracted
    * - output_common_mode, 10 to 50 MHz
      - <= 50 mV
-     - 5.9 mV
+     - 7.2 mV
      - fast_hot, 30 MHz
      - extracted
    * - ota_pm_differential, 1 and 20 pF
      - >= 55 deg
-     - 76.8 deg
+     - 75.9 deg
      - fast_hot, 1 pF
      - extracted
    * - ota_pm_common_mode, 1 and 20 pF
      - >= 50 deg
-     - 64.3 deg
+     - 64.2 deg
      - fast_hot, 20 pF
      - extracted
    * - ota_pm_differential_between_loads, 2, 5 and 10 pF
      - >= 55 deg
-     - 74.9 deg
+     - 74.3 deg
      - fast_hot, 2 pF
      - extracted
    * - ota_pm_common_mode_between_loads, 2, 5 and 10 pF
      - >= 50 deg
-     - 61.2 deg
+     - 61.3 deg
      - fast_hot, 10 pF
      - extracted
    * - reference_startup, 1 us and 1 ms ramps
@@ -280,7 +283,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - supply_current
      - <= 3.8 mA
-     - 2.45 mA
+     - 2.43 mA
      - tt
      - extracted
    * - powerdown_current, en low
@@ -290,13 +293,13 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - wake_settling, 5 us after en rises
      - <= 0.1%
-     - 0.076%
-     - slow_cold
+     - 0.034%
+     - fast_hot
      - extracted
    * - wake_lo_balance, 5 and 8 us after en rises
      - <= 0.5 mV
-     - 0.83 mV, unmet
-     - tt, 5 us
+     - 0.23 mV
+     - slow_cold
      - extracted
    * - wake_release, clamp release after en rises
      - <= 2 us
@@ -310,33 +313,33 @@ the corner. The figures come from the CI run recorded in section 9.
      - schematic
    * - energy_per_reading, wake-up and both polarities
      - <= 65 nJ
-     - 64.8 nJ
+     - 64.6 nJ
      - tt
      - extracted
    * - model_agreement, 10 and 30 ohm
      - <= 1%
-     - 0.063%
+     - 0.081%
      - slow_cold
      - model and extracted
    * - band_error, 10 and 50 MHz (stretch)
      - <= 5%
-     - 158%, unmet
+     - 178%, unmet
      - slow_cold, 50 MHz
      - model
    * - noise_sigma, 20 ohm (stretch, estimate)
      - <= 0.1 ohm
-     - 0.209 ohm, unmet
+     - 0.176 ohm, unmet
      - fast_hot
      - model
    * - bamir_core: ota_pm_differential, 1 and 20 pF
      - >= 55 deg
-     - 76.8 deg
+     - 75.9 deg
      - fast_hot, 1 pF
      - extracted
 
 The six power-down rows are the design's own, after the targets of the
-design plan. wake_lo_balance is missed after three recorded attempts and
-stands in signoff/pending (BAMIR design failures, item 8.7). The power-down current at fast_hot splits into the
+design plan. wake_lo_balance, missed after three recorded attempts, is met
+by a fourth (BAMIR design failures, item 9.7). The power-down current at fast_hot splits into the
 core (6.2 nA), each converter (2.1 nA), the reference (1.5 nA) and the LO
 dummy load (0.03 nA), as printed by the powerdown testbench.
 
@@ -441,35 +444,35 @@ design at those points, not of a row.
      - slow_cold
      - fast_hot
    * - R_TX, 5 to 50 ohm
-     - 0.24
+     - 0.30
      - 0.12
-     - 0.37
+     - 0.44
    * - Frequency, 10 to 50 MHz
-     - 57
-     - 153
-     - 148
+     - 45
+     - 178
+     - 149
    * - X at 30 MHz, -49 to +51 ohm
-     - 3.5
-     - 6.5
-     - 7.6
+     - 3.6
+     - 7.2
+     - 8.4
    * - Temperature, -20 to 85 C
-     - 0.18
-     - 0.18
-     - 0.17
-   * - Supply, 3.0 to 3.6 V
-     - 0.07
-     - 0.09
      - 0.21
+     - 0.21
+     - 0.20
+   * - Supply, 3.0 to 3.6 V
+     - 0.10
+     - 0.09
+     - 0.23
    * - Noise sigma, 5 to 50 ohm (ohm, estimate)
-     - 0.079 to 0.364
-     - 0.060 to 0.263
-     - 0.113 to 0.546
+     - 0.066 to 0.304
+     - 0.050 to 0.217
+     - 0.096 to 0.464
 
 5.1 Reading and error against R_TX
 ----------------------------------
 
 The reading follows R_TX from 5 to 50 ohm at 30 MHz with the calibration at
-20 ohm held. The error stays within 0.37% of reading at every corner, and is
+20 ohm held. The error stays within 0.44% of reading at every corner, and is
 largest at 5 ohm, where a ratio error counts eleven times.
 
 .. image:: model_resistance.png
@@ -479,8 +482,8 @@ largest at 5 ohm, where a ratio error counts eleven times.
 
 Away from 30 MHz the resonator's reactance grows to -1505 ohm at 10 MHz and
 +604 ohm at 50 MHz, and the effective phase between the rf and LO paths
-moves the reading by X tan(p). The error at 10 ohm reaches 57% at tt and
-153% at slow_cold at 50 MHz (section 7 gives the causes).
+moves the reading by X tan(p). The error at 10 ohm reaches 45% at tt and
+178% at slow_cold at 50 MHz (section 7 gives the causes).
 
 .. image:: model_frequency.png
 
@@ -490,8 +493,8 @@ moves the reading by X tan(p). The error at 10 ohm reaches 57% at tt and
 A coupled sensor off its resonance makes Z_TX reactive at the excitation
 frequency. The curve moves C_TX so that X runs from -49 to +51 ohm at
 30 MHz. The error is close to X tan(p) / R_TX, with p the effective phase
-of -0.40 deg at tt, +0.72 deg at slow_cold and -0.84 deg at fast_hot, so a
-reading of 10 ohm at X = 50 ohm errs by up to 7.6%.
+of -0.41 deg at tt, +0.80 deg at slow_cold and -0.94 deg at fast_hot, so a
+reading of 10 ohm at X = 50 ohm errs by up to 8.4%.
 
 .. image:: model_reactance.png
 
@@ -501,8 +504,9 @@ reading of 10 ohm at X = 50 ohm errs by up to 7.6%.
 Temperature is swept from -20 to 85 C at the corner's supply, and the supply
 from 3.0 to 3.6 V at the corner's temperature, with the process and
 passives of the corner and the calibration held from 27 C and 3.3 V. The
-error stays within 0.22% of reading. The effective phase reaches -1.36 deg
-at ff, -20 C and 3.6 V, above the 1 degree aim of the design plan, which
+error stays within 0.24% of reading. The effective phase reached -1.36 deg
+at ff, -20 C and 3.6 V on the design before the noise work (``make
+crossings``, not rerun since), above the 1 degree aim of the design plan, which
 moves a reading off resonance (section 5.3) but not the rows at X = 1.1 ohm.
 
 .. image:: model_drift.png
@@ -512,7 +516,7 @@ moves a reading off resonance (section 5.3) but not the rows at X = 1.1 ohm.
 
 Both filter outputs after the excitation starts at 20 ohm, whole circuit
 with the core extracted (settle testbench, ``make curves``). The error at
-3 us is at most 0.0031% (fast_hot, settling row of the CI run), and after
+3 us is at most 0.0030% (fast_hot, ``make curves``), and after
 about 2.5 us only the 2f ripple remains.
 
 .. image:: filter_settling.png
@@ -522,8 +526,8 @@ about 2.5 us only the 2f ripple remains.
 
 Differential and CMFB loop gain of the filter OTA from the Tian probe of the
 ota testbench, core extracted, at 1 and 20 pF on each output
-(``make curves``). The lowest margins are 76.8 deg (differential, fast_hot,
-1 pF) and 64.3 deg (CMFB, fast_hot, 20 pF), as in the CI run.
+(``make curves``). The lowest margins are 75.9 deg (differential, fast_hot,
+1 pF) and 64.2 deg (CMFB, fast_hot, 20 pF), as in the CI run.
 
 .. image:: ota_loop.png
 
@@ -532,8 +536,150 @@ ota testbench, core extracted, at 1 and 20 pF on each output
 
 The reading sigma is an estimate from .noise (section 7). It rises with
 R_TX, because both channel signals fall while the output noise does not.
-At 20 ohm it is 0.141 ohm at tt, 0.105 ohm at slow_cold and 0.208 ohm at
-fast_hot, against the 0.1 ohm stretch limit.
+A patch can average n readings, which divides the noise power by n and
+multiplies the energy by n, so a design change is judged by sigma^2 E, the
+product of the noise power and the energy per reading. The model prints
+both at each corner. The figures at 20 ohm are given in the following table,
+from the model with the core extracted, before the noise work (``signoff
+sim signoff/bamir.toml model`` on commit 255e8fd) and as built (CI run of
+section 9). E is the quiescent supply current over 8 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sigma before
+     - sigma as built
+     - E as built
+     - sigma^2 E before
+     - sigma^2 E as built
+   * - tt
+     - 0.147 ohm
+     - 0.118 ohm
+     - 64.2 nJ
+     - 1.40 ohm^2 nJ
+     - 0.89 ohm^2 nJ
+   * - slow_cold
+     - 0.109 ohm
+     - 0.086 ohm
+     - 44.1 nJ
+     - 0.53 ohm^2 nJ
+     - 0.33 ohm^2 nJ
+   * - fast_hot
+     - 0.215 ohm
+     - 0.176 ohm
+     - 97.9 nJ
+     - 4.59 ohm^2 nJ
+     - 3.04 ohm^2 nJ
+
+noise_sigma stays unmet at fast_hot. Each channel's output noise as built
+splits as given in the following table, in percent of the reading-weighted
+noise power at 20 ohm (``make noise-breakdown``, schematic core). The quads'
+share is their shot noise while the LO passes through zero, which falls with
+their current or a steeper LO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - tt
+     - slow_cold
+     - fast_hot
+   * - quads
+     - 65.2
+     - 58.3
+     - 71.8
+   * - MFB R3
+     - 10.5
+     - 11.1
+     - 9.7
+   * - OTA
+     - 5.2
+     - 5.8
+     - 4.6
+   * - load resistors
+     - 5.2
+     - 5.7
+     - 4.6
+   * - source resistors
+     - 5.1
+     - 7.3
+     - 3.0
+   * - bleeds
+     - 4.3
+     - 6.3
+     - 2.6
+   * - MFB R1, R2 and Riso
+     - 2.7
+     - 2.9
+     - 2.5
+   * - rf pair, level shifter and converters
+     - 1.8
+     - 2.6
+     - 1.1
+   * - total, uV rms
+     - 233
+     - 198
+     - 277
+
+Three attempts were made and recorded by ``make noise-attempts`` in
+doc/attempts/noise_sigma_1.txt to noise_sigma_3.txt, each adding to the one
+before, all with every cell as the schematic. Their sigma and sigma^2 E are
+given in the following table (the first row is the design before them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Attempt
+     - sigma tt
+     - sigma slow_cold
+     - sigma fast_hot
+     - sigma^2 E tt
+     - sigma^2 E slow_cold
+     - sigma^2 E fast_hot
+   * - before, PMOS loads
+     - 0.140
+     - 0.105
+     - 0.204
+     - 1.27
+     - 0.49
+     - 4.14
+   * - 1, multiplier loads as resistors
+     - 0.122
+     - 0.090
+     - 0.180
+     - 0.96
+     - 0.36
+     - 3.21
+   * - 2, MFB impedance halved
+     - 0.112
+     - 0.082
+     - 0.167
+     - 0.81
+     - 0.30
+     - 2.74
+   * - 3, quads at 0.75 Iu
+     - 0.087
+     - 0.067
+     - 0.122
+     - 0.48
+     - 0.20
+     - 1.46
+
+Attempts 1 and 2 missed wake_settling (0.105% and 0.117% at slow_cold),
+and attempt 3 missed the multiplier's 0.1% flatness (0.144% at slow_cold on
+the schematic, 0.209% with the core extracted), because the quads' source
+impedance rises as their current falls (BAMIR design failures, items 9.5
+and 9.6). The design keeps attempt 2, with 400k bias resistors on the
+converters' rf lines, which bring wake_settling back, and a 400k resistor
+across each converter's LO pair, which meets wake_lo_balance. The
+multiplier's flatness as built is 0.054%, 0.091% and 0.015% at tt,
+slow_cold and fast_hot (``make mixer-linearity``, core extracted). No lever
+adds current, so the energy per reading stays under its target. Reaching
+0.1 ohm at fast_hot would need the quads' noise roughly halved again, which
+the flatness target and the converter's LO swing do not allow at this
+current.
 
 .. image:: model_noise.png
 
@@ -544,10 +690,61 @@ The filter outputs and the supply current through one reading are shown
 below, from the energy testbench at tt with the core extracted (``make
 wake-plot``). en rises at 0, the excitation starts at 2 us at 20 ohm, the
 first polarity is read at 5 us, pol and pol_n swap there and the second
-polarity is read at 8 us. The supply charge over the 8 us is 64.8 nJ at
+polarity is read at 8 us. The supply charge over the 8 us is 64.6 nJ at
 3.3 V, inrush included, against the 65 nJ target.
 
 .. image:: wake_readout.png
+
+5.9 Mismatch
+------------
+
+The readout was run on 25 fixed-seed mismatch samples at each of slow_cold
+and fast_hot, each calibrated at 27 C and 3.3 V with its own process and
+sample and read at the corner (``make mismatch-record``, core extracted).
+Sample n draws the same mismatch at both corners. The calibrated error is
+the worse of the 10 and 30 ohm readings, and the offset is each channel's
+differential filter output with the excitation off at the calibration
+point. The statistics are given in the following table, with sigma over
+N - 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold mean
+     - slow_cold sigma
+     - slow_cold worst
+     - fast_hot mean
+     - fast_hot sigma
+     - fast_hot worst
+   * - calibrated error
+     - -0.231%
+     - 0.134%
+     - -0.391%
+     - 0.313%
+     - 0.211%
+     - 0.811%
+   * - channel 1 offset
+     - -8.7 mV
+     - 21.5 mV
+     - -58.1 mV
+     - -9.3 mV
+     - 23.5 mV
+     - -63.3 mV
+   * - channel 2 offset
+     - 2.8 mV
+     - 28.3 mV
+     - 58.2 mV
+     - 3.9 mV
+     - 30.1 mV
+     - 60.6 mV
+
+Every sample meets error_mismatch (3%). Four of the 50 channel outputs at
+each corner have an offset above the plan's 50 mV target (8%), as the
+design review's case M1 expects. The calibration removes the offset from
+the reading. The error histogram is shown below.
+
+.. image:: mismatch_error.png
 
 6 Calibration
 =============
@@ -628,19 +825,23 @@ in the following table (agreement testbench of the CI run).
 
 Noise is an estimate, because the multiplier is time-varying and ngspice has
 no periodic noise analysis. The multipliers, level shifters, filters and
-reference are simulated with .noise with the LO held static at each of its
-two extremes, and the two spectra are averaged. The converters' noise near
-30 MHz is taken from .noise at their rf outputs and mixed down with the
-conversion gain. A reading is half the difference of two polarity outputs
-3 us apart, which weights the output noise by sin^2(pi f 3 us), and the
-ratio's noise keeps the correlation between the channels. The kit's rppd and
-rhigh make exactly their thermal noise in .noise (``make resistor-noise``
-gives 4kTR within 0.02% at each corner). noise_sigma is unmet, with 0.141
-ohm at tt and 0.208 ohm at fast_hot. A one-off breakdown of channel 1's
-output noise from 30 kHz to 3 MHz at tt (the channel deck with per-device
-noise, not kept as a target) put 28% of it in the multiplier's PMOS loads,
-23% in the quad devices and 20% in the MFB's R3 resistors into the OTA's
-summing nodes.
+reference are simulated with .noise with the LO held static at eight levels,
+its amplitude times sin((k + 1/2) pi/8) for k = 0 to 3 with both signs, and
+the spectra are averaged as power. The quads' noise is largest near the LO's
+zero crossings and the rf path's gain near its peaks. On the design before
+the noise work the model read 278.1 uV of channel noise at tt, against
+268.6 uV from the two extremes alone in the CI run on 88d80c3, which is 7%
+more noise power.
+The converters' noise near 30 MHz is taken from .noise at their rf outputs
+and mixed down with the conversion gain. A reading is half the difference of
+two polarity outputs 3 us apart, which weights the output noise by
+sin^2(pi f 3 us), and the ratio's noise keeps the correlation between the
+channels. The kit's rppd and rhigh make exactly their thermal noise in
+.noise (``make resistor-noise`` gives 4kTR within 0.02% at each corner).
+The energy of a reading is taken as the quiescent supply current times vdd
+over the 8 us from en rising to the second reading, which leaves out the
+inrush. At tt it is 64.18 nJ, against 64.63 nJ with the inrush from the
+energy testbench. Section 5.7 gives the noise figures.
 
 band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
 50 MHz X = +604 ohm, so an effective phase p between the rf and LO paths
@@ -649,8 +850,10 @@ moves a reading by X tan(p). At 10 ohm and 10 MHz the 5% limit allows
 input capacitance on Vout moves the reading by -X w C_in R_L, which is
 +4.4% at 10 MHz. The three attempts recorded by ``make band-attempts`` in
 doc/attempts/band_error_1.txt to band_error_3.txt are given in the
-following table, from its run on the power-down design with the core
-extracted. The second and third are model variants that are not in the
+following table, from its run on the design with resistor loads and the
+core extracted. The converters' rf and LO bias resistors set high-pass
+corners near 0.15 and 0.2 MHz, whose phases part at 10 MHz, so their values
+are chosen together (BAMIR design failures, item 9.6). The second and third are model variants that are not in the
 design.
 
 .. list-table::
@@ -661,17 +864,17 @@ design.
      - slow_cold
      - fast_hot
    * - 1, as built
-     - 53%
-     - 158%
-     - 145%
+     - 45%
+     - 178%
+     - 149%
    * - 2, multiplier phase trimmed at each frequency
-     - 4.2%
-     - 3.4%
-     - 7.4%
+     - 4.3%
+     - 3.2%
+     - 8.4%
    * - 3, phase trimmed and no converter input load
-     - 6.7%
-     - 7.8%
-     - 6.3%
+     - 5.8%
+     - 7.0%
+     - 5.3%
 
 8 Layout
 ========
@@ -680,8 +883,8 @@ The core is drawn by layout/bamir_core.py with the kit's PCells, as a
 mirror-symmetric pair of channels about the reference axis. Quad and rf
 pairs are common-centroid, and loads and CM-sense resistors are
 interdigitated with dummies. The area reported by ``signoff run
-signoff/bamir_core.toml`` is 59,118 um2 with the power-down switches, DRC has zero errors
-and LVS matches. The picture is written by layout/plot.py
+signoff/bamir_core.toml`` is 55,482 um2 with the multipliers' resistor
+loads, DRC has zero errors and LVS matches. The picture is written by layout/plot.py
 from the GDS.
 
 .. image:: bamir_core_layout.png
@@ -719,6 +922,12 @@ the command in the following table.
      - ``make curves``
    * - band_error attempts, section 7
      - ``make band-attempts``
+   * - Noise breakdown and noise attempts, section 5.7
+     - ``make noise-breakdown`` and ``make noise-attempts``
+   * - Multiplier flatness, section 5.7
+     - ``make mixer-linearity``
+   * - Mismatch record, section 5.9
+     - ``make mismatch-record``
    * - Resistor noise, section 7
      - ``make resistor-noise``
    * - Power-down rows, section 4
@@ -733,17 +942,12 @@ the command in the following table.
 10 Open items
 =============
 
-wake_lo_balance (0.83 mV at tt against 0.5 mV) is unmet after three
-recorded attempts and stands in signoff/pending. The readout after a
-wake-up (``make wake-readout``) reads within 0.057% at tt, 0.171% at
-slow_cold and 0.197% at fast_hot, beside 0.19% for error_corners in
-continuous operation, so the LO imbalance left at 5 us does not show in a
-reading. The mode changes are given in section 3.1 and in the design
-review, section 4.12.
-
 The stretch rows band_error and noise_sigma are unmet. They gate nothing and
-are printed by every run. Block targets of the design plan that no row
-holds, and that are missed, are recorded in the design review table: the
-converter gain, the filter f0 at the bcs crossings and the filter output
-offset on a share of channels. There is no logic, so there is no logic
-testbench, reset test or OpenROAD flow.
+are printed by every run. noise_sigma reads 0.176 ohm at fast_hot after
+three recorded attempts (section 5.7), and band_error 178% at slow_cold
+(section 7). Block targets of the design plan that no row holds, and that
+are missed, are recorded in the design review table: the converter gain,
+the filter f0 at the bcs crossings and the filter output offset on a share
+of channels (section 5.9). The effective phase is re-centred once the
+converters are drawn. There is no logic, so there is no logic testbench,
+reset test or OpenROAD flow.

@@ -211,7 +211,9 @@ table.
        which the LO path can't drive, so the target stays missed for a share
        of channels. The worst sample at 10 ohm moves the filter output by
        165 mV of its 450 mV range, and the offsets cancel in the reading.
-     - ``make op-margins`` (section 4.6).
+     - ``make op-margins`` (section 4.6), and ``make mismatch-record`` on
+       the design with resistor loads: 4 of 50 channel outputs above 50 mV
+       at each of slow_cold and fast_hot (8%), at most 63 mV.
    * - M2
      - The common-mode loop of the PMOS loads through cmid had 37 degrees of
        margin at 26 to 31 MHz, and the output common mode carried 32 mV pp
@@ -250,15 +252,23 @@ table.
 
 The runs below were made outside CI on the design with the drawn core. Each
 names its command and says whether the core was simulated extracted (the
-finger-merged netlist of ``make extract``) or as the schematic.
+finger-merged netlist of ``make extract``) or as the schematic. The noise
+work then gave the multipliers resistor loads, halved the MFB network's
+impedance and shortened the converters' rf and LO bias time constants. Of
+the runs below, the multiplier linearity at the three corners (section
+4.1), the readout after a wake-up (section 4.12) and the noise records
+(section 4.13) were made again on that design.
+The others, the crossings included, were not rerun and hold the design
+before it.
 
 4.1 Multiplier linearity
 ------------------------
 
 The conversion gain of channel 1's multiplier in the extracted core, behind
 two converters, with the LO at 71.4 mV and the bias from bamir_ref, is given
-in the following table (``make mixer-linearity`` at the three corners, and
-``make crossings`` at the four crossings). Each gain is the half-difference
+in the following table (``make mixer-linearity`` at the three corners on
+the design with resistor loads, and ``make crossings`` at the four
+crossings on the design before it). Each gain is the half-difference
 of the two LO polarities divided by the rf amplitude. The target is 0.1%
 flatness from 62.5 to 100 mV.
 
@@ -272,23 +282,23 @@ flatness from 62.5 to 100 mV.
      - 100 mV
      - Flatness
    * - tt
-     - 1.28491
-     - 1.28477
-     - 1.28457
-     - 1.28425
-     - 0.051%
+     - 1.2861
+     - 1.2859
+     - 1.2857
+     - 1.2854
+     - 0.054%
    * - slow_cold
-     - 1.50432
-     - 1.50405
-     - 1.50366
-     - 1.50301
-     - 0.087%
+     - 1.5127
+     - 1.5124
+     - 1.5119
+     - 1.5113
+     - 0.091%
    * - fast_hot
-     - 1.02378
-     - 1.02375
-     - 1.02371
-     - 1.02365
-     - 0.013%
+     - 1.0168
+     - 1.0168
+     - 1.0167
+     - 1.0167
+     - 0.015%
    * - ss, -20 C, 3.6 V, wcs
      - 1.53745
      - 1.53719
@@ -851,7 +861,9 @@ and raised again followed by a reading (benches/mode_sequence.sp). ``make
 wake-readout`` reads 10 and 30 ohm at tt, slow_cold and fast_hot, each after
 its own wake-up, with the calibration of continuous operation held. Both
 were run once on the design at 88d80c3, with the core extracted, and every
-run printed its figure. Neither is part of CI.
+run printed its figure. ``make wake-readout`` was run again on the design
+with resistor loads, which reads 0.065%, 0.210% and 0.225% at tt,
+slow_cold and fast_hot. Neither is part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -885,7 +897,7 @@ run printed its figure. Neither is part of CI.
      - 2.44%
      - 0.80%
    * - Readout after a wake-up (``make wake-readout``), error at 10 and
-       30 ohm, calibration of continuous operation held
+       30 ohm, calibration of continuous operation held, design at 88d80c3
      - 0.057%
      - 0.171%
      - 0.197%
@@ -901,15 +913,29 @@ final value. The datasheet (section 3.1) states the rule. The readout after
 a wake-up stays within 0.2% at every corner, beside 0.19% for
 error_corners in continuous operation.
 
+4.13 Noise records
+------------------
+
+``make noise-breakdown`` prints each device group's share of each channel's
+output noise at the three corners, with the schematic core. As built, the
+quads hold 65%, 58% and 72% of the noise power at tt, slow_cold and
+fast_hot, and the MFB's R3 about 10%. On the design before the noise work
+(the same target in the attempt-0 tree of ``make noise-attempts``) the PMOS
+loads held 25% at tt and the quads 42%. ``make noise-attempts`` ran the three attempts of the noise plan on the
+schematic, with the model at the three corners, the rows they can move and
+the multiplier flatness, and wrote doc/attempts/noise_sigma_1.txt to
+noise_sigma_3.txt (datasheet, section 5.7). ``make mismatch-record`` ran
+25 samples at each of slow_cold and fast_hot on the design as built
+(datasheet, section 5.9).
+
 5 Review of the whole readout and the power-down plan
 =====================================================
 
 The readout with its drawn core, model and datasheet was read against the
 specification (cases R4), and the power-down and noise plan was read by a
 reviewer who had no part in it (cases P). The cases, their fixes and the
-runs that cover them are given in the following table. R4.1, R4.5 and P4
-belong to the noise work and stay open until its attempts and mismatch
-record are made.
+runs that cover them are given in the following table. R4.4 stays open
+until the converters are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -924,8 +950,12 @@ record are made.
      - noise_sigma (0.208 ohm at fast_hot) stands after a single attempt.
      - moderate
      - Three attempts priced in sigma^2 E.
-     - Open: the noise attempt records doc/attempts/noise_sigma_1.txt to
-       noise_sigma_3.txt and model.sigma_ohm.
+     - Done: ``make noise-attempts`` wrote doc/attempts/noise_sigma_1.txt
+       to noise_sigma_3.txt (resistor loads, MFB at half impedance, quads at
+       0.75 Iu). Attempt 3 missed the multiplier flatness and is not kept.
+       The design keeps attempt 2 and reads 0.118, 0.086 and 0.176 ohm at
+       tt, slow_cold and fast_hot (model.sigma_ohm in CI), against 0.147,
+       0.109 and 0.215 before. noise_sigma stays unmet.
    * - R4.2
      - band_error's three attempts were a table, not records.
      - minor
@@ -951,13 +981,19 @@ record are made.
      - The mismatch evidence is ten samples, and case M1 rests on analysis.
      - moderate
      - A record of at least 25 fixed-seed samples at slow_cold and fast_hot.
-     - Open: ``make mismatch-record``.
+     - Done: ``make mismatch-record`` ran 25 samples at each corner. The
+       calibrated error is at most 0.39% at slow_cold and 0.81% at
+       fast_hot, and 4 of 50 channel outputs at each corner hold an offset
+       above 50 mV (8%, at most 63 mV), inside case M1's 8 to 18%
+       (datasheet, section 5.9).
    * - P1
      - 2.33 mA for 8 us is 61.5 nJ, and every mA spent on noise adds 26 nJ.
      - serious
      - 65 nJ at tt with inrush, and noise work priced in sigma^2 E.
-     - energy_per_reading met: 64.80 nJ at tt (energy testbench). Open:
-       the noise attempts, to be priced in sigma^2 E.
+     - energy_per_reading met: 64.6 nJ at tt (energy testbench). The model
+       prints sigma^2 E at each corner, 0.89, 0.33 and 3.04 ohm^2 nJ at tt,
+       slow_cold and fast_hot against 1.40, 0.53 and 4.59 before, and each
+       noise attempt record gives it.
    * - P2
      - The coupling capacitors lose their charge in sleep and bring about
        0.66 V back onto the quad gates at wake-up.
@@ -965,9 +1001,9 @@ record are made.
      - Each coupling node is clamped to its line while en is low and until
        1.2 to 1.8 us after en rises (rppd and cap_cmim delay in bamir_ref),
        and each pair is shorted while clamped.
-     - wake_settling and wake_release met. Open: wake_lo_balance, 0.83 mV at
-       tt against 0.5 mV after three attempts (BAMIR design failures, item
-       8.7).
+     - wake_settling, wake_release and wake_lo_balance met. The LO pair is
+       held within 0.23 mV by a 400k resistor across it (BAMIR design
+       failures, item 9.7).
    * - P3
      - The start-up leg and the level shifters' followers keep static paths
        with en low.
@@ -982,7 +1018,9 @@ record are made.
        and dummy counted.
      - serious
      - Levers priced with the converters and dummy included.
-     - Open: the noise attempt records.
+     - Done: no attempt adds current. The records give sigma^2 E with the
+       converters and dummy in the supply current, and ``make
+       noise-breakdown`` puts 58 to 72% of the output noise in the quads.
    * - P5
      - Complementary enable pins are undefined while a controller is held
        in reset.

@@ -463,8 +463,8 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
         - 0.024 to 0.076%
 
    The leg switched only while clamped was dropped for the operating point
-   failure of item 8.3. The kept design meets wake_settling and
-   wake_release, and wake_lo_balance stands in signoff/pending.
+   failure of item 8.3. The kept design met wake_settling and wake_release,
+   and wake_lo_balance stood in signoff/pending until item 9.7.
 
 8.8 Operating points lost in gmin stepping through the enable inverter
    With en tied high, every operating point still began from 0 V on en_n
@@ -507,3 +507,81 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    22 s instead of 50 s and the wake testbench at tt 1 min 16 s instead of
    2 min 40 s, each with the same figures (wake_lo_balance 0.829051 against
    0.829049 mV, the OTA margins to the printed digit).
+
+9 Noise
+=======
+
+9.1 Operating point lost with the quads at 0.75 Iu
+   With the loads of noise attempt 3 as plain 66k resistors to vdd, the
+   multiplier outputs sat at vdd less 0.68 V, 0.2 V above the PMOS loads'
+   level. The level shifters then set the OTA input common mode 0.2 V
+   higher, the OTA tail source was left 158 mV out of triode at slow_cold
+   with bcs passives (302 mV before), and the operating point of the op
+   testbench failed at tt (gmin and source stepping both failed, schematic
+   core). A shared 10k rppd (XR7) from the loads' midpoint to vdd dropped
+   0.2 V more for the common mode only, and the operating point then
+   converged at all seven corners and crossings.
+
+9.2 Operating point lost with the en_n .nodeset
+   With series LO resistors in the converter, the model's converter run at
+   the calibration point of slow_cold failed its operating point: Newton,
+   gmin and source stepping all failed. The same run converged in 3 s
+   without the .nodeset on en_n, or with rel_n's alone. Every testbench
+   operating point now falls back to a transient from a 1 us supply ramp
+   (``optran 1 1 1 10n 3u 1u``) when the three steps fail. The fallback
+   left 41 uV of offset on an otherwise symmetric circuit, against about
+   1e-12 V from Newton, which is 0.01% of a 300 mV output.
+
+9.3 Effective phase spread by a narrow LO crossbar
+   The quads at 0.75 Iu delay the rf current by 2.1 degrees more in their
+   tail nodes (8.6 against 6.5 degrees at tt). Narrowing the LO crossbar's
+   PMOS from 16 to 9 um to delay the LO as much put the effective phase at
+   -0.01, +1.29 and -0.49 degrees at tt, slow_cold and fast_hot (model,
+   schematic), because the switch resistance moves with process and
+   temperature. With the crossbar at 16 um and an 8 um rppd in series with
+   each LO line the phase was -0.21, +0.54 and -0.48 degrees with the core
+   extracted, and that is the form recorded as noise attempt 3.
+
+9.4 Mixer output beyond its range with 95k loads
+   The first cut of noise attempt 3 kept the output common mode with 95k
+   loads. The conversion gain rose 1.8 times and the mixer output reached
+   about 284 mV at 10 ohm against the 200 mV of the plan. The attempt was
+   recorded with 66k loads, which keep it near 200 mV at slow_cold.
+
+9.5 Multiplier flatness lost with the quads at 0.75 Iu
+   Noise attempt 3 compressed the conversion gain by 0.122%, 0.209% and
+   0.042% from 62.5 to 100 mV rf at tt, slow_cold and fast_hot
+   (``make mixer-linearity``, core extracted), against the 0.1% target. The
+   quad's source impedance rises as its current falls, and the tail node's
+   capacitance, about 100 fF of it wiring, then takes a share of the rf
+   current that moves with the signal. On the schematic at slow_cold the
+   flatness was 0.070% with the quads at 1.25 Iu, 0.096% at 1.0 Iu, 0.145%
+   at 0.75 Iu and 0.123% at 0.75 Iu with 50 um quads. At 1.0 Iu with 50 um
+   quads it was 0.074%, but the reading sigma gained only 5% on attempt 2
+   and wake_settling read 0.20%. Attempt 3 is not kept, and the quads stay
+   at 1.25 Iu.
+
+9.6 wake_settling missed with resistor loads
+   Noise attempts 1 and 2 read wake_settling 0.105% and 0.117% at
+   slow_cold (schematic). Both outputs were high at 5 us and fell by a
+   further 0.2% by 10 us. The rf gates keep what vcm_lo had at the clamp
+   release and relax on their 1 Mohm bias resistors, and the multiplier
+   with resistor loads follows the rf pair's bias more closely than it did
+   with PMOS loads. With 200k bias resistors on the rf lines the row read
+   0.037% (attempt 2 with item 9.7, schematic), but band_error rose from
+   158% to 418% at fast_hot, because the rf coupling's high-pass then sat
+   at 0.3 MHz against the LO's 0.2 MHz and their phases parted at 10 MHz.
+   With 400k the row reads 0.036% and band_error 163% (core extracted),
+   and the LO crossbar's NMOS at 2.4 um puts the effective phase back at
+   -0.41, +0.80 and -0.94 degrees at tt, slow_cold and fast_hot.
+
+9.7 wake_lo_balance, fourth attempt
+   Drift of the splitter current after the clamps let go moves its drain
+   and source in opposite directions, and the LO pair follows through the
+   4 pF coupling capacitors and relaxes with the 1 Mohm bias resistors.
+   The LO bias resistors cut to 200k brought the pair within 0.29 mV at
+   5 us, but wake_settling rose to 0.102% at slow_cold (schematic), since
+   the LO lines then also follow vcm_hi's common-mode settling. A 400k rhigh
+   across the pair (XR8) settles only the difference, within 1 us, and
+   brings the pair within 0.23 mV at slow_cold (core extracted, with the
+   rf bias of item 9.6). The row is met.

@@ -46,9 +46,8 @@ the MFB networks stay schematic.
 
 Each multiplier runs its rf pair into rppd source resistors with no tail
 sink, feeds part of the rf current to the quad from a PMOS bleed, and loads
-the weak-inversion quad with PMOS sources that are diodes for the common mode
-through the rppd load pair. bamir_ref sets the rf gates and the quad gates
-from replica legs of these devices.
+the weak-inversion quad with a pair of rppd resistors to vdd. bamir_ref sets
+the rf gates and the quad gates from replica legs of these devices.
 
 The blocks are listed in the following table. Each block is one subcircuit
 in cells/, with the reason for each size beside the device.
@@ -58,7 +57,7 @@ in cells/, with the reason for each size beside the device.
 | reference | cells/bamir_ref.spice | vdd vss vbn vbp vcm_lo vcm_hi vcm_ref en en_n rel_n |
 | converter | cells/bamir_s2d.spice | vdd vss in rfp rfn lop lon pol pol_n vbp vcm_lo vcm_hi en_n rel_n |
 | LO dummy load | cells/bamir_lo_dummy.spice | vdd vss lop lon vbn |
-| multiplier | cells/bamir_mixer.spice | vdd vss rfp rfn lop lon outp outn vbp en |
+| multiplier | cells/bamir_mixer.spice | vdd vss rfp rfn lop lon outp outn vbp |
 | level shifter | cells/bamir_ls.spice | vdd vss inp inn outp outn vbn en_n |
 | filter OTA | cells/bamir_ota.spice | vdd vss inp inn outp outn cmp cmn vcm_ref vbn vbp en en_n |
 | drawn core | cells/bamir_core.spice | vdd vss vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n out1p out1n out2p out2n cm1p cm1n cm2p cm2n en en_n |
@@ -68,7 +67,7 @@ in cells/, with the reason for each size beside the device.
 The core's OTA outputs (outNp, outNn) and CM-sense inputs (cmNp, cmNn) are
 separate ports, which the top level ties together, so a loop probe can sit
 between them. The core is drawn by layout/bamir_core.py (`make layout`,
-59,118 um2). The picture below is build/gds/bamir_core.png, which
+55,482 um2). The picture below is build/gds/bamir_core.png, which
 layout/plot.py writes from the GDS, copied into doc/.
 
 ![bamir_core layout](doc/bamir_core_layout.png)
@@ -93,7 +92,7 @@ nodes stay clamped to their bias lines until rel_n falls, 1.2 to 1.8 us
 later, which an rppd and cap_cmim delay in bamir_ref sets. The excitation
 must be off while en is low and start no earlier than 2 us after en rises,
 and each reading is taken 3 us after the excitation starts. A reading then
-takes 64.8 nJ at tt, wake-up included (energy testbench, the CI run of section 4). The datasheet (section 3.1) gives the timing.
+takes 64.6 nJ at tt, wake-up included (energy testbench, the CI run of section 4). The datasheet (section 3.1) gives the timing.
 
 The calibration coefficients are held off chip, since BAMIR has no logic.
 For the same reason there is no logic testbench, reset test or OpenROAD
@@ -102,66 +101,72 @@ flow. The datasheet is doc/datasheet.rst.
 ## 2 Results
 
 Every row of both configurations is given in the following table, which
-agrees with the datasheet (doc/datasheet.rst, section 4). The
-extracted column comes from `signoff run` on each configuration in the CI
-run recorded in section 4, which simulates the drawn core from its
-extracted, finger-merged netlist. The schematic column comes from `signoff
-sim --schematic signoff/bamir.toml BENCH --corner tt,slow_cold,fast_hot
---samples 5`, with the core simulated as the schematic (transistors, no wire
-loads), and was not run for the model rows. It was not rerun after the
-vcm_ref divider was cut to 5 uA (doc/failures.rst, item 8.9), which is why
-its supply current is lower. Each figure is the worst over
-the row's corners: tt, slow_cold and
-fast_hot unless the row names one, and for error_mismatch five fixed-seed
-samples at slow_cold and fast_hot each.
+agrees with the datasheet (doc/datasheet.rst, section 4). The figures come
+from `signoff run` on each configuration in the CI run recorded in section
+4, which simulates the drawn core from its extracted, finger-merged netlist
+and the other blocks as schematic transistors. Each figure is the worst over
+the row's corners: tt, slow_cold and fast_hot unless the row names one, and
+for error_mismatch five fixed-seed samples at slow_cold and fast_hot each.
+The column before the noise work comes from the CI run on 88d80c3.
 
-| Row | Limit | Extracted core | Schematic core | Status |
+| Row | Limit | As built | Before the noise work | Status |
 |---|---|---|---|---|
-| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.41%, tt | 0.19%, tt | met |
-| function_corners | at most 10% | 0.51%, fast_hot | 0.33%, fast_hot | met |
-| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.064%, tt | 0.090%, tt | met |
-| error_corners | at most 3% | 0.19%, fast_hot | 0.20%, fast_hot | met |
-| error_mismatch | at most 3% | 0.61%, fast_hot sample 3 | 0.67%, fast_hot sample 1 | met |
-| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.19%, fast_hot at 3.0 V | 0.16%, fast_hot at 3.0 V | met |
-| settling, 3 us after the excitation starts | at most 0.1% | 0.0039%, tt | 0.0022%, tt | met |
-| output_common_mode, 10 to 50 MHz | at most 50 mV | 5.9 mV, fast_hot, 30 MHz | 5.5 mV, fast_hot, 30 MHz | met |
-| ota_pm_differential, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF | met |
-| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.3 deg, fast_hot, 20 pF | 70.8 deg, fast_hot, 20 pF | met |
-| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 74.9 deg, fast_hot, 2 pF | 78.6 deg, fast_hot, 2 pF | met |
-| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.2 deg, fast_hot, 10 pF | 67.9 deg, fast_hot, 10 pF | met |
+| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.28%, tt | 0.41%, tt | met |
+| function_corners | at most 10% | 0.35%, fast_hot | 0.51%, fast_hot | met |
+| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.086%, tt | 0.064%, tt | met |
+| error_corners | at most 3% | 0.19%, fast_hot | 0.19%, fast_hot | met |
+| error_mismatch | at most 3% | 0.42%, fast_hot sample 1 | 0.61%, fast_hot sample 3 | met |
+| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.17%, fast_hot at 3.0 V | 0.19%, fast_hot at 3.0 V | met |
+| settling, 3 us after the excitation starts | at most 0.1% | 0.0026%, fast_hot | 0.0039%, tt | met |
+| output_common_mode, 10 to 50 MHz | at most 50 mV | 7.2 mV, fast_hot, 30 MHz | 5.9 mV, fast_hot, 30 MHz | met |
+| ota_pm_differential, 1 and 20 pF | at least 55 deg | 75.9 deg, fast_hot, 1 pF | 76.8 deg, fast_hot, 1 pF | met |
+| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.2 deg, fast_hot, 20 pF | 64.3 deg, fast_hot, 20 pF | met |
+| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 74.3 deg, fast_hot, 2 pF | 74.9 deg, fast_hot, 2 pF | met |
+| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.3 deg, fast_hot, 10 pF | 61.2 deg, fast_hot, 10 pF | met |
 | reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
-| supply_current | at most 3.8 mA | 2.45 mA, tt | 2.33 mA, tt | met |
-| powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | not run | met |
-| wake_settling, 5 us after en rises | at most 0.1% | 0.076%, slow_cold | not run | met |
-| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.83 mV, tt | not run | unmet, pending |
-| wake_release, clamp release after en rises | at most 2 us | 1.79 us, slow_cold | not run | met |
-| enable_startup, reference from en | 95 to 105% | 99.998%, tt | 99.999%, fast_hot, the reference alone | met |
-| energy_per_reading, wake-up and both polarities | at most 65 nJ | 64.8 nJ, tt | not run | met |
-| bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.8 deg, fast_hot, 1 pF | 80.7 deg, fast_hot, 1 pF, the same testbench as ota_pm_differential | met |
-| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.063%, slow_cold | not run | met |
-| band_error (stretch, model), 10 and 50 MHz | at most 5% | 158%, slow_cold | not run | unmet, gates nothing |
-| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.209 ohm, fast_hot | not run | unmet, gates nothing |
+| supply_current | at most 3.8 mA | 2.43 mA, tt | 2.45 mA, tt | met |
+| powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | 0.012 uA, fast_hot | met |
+| wake_settling, 5 us after en rises | at most 0.1% | 0.034%, fast_hot | 0.076%, slow_cold | met |
+| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.23 mV, slow_cold | 0.83 mV, tt | met |
+| wake_release, clamp release after en rises | at most 2 us | 1.79 us, slow_cold | 1.79 us, slow_cold | met |
+| enable_startup, reference from en | 95 to 105% | 99.998%, tt | 99.998%, tt | met |
+| energy_per_reading, wake-up and both polarities | at most 65 nJ | 64.6 nJ, tt | 64.8 nJ, tt | met |
+| bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 75.9 deg, fast_hot, 1 pF | 76.8 deg, fast_hot, 1 pF | met |
+| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.081%, slow_cold | 0.063%, slow_cold | met |
+| band_error (stretch, model), 10 and 50 MHz | at most 5% | 178%, slow_cold | 158%, slow_cold | unmet, gates nothing |
+| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.176 ohm, fast_hot | 0.209 ohm, fast_hot | unmet, gates nothing |
 
 The two between-loads rows, error_fast_hot_low_supply and the six power-down
-rows are the project's own. wake_lo_balance is missed after three recorded
-attempts (doc/failures.rst, item 8.7) and stands in signoff/pending. The first two hold the loads between the locked 1 and 20 pF, where
-Riso puts the lowest margin, and the third holds the crossing of the ff
-process, 85 C and 3.0 V, where the converter once failed. The drawn core
-(signoff/bamir_core.toml) has DRC with zero errors and LVS matched in the
-same run, and its planted fault, a crossed quad gate, fails LVS. Open items
-are listed in signoff/pending, which CI prints.
+rows are the project's own. The first two hold the loads between the locked
+1 and 20 pF, where Riso puts the lowest margin, and the third holds the
+crossing of the ff process, 85 C and 3.0 V, where the converter once
+failed. The drawn core (signoff/bamir_core.toml) has DRC with zero errors
+and LVS matched in the same run, and its planted fault, a crossed quad gate,
+fails LVS. signoff/pending is empty. The noise figures before the noise
+work are those of the CI run on 88d80c3, from the model's two LO extremes.
+The model now averages the LO period, which reads 0.215 ohm for the same
+design at fast_hot (datasheet, section 5.7).
 
 Block targets of the plan that no row holds are recorded in
 doc/design_review.rst, section 4. They are met except for three: the
 converter gain is 0.65 to 0.68 against 0.72 to 0.80, f0 of the filter
 reaches 1.25 MHz at fast_hot and 1.27 MHz at the crossing of ss, -20 C and
-bcs passives against 1.2 MHz, and the filter output offset
-target of 50 mV, met by all 15 mismatch samples (38.9 mV at most), will be
-missed by a share of channels (case M1). The effective phase between the rf
-and LO paths is at most 0.85 degree (`make phase`), so a reading at X = 10
-ohm off resonance moves by at most 0.74% at 20 ohm. The design review cases
-and the runs that cover them are in doc/design_review.rst, and the failures
-met during design are in doc/failures.rst.
+bcs passives against 1.2 MHz, and the filter output offset target of 50 mV
+is missed by 4 of 50 channel outputs at each of slow_cold and fast_hot
+(`make mismatch-record`, at most 63 mV). The multiplier is flat within
+0.091% from 62.5 to 100 mV rf (`make mixer-linearity`), and the model puts
+the effective phase between the rf and LO paths at -0.41, +0.80 and -0.94
+degrees at tt, slow_cold and fast_hot. The design review cases and the runs
+that cover them are in doc/design_review.rst, and the failures met during
+design are in doc/failures.rst.
+
+Three noise attempts are recorded in doc/attempts (`make noise-attempts`).
+The design keeps the multipliers' resistor loads and the MFB network at half
+its impedance, which bring the reading sigma at 20 ohm from 0.215 to
+0.176 ohm at fast_hot and sigma^2 E from 4.59 to 3.04 ohm^2 nJ with no
+added current. The third attempt, less quad current, reached 0.122 ohm on
+the schematic but compressed the multiplier by 0.21% and is not kept
+(datasheet, section 5.7).
 
 ## 3 Use
 
@@ -190,7 +195,7 @@ in doc/design_review.rst, section 4.
 | make mixer-linearity | multiplier conversion gain against rf amplitude at each corner |
 | make block-gains | converter gains and rf and LO path phases at each corner |
 | make mixer-cm | peaking of the multiplier's output common mode at each corner |
-| make op-margins | channel offsets, multiplier load margins and quad gm/ID per corner and mismatch sample |
+| make op-margins | channel offsets, quad margins out of saturation and quad gm/ID per corner and mismatch sample |
 | make single-polarity | readout errors per mismatch sample, both polarities and each alone |
 | make phase | effective phase between the rf and LO paths, from readings at X = +10 and -10 ohm |
 | make crossings | block testbenches and the function testbench at the crossings of the ranges |
@@ -198,6 +203,9 @@ in doc/design_review.rst, section 4.
 | make tolerance | readout at tt at reltol 1e-4 and 1e-5 |
 | make model-records | model sweeps of R_TX, frequency, X, temperature and supply at each corner, and the datasheet curves |
 | make band-attempts | band_error as built and with two of its causes removed in the model, written to doc/attempts |
+| make noise-breakdown | each device group's share of each channel's output noise at each corner (schematic) |
+| make noise-attempts | the three noise_sigma attempts and the design before them, written to doc/attempts |
+| make mismatch-record | readout error and filter offsets over 25 fixed-seed samples at slow_cold and fast_hot, and the error histogram |
 | make model-fault | the model at tt on the clean tree and with the isolation-resistor fault |
 | make resistor-noise | .noise of rppd and rhigh against 4kTR at each corner |
 | make curves | OTA loop-gain and filter settling plots for the datasheet |
