@@ -218,37 +218,37 @@ the corner. The figures come from the CI run recorded in section 9.
      - View
    * - function_typical, uncalibrated error at 20 ohm
      - <= 10%
-     - 0.28%
+     - 0.34%
      - tt
      - extracted
    * - function_corners
      - <= 10%
-     - 0.35%
+     - 0.46%
      - fast_hot
      - extracted
    * - error_typical, 10 and 30 ohm
      - <= 1.5%
-     - 0.086%
+     - 0.097%
      - tt
      - extracted
    * - error_corners
      - <= 3%
-     - 0.19%
+     - 0.24%
      - fast_hot
      - extracted
    * - error_mismatch
      - <= 3%
-     - 0.42%
+     - 0.47%
      - fast_hot, sample 1
      - extracted
    * - error_fast_hot_low_supply, fast_hot at 3.0 V
      - <= 3%
-     - 0.17%
+     - 0.24%
      - fast_hot, 3.0 V
      - extracted
    * - settling at 3 us
      - <= 0.1%
-     - 0.0026%
+     - 0.0030%
      - fast_hot
      - extracted
    * - output_common_mode, 10 to 50 MHz
@@ -298,7 +298,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - wake_lo_balance, 5 and 8 us after en rises
      - <= 0.5 mV
-     - 0.23 mV
+     - 0.25 mV
      - slow_cold
      - extracted
    * - wake_release, clamp release after en rises
@@ -318,7 +318,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - model_agreement, 10 and 30 ohm
      - <= 1%
-     - 0.081%
+     - 0.086%
      - slow_cold
      - model and extracted
    * - band_error, 10 and 50 MHz (stretch)
@@ -516,7 +516,7 @@ moves a reading off resonance (section 5.3) but not the rows at X = 1.1 ohm.
 
 Both filter outputs after the excitation starts at 20 ohm, whole circuit
 with the core extracted (settle testbench, ``make curves``). The error at
-3 us is at most 0.0030% (fast_hot, ``make curves``), and after
+3 us is at most 0.0030% (fast_hot, settling row of the CI run), and after
 about 2.5 us only the 2f ripple remains.
 
 .. image:: filter_settling.png
@@ -811,17 +811,17 @@ in the following table (agreement testbench of the CI run).
      - Model 30 ohm
      - Worst difference
    * - slow_cold
-     - 9.985
-     - 9.991
-     - 29.969
-     - 29.976
-     - 0.063%
+     - 9.984
+     - 9.992
+     - 29.961
+     - 29.974
+     - 0.086%
    * - fast_hot
-     - 10.018
-     - 10.017
-     - 30.022
-     - 30.026
-     - 0.014%
+     - 10.024
+     - 10.020
+     - 30.025
+     - 30.024
+     - 0.049%
 
 Noise is an estimate, because the multiplier is time-varying and ngspice has
 no periodic noise analysis. The multipliers, level shifters, filters and
@@ -895,11 +895,10 @@ from the GDS.
 CI runs ``.ci/run`` on a clean clone, which builds the gm/ID tables, runs
 pytest, draws and extracts the core and runs ``signoff run`` on
 signoff/bamir.toml and signoff/bamir_core.toml. The figures of sections 4
-and 7 come from its run on commit 88d80c3 with an empty HOME, which took
-789 s from the tables to the end of the checks and 93 CPU minutes for the
-whole run on 8 cores. It ended in SIGNOFF OPEN for signoff/bamir.toml,
-whose one failure, wake_lo_balance, stands in signoff/pending, and in
-SIGNOFF PASS for signoff/bamir_core.toml. Each figure of this datasheet is rerun by
+and 7 come from its run on commit 143863d with an empty HOME, which took
+704 s from the tables to the end of the checks and 85 CPU minutes for the
+whole run on 8 cores. It ended in SIGNOFF PASS for both configurations,
+with signoff/pending empty. Each figure of this datasheet is rerun by
 the command in the following table.
 
 .. list-table::

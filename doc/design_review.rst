@@ -1002,7 +1002,7 @@ until the converters are drawn.
        1.2 to 1.8 us after en rises (rppd and cap_cmim delay in bamir_ref),
        and each pair is shorted while clamped.
      - wake_settling, wake_release and wake_lo_balance met. The LO pair is
-       held within 0.23 mV by a 400k resistor across it (BAMIR design
+       held within 0.25 mV by a 400k resistor across it (BAMIR design
        failures, item 9.7).
    * - P3
      - The start-up leg and the level shifters' followers keep static paths

@@ -583,5 +583,5 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    5 us, but wake_settling rose to 0.102% at slow_cold (schematic), since
    the LO lines then also follow vcm_hi's common-mode settling. A 400k rhigh
    across the pair (XR8) settles only the difference, within 1 us, and
-   brings the pair within 0.23 mV at slow_cold (core extracted, with the
+   brings the pair within 0.25 mV at slow_cold (core extracted, with the
    rf bias of item 9.6). The row is met.

@@ -111,13 +111,13 @@ The column before the noise work comes from the CI run on 88d80c3.
 
 | Row | Limit | As built | Before the noise work | Status |
 |---|---|---|---|---|
-| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.28%, tt | 0.41%, tt | met |
-| function_corners | at most 10% | 0.35%, fast_hot | 0.51%, fast_hot | met |
-| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.086%, tt | 0.064%, tt | met |
-| error_corners | at most 3% | 0.19%, fast_hot | 0.19%, fast_hot | met |
-| error_mismatch | at most 3% | 0.42%, fast_hot sample 1 | 0.61%, fast_hot sample 3 | met |
-| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.17%, fast_hot at 3.0 V | 0.19%, fast_hot at 3.0 V | met |
-| settling, 3 us after the excitation starts | at most 0.1% | 0.0026%, fast_hot | 0.0039%, tt | met |
+| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.34%, tt | 0.41%, tt | met |
+| function_corners | at most 10% | 0.46%, fast_hot | 0.51%, fast_hot | met |
+| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.097%, tt | 0.064%, tt | met |
+| error_corners | at most 3% | 0.24%, fast_hot | 0.19%, fast_hot | met |
+| error_mismatch | at most 3% | 0.47%, fast_hot sample 1 | 0.61%, fast_hot sample 3 | met |
+| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.24%, fast_hot at 3.0 V | 0.19%, fast_hot at 3.0 V | met |
+| settling, 3 us after the excitation starts | at most 0.1% | 0.0030%, fast_hot | 0.0039%, tt | met |
 | output_common_mode, 10 to 50 MHz | at most 50 mV | 7.2 mV, fast_hot, 30 MHz | 5.9 mV, fast_hot, 30 MHz | met |
 | ota_pm_differential, 1 and 20 pF | at least 55 deg | 75.9 deg, fast_hot, 1 pF | 76.8 deg, fast_hot, 1 pF | met |
 | ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.2 deg, fast_hot, 20 pF | 64.3 deg, fast_hot, 20 pF | met |
@@ -127,12 +127,12 @@ The column before the noise work comes from the CI run on 88d80c3.
 | supply_current | at most 3.8 mA | 2.43 mA, tt | 2.45 mA, tt | met |
 | powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | 0.012 uA, fast_hot | met |
 | wake_settling, 5 us after en rises | at most 0.1% | 0.034%, fast_hot | 0.076%, slow_cold | met |
-| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.23 mV, slow_cold | 0.83 mV, tt | met |
+| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.25 mV, slow_cold | 0.83 mV, tt | met |
 | wake_release, clamp release after en rises | at most 2 us | 1.79 us, slow_cold | 1.79 us, slow_cold | met |
 | enable_startup, reference from en | 95 to 105% | 99.998%, tt | 99.998%, tt | met |
 | energy_per_reading, wake-up and both polarities | at most 65 nJ | 64.6 nJ, tt | 64.8 nJ, tt | met |
 | bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 75.9 deg, fast_hot, 1 pF | 76.8 deg, fast_hot, 1 pF | met |
-| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.081%, slow_cold | 0.063%, slow_cold | met |
+| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.086%, slow_cold | 0.063%, slow_cold | met |
 | band_error (stretch, model), 10 and 50 MHz | at most 5% | 178%, slow_cold | 158%, slow_cold | unmet, gates nothing |
 | noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.176 ohm, fast_hot | 0.209 ohm, fast_hot | unmet, gates nothing |
 
@@ -217,17 +217,16 @@ in doc/design_review.rst, section 4.
 
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
 gm/ID tables, runs pytest, draws and extracts the core and runs `signoff
-run` on both configurations. Its last run, on a clean clone of 88d80c3 with
-an empty HOME, took 789 s of wall time (13 minutes) from `make gmid` to the
-end of `make check`, and 806 s (13 min 26 s) and 93 CPU minutes for the
-whole of `.ci/run` on 8 cores. It ended in SIGNOFF OPEN for bamir, with
-wake_lo_balance as its only failure, which stands in signoff/pending after
-three recorded attempts, and in SIGNOFF PASS for bamir_core. The stretch
+run` on both configurations. Its last run, on a clean clone of 143863d with
+an empty HOME, took 704 s of wall time (11 min 44 s) from `make gmid` to the
+end of `make check`, and 720 s (12 min) and 85 CPU minutes for the whole of
+`.ci/run` on 8 cores. It ended in SIGNOFF PASS for both bamir and
+bamir_core, with signoff/pending empty and the lock compared. The stretch
 rows band_error and noise_sigma were printed as missed and gate nothing.
 The Results table in section 2 comes from that run. The operating points
 of all testbenches start from the enable levels at a pivot tolerance of
-1e-18 (doc/failures.rst, items 8.8 and 8.10); before that, `make check` in
-the working tree took 36 min 19 s and 233 CPU minutes.
+1e-18 (doc/failures.rst, items 8.8 and 8.10), and fall back to a transient
+from a supply ramp where Newton, gmin and source stepping fail (item 9.2).
 
 The transient testbenches integrate with the trapezoidal method at a 0.5 ns
 maximum step, which reads an ideal readout exactly (BAMIR design failures,
