@@ -8,7 +8,7 @@ CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
         tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings model-records \
-        band-attempts noise-attempts model-fault resistor-noise curves wake-plot wake-readout mode-changes layout extract clean
+        band-attempts noise-attempts noise-breakdown mismatch-record model-fault resistor-noise curves wake-plot wake-readout mode-changes layout extract clean
 
 all: gmid
 

@@ -840,8 +840,8 @@ channels. The kit's rppd and rhigh make exactly their thermal noise in
 .noise (``make resistor-noise`` gives 4kTR within 0.02% at each corner).
 The energy of a reading is taken as the quiescent supply current times vdd
 over the 8 us from en rising to the second reading, which leaves out the
-inrush. At tt it is 64.18 nJ, against 64.63 nJ with the inrush from the
-energy testbench. Section 5.7 gives the noise figures.
+inrush. At tt it is 64.18 nJ, against 64.62 nJ with the inrush from the
+energy testbench (both from the CI run of section 9). Section 5.7 gives the noise figures.
 
 band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
 50 MHz X = +604 ohm, so an effective phase p between the rf and LO paths

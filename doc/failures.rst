@@ -585,3 +585,19 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    across the pair (XR8) settles only the difference, within 1 us, and
    brings the pair within 0.25 mV at slow_cold (core extracted, with the
    rf bias of item 9.6). The row is met.
+
+9.8 Quad margin check tripped by its own sentinel
+   The op testbench took the smallest Vds - Vdsat of the quads from a start
+   of 1 V and failed with "no quad margin measured" whenever every margin
+   was larger. With resistor loads every quad is more than 1 V out of
+   saturation at slow_cold (1.3 to 1.7 V), so the run failed at a good
+   operating point. The sentinel is now 1e6 mV.
+
+9.9 Noise attempts run on the base commit's testbenches
+   ``make noise-attempts`` first built each attempt from the whole tree of
+   the commit before the attempts. The third attempt's model then failed at
+   slow_cold, because those testbenches had no transient fallback for the
+   operating point (item 9.2). Each attempt now takes only its cells from
+   that commit and every testbench from the current tree, and the four runs
+   were made again.
+
