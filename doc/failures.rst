@@ -591,8 +591,7 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    of 1 V and failed with "no quad margin measured" whenever every margin
    was larger. With resistor loads every quad is more than 1 V out of
    saturation at slow_cold (1.3 to 1.7 V, op testbench, schematic), so the
-   run failed at a good
-   operating point. The sentinel is now 1e6 mV.
+   run failed at a good operating point. The sentinel is now 1e6 mV.
 
 9.9 Noise attempts run on the base commit's testbenches
    ``make noise-attempts`` first built each attempt from the whole tree of
