@@ -305,20 +305,26 @@ noise-breakdown: $(PYTHON)
 	  { echo "noise-breakdown: a corner printed no breakdown"; exit 1; }
 
 # ---------------------------------------------------------------- layout
+# Every script in layout/ named after a cell draws that cell.
+DRAWN   := $(sort $(basename $(notdir $(wildcard layout/bamir_*.py))))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bamir_core.py
+	@for cell in $(DRAWN); do echo "draw $$cell"; $(KLAYOUT) -r layout/$$cell.py || exit 1; done
 	klayout -zz -r layout/plot.py
 
 # Magic writes each finger as a device of its own, which made a whole-circuit
-# transient 2.7 times slower, so the netlist that the testbenches simulate has
-# its parallel fingers merged. signoff extract hands back the configured
-# netlist once one is set, so Magic's is taken through a copy of the
-# configuration without it.
+# transient 2.7 times slower, so the netlists that the testbenches simulate
+# have their parallel fingers merged. signoff extract hands back the
+# configured netlist once one is set, so Magic's is taken through a copy of
+# each cell's configuration without it.
 extract: layout
-	mkdir -p build/extracted
-	sed '/^extracted/d' signoff/bamir_core.toml > build/extracted/magic.toml
-	signoff extract build/extracted/magic.toml bamir_core
-	python3 -m bamir.fingers build/extracted/bamir_core.spice build/extracted/bamir_core_merged.spice
+	@mkdir -p build/extracted
+	@for cell in $(DRAWN); do \
+	  sed '/^extracted/d' signoff/$$cell.toml > build/extracted/magic_$$cell.toml && \
+	  signoff extract build/extracted/magic_$$cell.toml $$cell && \
+	  python3 -m bamir.fingers build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build

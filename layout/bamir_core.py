@@ -2,18 +2,14 @@
 # bamir_core.py  drawn BAMIR core, multipliers, level shifters and OTAs
 # =============================================================================
 import os
+import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import LAYERS, Sheet, new_layout, write  # noqa: E402
+
 OUT = "build/gds/bamir_core.gds"
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 # ---------------------------------------------------------------- floorplan
 # Half-cell x runs outwards from the centre line. Channel 2 is the half cell
@@ -29,43 +25,10 @@ LO        = {"lop": -3.0, "lon": 3.0}
 SUPPLY    = ("vdd", "vss")
 TRUNKS    = ["vdd", "vss", "outp", "outn", "d1", "d2", "tail", "etail", "vcmc", "erefd", "vsen"]
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bamir_core")
+layout, top = new_layout("bamir_core")
 half = layout.create_cell("bamir_core_half")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-# ---------------------------------------------------------------- drawing helpers
-def rect(layer, x1, y1, x2, y2, cell=half):
-    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def wire(layer, x1, y1, x2, y2, width=0.3, cell=half):
-    rect(layer, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2, cell)
-
-
-def via(x, y, low, high, cuts=1, cell=half):
-    x, y, spread = snap(x), snap(y), 0.41 * (cuts - 1) / 2
-    for level in range(low, high):
-        size = 0.42 if level == 5 else 0.19
-        for step in range(cuts):
-            left = x - spread + 0.41 * step - size / 2
-            rect(CUTS[level - 1], left, y - size / 2, left + size, y + size / 2, cell)
-    for level in range(low, high + 1):
-        pad = 1.64 if level == 6 else 0.62 if level == 5 else 0.4
-        rect(METALS[level - 1], x - spread - pad / 2, y - pad / 2, x + spread + pad / 2, y + pad / 2, cell)
-
-
-def pcell(name, x, y, **params):
-    device = layout.create_cell(name, "SG13_dev", params)
-    half.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(snap(x), snap(y))))
-    return device
+sheet = Sheet(layout, half)
+rect, wire, via, pcell = sheet.rect, sheet.wire, sheet.via, sheet.pcell
 
 
 def centres(device, layer, x):
@@ -507,10 +470,7 @@ top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(0, shift)))
 
 
 def label(name, x, y):
-    pin = layout.layer(LAYERS["Metal2"][0], 2)
-    x, y = snap(x), snap(y + shift)
-    top.shapes(pin).insert(pya.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
-    top.shapes(pin).insert(pya.DText(name, x, y))
+    sheet.label(name, x, y + shift, cell=top)
 
 
 for net, x, y in ports:
@@ -536,5 +496,4 @@ for net, x in LO.items():
 label("vdd", -3.0, lines["sources"][("sd", "vdd")][1])
 label("vss", -3.0, lines["nmos"][("sd", "vss")][1])
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
+write(layout, OUT)
