@@ -21,9 +21,11 @@ Rrf2p  vcm_lo rf2p   100k
 Rrf2n  vcm_lo rf2n   100k
 Rlop   vcm_hi lop    100k
 Rlon   vcm_hi lon    100k
+Rlo1p  vcm_hi lo1p   100k
+Rlo1n  vcm_hi lo1n   100k
 
 * ---------------------------------------------------------------- core
-XCORE  vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
+XCORE  vdd 0 vbn vbp vcm_ref lop lon lo1p lo1n rf1p rf1n rf2p rf2n
 +      ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
 +      fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n vdd en_n            bamir_core
 XMFB1  0 ls1p ls1n sum1p sum1n fb1p fb1n vdc1p vdc1n           bamir_mfb

@@ -23,13 +23,13 @@ Vlos  lo_emf 0 dc 0 sin(0 {lo_amp} {freq})
 Rlos  lo_emf lo_in 50
 
 * ---------------------------------------------------------------- converters
-XSrf  vdd 0 rf_in rfp rfn open_lop open_lon pol pol_n vbp vcm_lo vcm_hi en_n rel_n bamir_s2d
+XSrf  vdd 0 rf_in rfp rfn lo1p lo1n pol pol_n vbp vcm_lo vcm_hi en_n rel_n bamir_s2d
 XSlo  vdd 0 lo_in open_rfp open_rfn lop lon pol pol_n vbp vcm_lo vcm_hi en_n rel_n bamir_s2d
 
 * ---------------------------------------------------------------- core
 * Channel 1 of the core is measured. Both channels close their filters, and
 * channel 2's rf gates sit at vcm_lo.
-XCore vdd 0 vbn vbp vcm_ref lop lon rfp rfn rf2p rf2n
+XCore vdd 0 vbn vbp vcm_ref lop lon lo1p lo1n rfp rfn rf2p rf2n
 +     ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
 +     fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n vdd en_n bamir_core
 Rrf2p vcm_lo rf2p 100k

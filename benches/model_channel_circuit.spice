@@ -13,7 +13,7 @@
 * frontend deck takes at the excitation frequency.
 Vdd       vdd 0 {vdd}
 Xref      vdd 0 vbn vbp vcm_lo vcm_hi vcm_ref vdd en_n rel_n              bamir_ref
-Xcore     vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
+Xcore     vdd 0 vbn vbp vcm_ref lop lon lo1p lo1n rf1p rf1n rf2p rf2n
 +         ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
 +         fb1p fb1n fb2p fb2n fb1p fb1n fb2p fb2n vdd en_n                 bamir_core
 Xmfb1     0 mfb1p mfb1n sum1p sum1n fb1p fb1n vdc1p vdc1n                 bamir_mfb
@@ -22,6 +22,8 @@ Xmfb2     0 mfb2p mfb2n sum2p sum2n fb2p fb2n vdc2p vdc2n                 bamir_
 * ---------------------------------------------------------------- static LO, rf drive and step
 Vlop      lop    vcm_hi dc {lo_static/2}
 Vlon      lon    vcm_hi dc {-lo_static/2}
+Rlo1p     lo1p   vcm_hi 100k
+Rlo1n     lo1n   vcm_hi 100k
 Vrf1p     rf1p   vcm_lo dc 0 ac 0
 Vrf1n     rf1n   vcm_lo dc 0 ac 0
 Vrf2p     rf2p   vcm_lo dc 0 ac 0

@@ -18,6 +18,8 @@ Rrf2p  vcm_lo rf2p   100k
 Rrf2n  vcm_lo rf2n   100k
 Rlop   vcm_hi lop    100k
 Rlon   vcm_hi lon    100k
+Rlo1p  vcm_hi lo1p   100k
+Rlo1n  vcm_hi lo1n   100k
 
 * The lo split current is zero for the loop runs. The level-shifter run sets
 * it so the quads switch fully and pass the rf gates to the mixer outputs.
@@ -26,7 +28,7 @@ Ilo    lon    lop    dc 0
 * ---------------------------------------------------------------- core under test
 * Channel 1 is probed. Channel 2 closes its own filter so the core sits at
 * its normal operating point.
-XCORE  vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
+XCORE  vdd 0 vbn vbp vcm_ref lop lon lo1p lo1n rf1p rf1n rf2p rf2n
 +      ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n
 +      out1p out1n out2p out2n fb1p fb1n out2p out2n vdd en_n      bamir_core
 Vinp   ls1p   mfbp   dc 0 ac 0
@@ -47,7 +49,7 @@ Iprn   0      fb1n   dc 0 ac 0
 * ---------------------------------------------------------------- open-loop copy
 * Channel 1 of a second core runs open loop into the same MFB network and
 * load, and channel 2 closes its filter as above.
-XCOL   vdd 0 vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n
+XCOL   vdd 0 vbn vbp vcm_ref lop lon lo1p lo1n rf1p rf1n rf2p rf2n
 +      ollsp ollsn ol2sp ol2sn olip olin ol2ip ol2in
 +      olop olon ol2op ol2on olop olon ol2op ol2on vdd en_n        bamir_core
 XMFB3  0 ollp olln olsp olsn olop olon olvp olvn               bamir_mfb

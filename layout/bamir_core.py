@@ -16,12 +16,14 @@ OUT = "build/gds/bamir_core.gds"
 # as drawn and channel 1 its mirror image. The multiplier stands above the
 # level shifter, the OTA below it, and the level shifter's drain switch shares
 # a PMOS row with the quad bleeds between them. lop and lon are shared by both
-# halves and run on the centre tracks at x = -3 and +3.
-ROW_X     = 6.0                                                  # first device column
+# halves and run on the centre tracks at x = -3 and +3, and the LO dummy's
+# lo1p and lo1n on the outer tracks at x = -6 and +6.
+ROW_X     = 7.5                                                  # first device column
 ROW_GAP   = 1.5                                                  # between rows
 MIXER_GAP = 2.0                                                  # switch row to multiplier
 CENTRE    = {"en": -4.5, "vbp": -1.5, "vbn": 0.0, "vcm_ref": 1.5, "en_n": 4.5}
 LO        = {"lop": -3.0, "lon": 3.0}
+LO_DUMMY  = {"lo1p": -6.0, "lo1n": 6.0}
 SUPPLY    = ("vdd", "vss")
 TRUNKS    = ["vdd", "vss", "outp", "outn", "d1", "d2", "tail", "etail", "vcmc", "erefd", "vsen"]
 
@@ -319,6 +321,22 @@ for order in ("ABCDDCBA", "DCBAABCD"):
     bottom = mixer_rows[-1]["top"] + ROW_GAP
 quad_low, quad_high = mixer_rows
 
+# ---------------------------------------------------------------- LO dummy
+# Half of bamir_lo_dummy above the quads, in their unit shape, orientation and
+# order, so that the Vin converter's LO sees the gate load of the two quads
+# that the Vout converter drives. The drains go to vdd. The two tail sinks
+# open the second row at the centre line, so their vbn bus stays short and
+# adds no load to lo1n.
+dummy_quad = dict(zip("ABCD", units("quad", ("lo1p", "lo1n", "lo1n", "lo1p"), ("vdd",) * 4,
+                                    ("pair_a", "pair_a", "pair_b", "pair_b"), 4)))
+sinks = [unit("n", 2, 2, 1, "vbn", pair, "vss") for pair in ("pair_a", "pair_b")]
+dummy_rows = []
+for order, above, head in (("ABCDDCBA", ["lo1p", "lo1n"], []), ("DCBAABCD", ["lo1p", "lo1n", "vbn"], sinks)):
+    parts = head + [quad_dummy] + [dummy_quad[name] for name in order] + [quad_dummy]
+    dummy_rows.append(row_from(bottom, parts, ["vdd", "pair_a", "pair_b", "vss"], above, "ptap1"))
+    bottom = dummy_rows[-1]["top"] + ROW_GAP
+dummy_lines = [row["levels"] for row in dummy_rows]
+
 # ---------------------------------------------------------------- multiplier resistors
 # Segments are joined by Metal2 bridges, above and below the strips by turns.
 # Every other resistor bridges on a second level, so that its bridges can
@@ -376,8 +394,8 @@ rf_start = array_end + 3.0
 rf_row = row_from(res_bottom, [rf_dummy, rf_a, rf_b, rf_b, rf_a, rf_a, rf_b, rf_b, rf_a, rf_dummy],
                   ["src_a", "tail_a", "tail_b", "src_b", "vss"], ["rfp", "rfn"], "ptap1", start=rf_start)
 mixer_rows.append(rf_row)
-mixer_right = max(row["end"] for row in mixer_rows)
-rect("ThickGateOx", ROW_X - 1.0, switch["bottom"], mixer_right + 1.0, quad_high["y"] + quad["A"]["ws"] + 1.0)
+mixer_right = max(row["end"] for row in mixer_rows + dummy_rows)
+rect("ThickGateOx", ROW_X - 1.0, switch["bottom"], mixer_right + 1.0, dummy_rows[-1]["y"] + quad["A"]["ws"] + 1.0)
 rect("ThickGateOx", rf_start - 1.0, rf_row["bottom"], rf_row["end"] + 1.0, rf_row["y"] + rf_a["ws"] + 1.0)
 mixer = {name: row["levels"] for name, row in zip(("quad_low", "quad_high", "rf"), mixer_rows)}
 
@@ -387,7 +405,7 @@ mixer = {name: row["levels"] for name, row in zip(("quad_low", "quad_high", "rf"
 # carried up through the multiplier, and its follower drains join XM5 on the
 # last trunk. The plates trunk is a second vdd trunk, for the loads and the
 # bottom plates of XC1 and XC2.
-for index, net in enumerate(["tail_a", "mixp", "plates", "mixn", "tail_b", "drain"]):
+for index, net in enumerate(["tail_a", "mixp", "plates", "mixn", "tail_b", "drain", "pair_a", "pair_b"]):
     trunks[net] = mixer_right + 2.5 + 1.0 * index
 trunks["src_a"], trunks["src_b"] = array_end + 1.0, array_end + 2.0
 
@@ -419,8 +437,12 @@ for net in ("tail_a", "tail_b"):
 for net in ("src_a", "src_b"):
     trunk(net, [mixer["rf"][("sd", net)]] + res_lines(net))
 trunk("drain", [lines["shifter"][("sd", "drain")], switch["levels"][("sd", "drain")]])
-trunk("vdd", [switch["levels"][("sd", "vdd")]] + res_lines("vdd"), reach=[cap_bottom + 1.0], x=trunks["plates"])
+for net in ("pair_a", "pair_b"):
+    trunk(net, [levels[("sd", net)] for levels in dummy_lines])
+trunk("vdd", [switch["levels"][("sd", "vdd")]] + [levels[("sd", "vdd")] for levels in dummy_lines] + res_lines("vdd"),
+      reach=[cap_bottom + 1.0], x=trunks["plates"])
 trunk("vss", [lines["shifter"][("sd", "vss")]] + [mixer[row][("sd", "vss")] for row in ("quad_low", "quad_high", "rf")]
+      + [levels[("sd", "vss")] for levels in dummy_lines]
       + res_lines("vss") + res_lines("vss", res_above))
 mixer_top = res_above["vss"] + 1.0
 
@@ -451,12 +473,15 @@ for net in ("rfp", "rfn"):
 for net in LO:
     for row in ("quad_low", "quad_high"):
         bus(net, mixer[row][("gate", net)][1], 0.0)
+for net in LO_DUMMY:
+    for levels in dummy_lines:
+        bus(net, levels[("gate", net)][1], 0.0)
 
 shared = [lines["sources"][("sd", "vdd")], switch["levels"][("sd", "vdd")], lines["nmos"][("sd", "vss")],
           lines["shifter"][("sd", "vss")], lines["shifter"][("gate", "vbn")], lines["nmos"][("gate", "vbn")],
           lines["sources"][("gate", "vbp")], lines["inputs"][("gate", "vcm_ref")], switch["levels"][("gate", "vbp")],
           lines["inputs"][("gate", "en")],
-          switch["levels"][("gate", "en_n")], lines["nmos"][("gate", "en_n")]]
+          switch["levels"][("gate", "en_n")], lines["nmos"][("gate", "en_n")], dummy_lines[1][("gate", "vbn")]]
 for entry in shared:
     bus(entry[0], entry[1], 0.0)
 
@@ -486,8 +511,10 @@ for net, x in CENTRE.items():
     label(net, x, crossings[0])
 
 # LO lines on their own tracks
-for net, x in LO.items():
-    crossings = [mixer[row][("gate", net)][1] for row in ("quad_low", "quad_high")]
+lo_gates = {net: [mixer[row][("gate", net)][1] for row in ("quad_low", "quad_high")] for net in LO}
+lo_gates.update({net: [levels[("gate", net)][1] for levels in dummy_lines] for net in LO_DUMMY})
+for net, x in {**LO, **LO_DUMMY}.items():
+    crossings = lo_gates[net]
     wire("Metal3", x, min(crossings) + shift, x, mixer_top + shift, cell=top)
     for y in crossings:
         via(x, y + shift, 2, 3, cell=top)
