@@ -8,7 +8,7 @@ CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
         tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings model-records \
-        band-attempts noise-attempts noise-breakdown mismatch-record model-fault resistor-noise curves wake-plot wake-readout mode-changes layout extract clean
+        band-attempts noise-attempts noise-breakdown mismatch-record model-fault resistor-noise curves wake-plot wake-readout mode-changes crosstalk layout extract clean
 
 all: gmid
 
@@ -32,8 +32,17 @@ readout: $(PYTHON) extract
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is shown
+# whole once all have ended.
 signoff: extract
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	failed=""; for run in $$runs; do wait $${run%%:*} || failed="$$failed $${run#*:}"; done; \
+	for run in $$runs; do cat build/logs/$${run#*:}.log; done; \
+	[ -z "$$failed" ] || { echo "signoff: failed:$$failed"; exit 1; }
 
 check: test signoff
 
@@ -122,13 +131,37 @@ single-polarity: extract
 	done
 
 # Effective phase between the rf and LO paths, from 20 ohm read at X = +10
-# and -10 ohm with the calibration held.
+# and -10 ohm with the calibration held, at the three corners and the two
+# crossings of benches/phase.toml.
+PHASE_CORNERS := tt,slow_cold,fast_hot,fast_cold_3v6,slow_hot_3v0
+
 phase: extract
 	@mkdir -p build
-	BAMIR_WORKERS=2 signoff sim -j 1 --out build/phase benches/phase.toml phase \
-	  --corner tt,slow_cold,fast_hot | tee build/phase.log
-	@[ $$(grep -c '^phase .* phase_deg=[-0-9]' build/phase.log) -eq 3 ] || \
+	BAMIR_WORKERS=2 signoff sim -j 2 --out build/phase benches/phase.toml phase \
+	  --corner $(PHASE_CORNERS) | tee build/phase.log
+	@[ $$(grep -c '^phase .* phase_deg=[-0-9]' build/phase.log) -eq 5 ] || \
 	  { echo "phase: a corner printed no phase"; exit 1; }
+
+# Readout at tt as built and with 20 fF added between two nets of bamir_top,
+# each in a copy of the tree, and the shift of each reading error. The
+# floorplan's coupling between those nets must move the error by far less.
+CROSSTALK := rf1p_rf2p:rf1p:rf2p lop_rf1p:lop:rf1p
+
+crosstalk: $(PYTHON) extract
+	@rm -rf build/crosstalk
+	@for case in base $(CROSSTALK); do \
+	  name=$${case%%:*}; tree=build/crosstalk/$$name; mkdir -p $$tree/build; \
+	  git ls-files | tar -cf - -T - | tar -xf - -C $$tree || exit 1; \
+	  cp -r build/extracted build/gds $$tree/build/; ln -s $(CURDIR)/.venv $$tree/.venv; \
+	  if [ $$name != base ]; then \
+	    nets=$${case#*:}; sed -i "/^\.ends bamir_top/i Cxtalk $${nets%:*} $${nets#*:} 20f" $$tree/cells/bamir_top.spice; \
+	    grep -q "^Cxtalk $${nets%:*} $${nets#*:} 20f" $$tree/cells/bamir_top.spice || { echo "crosstalk: $$name not added"; exit 1; }; \
+	  fi; \
+	  (cd $$tree && BAMIR_WORKERS=2 signoff sim --out run signoff/bamir.toml readout --corner tt --samples 0 \
+	     > readout.log 2>&1; cat readout.log) & \
+	done; wait
+	$(PYTHON) -m bamir.crosstalk build/crosstalk/base/run/spec/readout/tt/command.log \
+	  $(foreach case,$(CROSSTALK),$(word 1,$(subst :, ,$(case)))=build/crosstalk/$(word 1,$(subst :, ,$(case)))/run/spec/readout/tt/command.log)
 
 # Block testbenches and the function testbench at the crossings of supply,
 # temperature and passives. Missed rows are printed, and a testbench that
