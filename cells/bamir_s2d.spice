@@ -69,12 +69,4 @@ XM17 lo_pos rel_n vcm_hi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps
 XM18 lo_neg rel_n vcm_hi vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM19 lo_pos rel_n lo_neg vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; pair short
 
-* ---------------------------------------------------------------- wire load
-Cw1  gate   vss 5f
-Cw2  drain  vss 15f
-Cw3  source vss 15f
-Cw4  lop    vss 10f
-Cw5  lon    vss 10f
-Cw6  rfp    vss 5f
-Cw7  rfn    vss 5f
 .ends bamir_s2d
