@@ -144,19 +144,20 @@ def res_bottom(y):
 
 
 # ---------------------------------------------------------------- crossbar
-# One crossbar is a row of the clamps and the nmos switches between two
+# In a crossbar a and b are the coupling nodes, p and n the outputs and v the
+# clamp level. It is one row: the clamps and nmos switches between two
 # sections of pmos switches. Each half is the mirror of the other with a and b,
-# p and n exchanged, so a and b (the coupling nodes) see the same wiring and p
-# and n (the outputs) nearly so. Source and drain buses run below the row,
-# gate buses above it, and the outputs leave on Metal3 trunks in the gaps
-# between the sections.
+# p and n exchanged, so a and b see the same wiring and p and n nearly so.
+# Source and drain buses run below the row, gate buses above it, and the
+# outputs leave on Metal3 trunks in the gaps between the sections.
 SWAP = {"a": "b", "b": "a", "p": "n", "n": "p", "v": "v"}
 SECTION_GAP = 3.0
 
 
 def crossbar(y, nets, gates, switch_n, switch_p, exit_y):
-    """nets maps a b p n v to the block's nets, gates maps each switch class to
-    its gate net; switch_n is (w, l) and switch_p (w per finger, l, ng)."""
+    """nets maps a, b, p, n, v and rel_n to the block's nets and gates maps
+    each switch class to its gate; switch_n is (w, l), switch_p (w, l, ng)
+    with w per finger."""
     p_strips = {"ap": ["p", "a", "p"], "an": ["a", "n", "a"]} if switch_p[2] == 2 else \
                {"ap": ["p", "a"], "an": ["a", "n"]}
     left = [("p", "ap", p_strips["ap"]), ("p", "an", p_strips["an"]), None,
@@ -190,7 +191,7 @@ def crossbar(y, nets, gates, switch_n, switch_p, exit_y):
     shield = y - 3.0
     ground = y - 4.8
     gate_level = {"clamp": y + tall + 1.3}
-    for index, net in enumerate(sorted(set(gates.values()), key=list(gates.values()).index)):
+    for index, net in enumerate(dict.fromkeys(gates.values())):
         gate_level[net] = y + tall + 2.0 + 0.7 * index
     supply = y + tall + 3.6
 
@@ -209,9 +210,9 @@ def crossbar(y, nets, gates, switch_n, switch_p, exit_y):
         rect("NWell", x1 - 0.7, y - 0.7, x2 + 0.7, supply + 1.2)
     rect("ThickGateOx", -half - 0.3, ground - 0.7, half + 0.3, supply + 0.8)
 
-    # coupling nodes out to the plates on Metal5
-    # a and b run twice, above p and below n, so that both outputs lie
-    # between the same neighbours.
+    # coupling nodes to the plates
+    # a and b run twice, above p and below n, so that both outputs have the
+    # same neighbours. They reach the plates on Metal5.
     for sign, key in ((-1, "a"), (1, "b")):
         x = sign * (half + 1.0)
         bus(nets[key], sd[key], x)
