@@ -9,7 +9,9 @@ length and the same pair of source and drain nets are one device with the
 summed width and ng, and each net keeps the junction area and perimeter of
 every finger side that touches it.  A dummy whose drain, gate and source
 are one net carries no current and is dropped.  Every other line, the
-parasitic capacitors among them, is copied unchanged.
+parasitic capacitors among them, is copied unchanged.  A netlist that names
+a MOS model but yields no finger is refused, while one of passive devices
+alone (the MFB network) is copied as it is.
 
     python3 -m bamir.fingers build/extracted/bamir_core.spice build/extracted/bamir_core_merged.spice
 """
@@ -99,9 +101,15 @@ def merge(lines):
 
     if groups:
         raise NetlistError("MOS lines after the last .ends")
-    if count == 0:
+    if count == 0 and any(names_mos(line) for line in lines):
         raise NetlistError("no MOS found")
     return merged
+
+
+def names_mos(line):
+    """A device line whose model, after four nets, is a MOS of any kind."""
+    fields = line.split()
+    return len(fields) >= 6 and fields[0][:1].upper() in "XM" and "mos" in fields[5].lower()
 
 
 def main(argv):

@@ -75,9 +75,16 @@ def test_garbled_width_fails():
         fingers.merge(lines)
 
 
-def test_netlist_without_mos_fails():
+def test_unread_mos_fails():
+    lines = [".subckt cell a b", "M1 a b a a sg13_hv_nmos w=1u l=1u", ".ends cell"]
     with pytest.raises(fingers.NetlistError):
-        fingers.merge([".subckt cell a b", "R1 a b 1k", ".ends cell"])
+        fingers.merge(lines)
+
+
+def test_passive_netlist_is_copied():
+    lines = [".subckt cell a b vss", "X0 a b vss rppd l=7.5u w=2u b=0", "X1 a vss cap_cmim l=30u w=30u",
+             "Cw0 a vss 1e-15", ".ends cell"]
+    assert fingers.merge(lines) == lines
 
 
 def test_missing_file_fails(tmp_path):
