@@ -13,21 +13,25 @@ XR2P  fbn   xp    vss   rppd w=2u l=154u b=0   ; 20k, DC gain 2
 XR2N  fbp   xn    vss   rppd w=2u l=154u b=0
 XR3P  xp    sump  vss   rppd w=2u l=132u b=0   ; 17.2k
 XR3N  xn    sumn  vss   rppd w=2u l=132u b=0
-XC1P  xp    vss   cap_cmim w=119.8u l=119.8u   ; 21.6p
-XC1N  xn    vss   cap_cmim w=119.8u l=119.8u
-XC2P  fbn   sump  cap_cmim w=43.8u  l=43.8u    ; 2.9p
-XC2N  fbp   sumn  cap_cmim w=43.8u  l=43.8u
+
+* C1 and C2 are drawn as common-centroid arrays of units within the kit's
+* largest MIM device (5,625 um2), and written here unit by unit so that LVS
+* compares the same area and perimeter.
+XC1PA xp    vss   cap_cmim w=59.9u  l=59.9u    ; 21.6p in four units
+XC1PB xp    vss   cap_cmim w=59.9u  l=59.9u
+XC1PC xp    vss   cap_cmim w=59.9u  l=59.9u
+XC1PD xp    vss   cap_cmim w=59.9u  l=59.9u
+XC1NA xn    vss   cap_cmim w=59.9u  l=59.9u
+XC1NB xn    vss   cap_cmim w=59.9u  l=59.9u
+XC1NC xn    vss   cap_cmim w=59.9u  l=59.9u
+XC1ND xn    vss   cap_cmim w=59.9u  l=59.9u
+XC2PA fbn   sump  cap_cmim w=30.97u l=30.97u   ; 2.9p in two units
+XC2PB fbn   sump  cap_cmim w=30.97u l=30.97u
+XC2NA fbp   sumn  cap_cmim w=30.97u l=30.97u
+XC2NB fbp   sumn  cap_cmim w=30.97u l=30.97u
 
 * ---------------------------------------------------------------- output isolation
 XRISOP fbp  vdcp  vss   rppd w=2u l=7.5u b=0   ; 1k
 XRISON fbn  vdcn  vss   rppd w=2u l=7.5u b=0
-
-* ---------------------------------------------------------------- wire load
-Cw1   xp    vss   10f
-Cw2   xn    vss   10f
-Cw3   sump  vss   5f
-Cw4   sumn  vss   5f
-Cw5   fbp   vss   10f
-Cw6   fbn   vss   10f
 
 .ends bamir_mfb
