@@ -232,13 +232,13 @@ noise-attempts: $(PYTHON)
 	$(PYTHON) -m bamir.noise_attempts build/noise_attempts doc/attempts
 
 # The model at tt on the clean tree and on a copy with the isolation-resistor
-# fault, which must move the filter's 2f attenuation.
+# fault, which must move the filter's 2f attenuation. The fault is in the
+# MFB network's drawing, so the copy is drawn and extracted again.
 model-fault: extract
-	rm -rf build/model_fault && mkdir -p build/model_fault/build
+	rm -rf build/model_fault && mkdir -p build/model_fault
 	git ls-files | tar -cf - -T - | tar -xf - -C build/model_fault
-	cp -r build/extracted build/gds build/model_fault/build/
 	ln -s $(CURDIR)/.venv build/model_fault/.venv
-	cd build/model_fault && patch -p1 < tests/faults/mfb_short_riso.patch
+	cd build/model_fault && patch -p1 < tests/faults/mfb_short_riso.patch && $(MAKE) extract
 	-signoff sim --out build/model_clean signoff/bamir.toml model --corner tt > build/model_clean.log 2>&1
 	-cd build/model_fault && signoff sim signoff/bamir.toml model --corner tt > model.log 2>&1
 	@for log in build/model_clean/spec/model/tt/command.log build/model_fault/build/signoff/bamir.sim.model/spec/model/tt/command.log; do \

@@ -16,7 +16,6 @@ WINDOW = 1e-6
 DECK = """BAMIR power-down run
 .include {header}
 .include {netlist}
-.include {root}/cells/bamir_mfb.spice
 .include top_metered.spice
 .include {root}/benches/bench_top.spice
 * A pivot tolerance of 1e-18 spares the extracted core a singular first

@@ -68,7 +68,6 @@ def ctx_for(reactance):
 DECK = """BAMIR readout run {name}
 .include {header}
 .include {netlist}
-.include {root}/cells/bamir_mfb.spice
 .include {root}/cells/bamir_top.spice
 .include {root}/benches/bench_top.spice
 * A pivot tolerance of 1e-18 spares the extracted core a singular first

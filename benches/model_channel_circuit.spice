@@ -1,7 +1,6 @@
 * ============================================================================
 * model_channel_circuit.spice  channel readout with sources for the converters
 * ============================================================================
-.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 
 * ---------------------------------------------------------------- readout

@@ -5,7 +5,6 @@ BAMIR model block run, converters and offsets at rest
 .include header.spice
 .include netlist.spice
 .include params.spice
-.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 .include benches/bench_top.spice
 * A pivot tolerance of 1e-18 spares the extracted core a singular first

@@ -5,7 +5,6 @@ BAMIR model block run, multiplier conversion at given drive amplitudes
 .include header.spice
 .include netlist.spice
 .include params.spice
-.include cells/bamir_mfb.spice
 .include cells/bamir_top.spice
 * A pivot tolerance of 1e-18 spares the extracted core a singular first
 * Newton step and gmin stepping (BAMIR design failures, item 8.10).
