@@ -88,15 +88,4 @@ XM34  nrel2   nrel1   vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1  as=0.68p  a
 XM35  rel_n   nrel2   vss     vss  sg13_hv_nmos w=2u   l=0.45u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   ; into 16 clamp gates
 XM36  rel_n   nrel2   vdd     vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* ---------------------------------------------------------------- wire load
-Cw1   vbn     vss     20f
-Cw2   vbp     vss     20f
-Cw3   vcm_lo  vss     15f
-Cw4   vcm_hi  vss     15f
-Cw5   vcm_ref vss     10f
-Cw6   ncore   vss     3f
-Cw7   nstart  vss     3f
-Cw8   en_n    vss     30f
-Cw9   rel_n   vss     30f
-
 .ends bamir_ref
