@@ -22,7 +22,7 @@ ROW_GAP   = 1.5
 WELL_GAP  = 3.0                                                  # PMOS row to NMOS row
 STRIP_GAP = 1.0                                                  # between resistor strips
 SUPPLY    = ("vdd", "vss")
-TRUNKS    = ["ndly", "ncharge", "ndiv", "nrel1", "nrel2", "rel_n", "en", "en_n", "nstart", "vcm_lo",
+TRUNKS    = ["ndly", "ncharge", "nrel1", "ndiv", "nrel2", "en", "rel_n", "en_n", "nstart", "vcm_lo",
              "vcm_hi", "vbn", "vbp", "ncore", "ntail", "nquad", "vss", "vdd"]
 
 layout, top = new_layout("bamir_ref")
@@ -187,10 +187,10 @@ quad_units = [quad_dummy, XM11, XM11, XM11, XM11, quad_dummy]
 # ---------------------------------------------------------------- row table
 #        name        units                  buses below, supply last     gate buses above     tie      gap below
 ROWS = (
-    ("switch_n", switch_n, ["vbn", "nstart", "vcm_lo", "vcm_hi", "en_n", "rel_n", "nrel2", "nrel1", "ndly", "vss"],
-     ["en_n", "en", "nrel2", "nrel1", "ndly"], "ptap1", WELL_GAP),
-    ("switch_p", switch_p, ["en_n", "vbp", "ndiv", "ncharge", "rel_n", "nrel2", "nrel1", "vdd"],
-     ["en", "en_n", "nrel2", "nrel1", "ndly"], "ntap1", ROW_GAP),
+    ("switch_n", switch_n, ["nrel2", "vbn", "nrel1", "vcm_lo", "rel_n", "nstart", "ndly", "vcm_hi", "en_n", "vss"],
+     ["nrel1", "en_n", "nrel2", "en", "ndly"], "ptap1", WELL_GAP),
+    ("switch_p", switch_p, ["nrel2", "vbp", "nrel1", "ndiv", "rel_n", "ncharge", "en_n", "vdd"],
+     ["nrel1", "en_n", "nrel2", "en", "ndly"], "ntap1", ROW_GAP),
     ("pull_up", supply_switch + pull_up, ["nstart", "nsup", "vdd"], ["vbn", "en_n"], "ntap1", ROW_GAP),
     ("mirror", mirror_units, ["vcm_hi", "vbp", "vbn", "vcm_lo", "vdd"], ["vbp"], "ntap1", WELL_GAP),
     ("core", core_units, ["vbn", "vbp", "nstart", "ncore", "vcm_lo", "ntail", "vss"], ["vbn", "nstart", "vcm_lo"],
