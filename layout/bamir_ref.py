@@ -266,20 +266,18 @@ arrays = [("R1", r1_order, r1_ends), ("XR8", ["XR8"] * 4, {"XR8": ("ntail", "vss
 band_width = sum(len(order) * (RES_SIZES[group][0] + STRIP_GAP) for group, order, _ in arrays) + len(arrays) - 1
 RIGHT = ROW_X + max([band_width - STRIP_GAP] + [row_width(units) for units in ROW_UNITS])
 
-x, lefts = RIGHT - band_width + STRIP_GAP, {}
+x = RIGHT - band_width + STRIP_GAP
 for group, order, ends in arrays:
-    lefts[group] = x
     x = resistor_array(x, group, order, ends) + 1.0
 band = {entry[0]: entry for entry in buses if abs(entry[1] - band_below.get(entry[0], 1e9)) < 1e-6}
 band_vss_above = [entry for entry in buses if entry[0] == "vss" and entry[1] > 0]
 band_bottom = min(band_below.values()) - 0.9
-band_end = x - 1.0 - STRIP_GAP
 
 # ---------------------------------------------------------------- rows
-rows, edge = {}, band_bottom - ROW_GAP
+rows, row_top = {}, band_bottom - ROW_GAP
 for name, units, below, above, tie, gap in ROWS:
-    rows[name] = mos_row(edge, units, below, above, tie)
-    edge = rows[name]["bottom"] - gap
+    rows[name] = mos_row(row_top, units, below, above, tie)
+    row_top = rows[name]["bottom"] - gap
 
 lines = {name: row["levels"] for name, row in rows.items()}
 
@@ -294,7 +292,6 @@ for group in (["switch_n"], ["switch_p", "pull_up", "mirror", "core", "quad"]):
 
 for index, net in enumerate(TRUNKS):
     trunks[net] = RIGHT + 2.5 + 1.0 * index + 0.5 * max(index - TRUNKS.index("vss") + 1, 0)
-EDGE = trunks[TRUNKS[-1]] + 1.5
 
 # ---------------------------------------------------------------- trunks
 # Each trunk taps the buses named here, as (row, side) with side sd for a
