@@ -35,7 +35,7 @@ SPLIT_Y  = 60.7                                                 # XM1 and R_D, R
 LO_ROW   = 79.6                                                 # LO crossbar devices
 SPINES   = {"vss": 0.5, "vdd": 1.2, "rel_n": 1.9}               # in from the cell edge
 
-buses, lines, cuts = [], {}, []
+buses, lines, cuts, reach = [], {}, [], {}
 
 
 def bus(net, y, x, width=0.4):
@@ -231,12 +231,23 @@ def crossbar(y, nets, gates, switch_n, switch_p, exit_y):
         wire("Metal3", x, sd[key], x, exit_y, 0.4)
 
     # Metal4 lines, dropped at both ends of each bus
-    drops = [(nets["v"], sd["v"]), ("vss", ground), ("vdd", supply), (nets["rel_n"], gate_level["clamp"])]
+    drops = [(nets["v"], sd["v"]), ("vss", ground), ("vdd", supply)]
     drops += [(net, level) for net, level in gate_level.items() if net != "clamp"]
     for net, level in drops:
         entry = bus(net, level, 0.0)
         line(net, level, entry[2], entry[3])
-    return {"trunk": trunk_x, "sd": sd}
+
+    # The clamp gates' bus runs on Metal2 out to both rel_n spines, under a
+    # vss line. As a Metal4 line of its own, rel_n put 5.6 fF on each
+    # coupling node above it, and its step at the release left the LO pair's
+    # common mode relaxing through the first reading.
+    clamp = gate_level["clamp"]
+    for sign in (-1, 1):
+        x = sign * (EDGE - SPINES["rel_n"])
+        bus(nets["rel_n"], clamp, x)
+        via(x, clamp, 2, 3)
+    line("vss", clamp)
+    return {"trunk": trunk_x, "sd": sd, "clamp": clamp}
 
 
 # ---------------------------------------------------------------- rf crossbar
@@ -259,11 +270,13 @@ BIAS_X = 4.0
 replica_sd = {"gate": REPLICA_Y - 0.9, "bias": REPLICA_Y - 1.6, "rep": REPLICA_Y - 2.3, "vss": REPLICA_Y - 3.4}
 replica_gates = {"rel_n": REPLICA_Y + 6.9, "en_n": REPLICA_Y + 7.6, "bias": REPLICA_Y + 8.3}
 x = REPLICA_X
+replica = []
 for ws, l, names, gate in ((1.0, 0.45, ["gate", "bias"], "rel_n"),       # XM13
                            (1.0, 0.45, ["bias", "vss"], "en_n"),         # XM12
                            (5.6, 0.5, ["bias", "rep"], "bias")):         # XM11
-    device = mos("n", x, REPLICA_Y, ws, l, 1, names, gate, replica_gates[gate], replica_sd)
-    x = device["right"]
+    replica.append(mos("n", x, REPLICA_Y, ws, l, 1, names, gate, replica_gates[gate], replica_sd))
+    x = replica[-1]["right"]
+xm13 = replica[0]
 replica_right = x
 tie("ptap1", REPLICA_X, replica_right, replica_sd["vss"], "vss")
 
@@ -300,10 +313,18 @@ wire("Metal3", BIAS_X, replica_sd["bias"], BIAS_X, BIAS_TOP, 0.4)
 bus("gate", replica_sd["gate"], REPLICA_X - 1.0)
 via(REPLICA_X - 1.0, replica_sd["gate"], 2, 5)
 
-for net, level in (("vss", replica_sd["vss"]), ("rel_n", replica_gates["rel_n"]), ("en_n", replica_gates["en_n"]),
-                   ("vbp", VBP_Y), ("vdd", xm10_sd["vdd"])):
+for net, level in (("vss", replica_sd["vss"]), ("en_n", replica_gates["en_n"]), ("vbp", VBP_Y),
+                   ("vdd", xm10_sd["vdd"])):
     entry = bus(net, level, 0.0)
     line(net, level, entry[2], entry[3])
+
+# XM13's gate leaves the plate of XC1 on Metal2 and meets its Metal4 line
+# outside it. A rel_n line across the cell put 3 fF on the gate, and its
+# step at the release unbalanced the LO pair through the splitter.
+GATE_EXIT = -(XC1_MIM[0] / 2 + 1.5)
+bus("rel_n", replica_gates["rel_n"], GATE_EXIT)
+line("rel_n", replica_gates["rel_n"], GATE_EXIT)
+reach[replica_gates["rel_n"]] = GATE_EXIT
 
 # ---------------------------------------------------------------- splitter
 # XM1 between R_S and R_D, each split in two 7u segments: the array reads
@@ -399,7 +420,7 @@ for node_end, vcm_end in chains(INNER + ENCLOSE + 30.0, LOW_Y, 4, False):  # XR4
 for net, y, x1, x2, width in buses:
     wire("Metal2", x1, y, x2, y, width)
 for y, net in lines.items():
-    wire("Metal4", -EDGE, y, EDGE, y, 0.3)
+    wire("Metal4", -EDGE, y, reach.get(y, EDGE), y, 0.3)
 for net, offset in SPINES.items():
     for sign in (-1, 1):
         x = sign * (EDGE - offset)
