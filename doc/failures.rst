@@ -601,3 +601,103 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    that commit and every testbench from the current tree, and the four runs
    were made again.
 
+
+10 Drawing the readout
+======================
+
+10.1 LO dummy's bias line beside lo1n
+   The first drawing of the LO dummy in the core closed its second row with
+   the two tail sinks, so their vbn gate bus ran the length of the row next
+   to the lo1n bus. The extraction put 18 fF between lo1n and vbn, and lo1n
+   carried 157 fF of wiring against 141 fF on lo1p. The sinks now open the
+   row at the centre line, where their bus is short, and the pair reads
+   143.5 and 148.4 fF against 143.5 and 145.7 fF on lop and lon.
+
+10.2 Fault patches out of step with their scripts
+   The drain switch fault of the level shifters failed to apply once the LO
+   dummy was drawn, because its context held the lines it replaced, and the
+   crossed quad and start-up faults applied only with an offset or with
+   fuzz (the start-up patch still showed a divider of an earlier version).
+   Each patch was written again from its script as it stands, and every
+   patch in tests/ now applies with no offset.
+
+10.3 Bias line of the converter in two pieces
+   The Metal2 line from XR1's bias end was registered only at its trunk and
+   never reached the resistor, so LVS found two bias nets. The line is now
+   stretched to the resistor end.
+
+10.4 NWell enclosure of the taps
+   KLayout's deck (NW.e1) requires NWell to enclose an ntap inside
+   ThickGateOx by 0.62 um. The converter's wells were drawn 0.1 to 0.25 um
+   past their ties and the reference's mirrored row about 0.6 um. Both are
+   now drawn 0.7 um or more past them.
+
+10.5 Metal notches and vias in the converter
+   A 0.3 um Metal1 stub between a resistor contact and a via pad 0.09 um
+   apart left notches (M1.b), and a tie's Via1 landed beside a strip's Via1
+   on the same bus (V1.b). Stubs are now 0.4 um wide, and tie vias within
+   0.8 um of a strip via are left out. The cell's half width was first
+   taken at the MIM edge, not the Metal5 edge, so the plates stood 0.6 um
+   past the Metal4 lines. It is now measured at Metal5.
+
+10.6 Converter outputs unbalanced
+   lop and lon first carried 14.25 and 13.06 fF, with 1.77 and 2.38 fF to
+   vss, because the lop bus ran beside lo_pos and lo_neg and the lon bus
+   beside vcm_hi. A second lo_pos and lo_neg bus below lon gives 14.23 and
+   14.56 fF, with 1.63 and 1.91 fF to vss.
+
+10.7 TopMetal1 spacing at the MIM arrays
+   The MFB's plate landings were placed for a TopMetal1 inset of 0.51 um,
+   but the kit's cmim PCell draws 0.34 um on a 59.9 um unit and 0.365 um on
+   a 30.97 um unit, so 20 pads stood closer than TM1.b allows, and each C2
+   landing met its plate only at a corner (TM1.a). The ring gaps were
+   widened to 4.3 um, the inset is read from the PCell, and each corner
+   joint is a full-width square. In the reference, landings in 3 um gaps
+   came within 0.9 to 1.45 um of the neighbouring plates against 1.64 um,
+   and now stand 1.2 um out from their own capacitor.
+
+10.8 Resistor lengths compared by LVS
+   The MFB's R3 was first drawn in six strips shortened to hold its value
+   with the extra strip ends, and LVS refused it, because the summed length
+   was 1.02% short of the netlist's. LVS compares a resistor's summed
+   length within 1%, although signoff's own help says that resistor bodies
+   are not compared. R3 is now fewer, longer strips, within 0.7% in length
+   and 0.01% in value.
+
+10.9 Finger merging refused a netlist with no MOS
+   bamir/fingers.py stopped on the MFB's extraction, because it refused
+   every netlist without a MOS. It now refuses only a netlist that names a
+   MOS model and yields no device, and a netlist of passives is copied
+   unchanged.
+
+10.10 Circuit faults stopped before extraction
+   ``signoff extract`` writes no netlist unless LVS matches, so the two
+   circuit faults could not be moved into the layout scripts alone: the
+   start-up leg left out of the drawing, or Riso drawn 0.75 um long, fail
+   LVS and never reach a simulation. Each fault patch now changes the
+   schematic with the drawing, so that the extracted block carries the
+   fault and its row must catch it.
+
+10.11 Clamp release delayed by the reference's own lines
+   The first drawing of the reference released the clamps 54 ns later than
+   the schematic at slow_cold (1.843 us against 1.789 us), because nrel1
+   and nrel2, and ndly and nrel1, ran on neighbouring buses and trunks and
+   loaded the weak first inverter (8.7 fF and 3.1 fF). With quiet lines
+   between them the release is 1.828 us, of which about 20 ns is ndly's own
+   37 fF.
+
+10.12 rel_n beside the converter's coupling nodes
+   With the drawn converter, wake_lo_balance read 0.72 mV at tt and
+   wake_settling 0.089% at slow_cold (wake testbench), against 0.16 mV and
+   0.014% before. The converter's Metal4 lines ran the whole cell width
+   under the coupling capacitors, whose bottom plates are the coupling
+   nodes, and rel_n's line put 5.6 fF on each LO node, 2.8 to 5.6 fF on
+   each rf node and 3 fF on the splitter gate. Its fall at the release
+   kicked the LO pair's common mode, which relaxes with 4 us, and the gate,
+   whose relaxation through 700k unbalances the LO pair through the
+   splitter. The runs that found it moved each coupling to vss in a copy of
+   the extraction. Each crossbar's clamp bus now runs on Metal2 out to the
+   rel_n spines under a vss line, and XM13's gate leaves the plate of XC1 on
+   Metal2 before it meets its Metal4 line. The gate keeps 0.6 fF, which
+   still moves the LO pair by about 0.12 mV at 5 us. A Metal3 vss strip over
+   the bus under the plate took only 0.09 fF of it and was not kept.
