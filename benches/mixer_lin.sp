@@ -47,6 +47,8 @@ XMfb2 0 ls2p ls2n sum2p sum2n fb2p fb2n vdc2p vdc2n bamir_mfb
 
 .control
 set num_threads=1
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 save v(xcore.mix1p) v(xcore.mix1n)
 
 * One transient per rf amplitude and polarity. The gain is the half-difference

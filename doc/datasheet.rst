@@ -29,9 +29,10 @@ is a two-stage Miller OTA with continuous-time CMFB and on-chip capacitors,
 and each output pin is fed through a 1 kohm isolation resistor (Riso) so that
 an on-chip load of 1 to 20 pF does not set its second pole.
 
-The block diagram is shown below. The two multipliers, level shifters and
-OTAs are one drawn cell, bamir_core. The reference, the converters, the LO
-dummy load and the MFB networks are schematic.
+The block diagram is shown below. Every block is drawn (section 8). The two
+multipliers, level shifters, OTAs and the LO dummy load are one cell,
+bamir_core; the reference, the converter (used twice) and the MFB network
+(used twice) are cells of their own.
 
 ::
 
@@ -40,9 +41,10 @@ dummy load and the MFB networks are schematic.
              |                          |
              |                         R_L 50 ohm
         bamir_s2d (in)             bamir_s2d (out) <-- pol, pol_n
-      rf |    lo -> dummy           rf |    lo
-         |                             |     +-----------------+
-    +----|-----------------------------|-----|-----------------|---+
+      rf |    lo1                   rf |    lo
+         |     |                       |     +-----------------+
+    +----|-----|-----------------------|-----|-----------------|---+
+    |    |     +-> bamir_lo_dummy      |     |                 |   |
     |  bamir_mixer <-- lo -------------|-----+                 |   |
     |    |  rf = vin, lo = vout    bamir_mixer <-- lo ---------+   |
     |  bamir_ls                      bamir_ls                      |
@@ -169,9 +171,9 @@ The controller must keep to the timing in the following table.
      - Typ
      - Max
    * - Clamp release after en rises (wake_release)
-     - 1.18 us
-     - 1.46 us
-     - 1.79 us
+     - 1.21 us
+     - 1.49 us
+     - 1.83 us
    * - Supply current with en low (powerdown_current)
      -
      - 0.001 nA at slow_cold, 0.15 nA at tt
@@ -186,14 +188,17 @@ The controller must keep to the timing in the following table.
      -
 
 The excitation must be off while en is low and start again no earlier than
-2 us after en rises. An excitation left running while en fell at 4 us and
-rose at 6 us gave a reading 5 us later that was 0.80% to 3.2% off its
-final value (``make mode-changes``, design review section 4.12, on the
-design before the noise work). pol and pol_n may be changed while en is
-low: a swap at 1 us before a wake-up left the reading within 0.1% of its
-final value. Readings at 10 and 30 ohm, each after its own wake-up with the
-calibration of continuous operation held, are within 0.065% at tt, 0.21%
-at slow_cold and 0.22% at fast_hot (``make wake-readout``).
+2 us after en rises, the condition under which the wake-up rows of section
+4 are judged. An excitation left running while en fell at 4 us and rose at
+6 us gave a reading 5 us later that was 0.016%, 0.29% and 0.043% off its
+final value at tt, slow_cold and fast_hot (``make mode-changes`` on commit
+8016e69, design review section 4.12), and 0.80% to 3.2% on the design
+before the noise work. pol and pol_n may be changed while en is low: a swap
+at 1 us before a wake-up left the reading within 0.08% of its final value.
+Readings at 10 and 30 ohm, each after its own wake-up with the calibration
+of continuous operation held, were within 0.065% at tt, 0.21% at slow_cold
+and 0.22% at fast_hot (``make wake-readout``, with only the core drawn; not
+rerun with every block drawn).
 
 4 Electrical characteristics
 ============================
@@ -428,7 +433,9 @@ phase agrees with ``make phase`` within 0.03 degree at each corner.
 Each curve below names the run that made it. The model curves come from
 ``make model-records``, which takes the model's block runs at each corner
 and at the calibration point, and sweeps the model with the calibration
-held. The transistor curves come from ``make curves``.
+held. The transistor curves come from ``make curves``. The model curves
+and the table below come from ``make model-records`` on commit 8016e69,
+with every block drawn and extracted.
 
 The worst error of each model sweep is given in the following table, in
 percent of reading, at 10 and 30 ohm unless the sweep is of R_TX. The
@@ -444,35 +451,35 @@ design at those points, not of a row.
      - slow_cold
      - fast_hot
    * - R_TX, 5 to 50 ohm
-     - 0.30
-     - 0.12
-     - 0.44
+     - 0.29
+     - 0.15
+     - 0.42
    * - Frequency, 10 to 50 MHz
-     - 45
-     - 178
-     - 149
+     - 112
+     - 115
+     - 214
    * - X at 30 MHz, -49 to +51 ohm
-     - 3.6
-     - 7.2
-     - 8.4
+     - 6.9
+     - 4.0
+     - 11.6
    * - Temperature, -20 to 85 C
-     - 0.21
-     - 0.21
-     - 0.20
+     - 0.17
+     - 0.13
+     - 0.18
    * - Supply, 3.0 to 3.6 V
-     - 0.10
-     - 0.09
-     - 0.23
+     - 0.12
+     - 0.13
+     - 0.20
    * - Noise sigma, 5 to 50 ohm (ohm, estimate)
-     - 0.066 to 0.304
-     - 0.050 to 0.217
-     - 0.096 to 0.464
+     - 0.072 to 0.337
+     - 0.054 to 0.238
+     - 0.106 to 0.519
 
 5.1 Reading and error against R_TX
 ----------------------------------
 
 The reading follows R_TX from 5 to 50 ohm at 30 MHz with the calibration at
-20 ohm held. The error stays within 0.44% of reading at every corner, and is
+20 ohm held. The error stays within 0.42% of reading at every corner, and is
 largest at 5 ohm, where a ratio error counts eleven times.
 
 .. image:: model_resistance.png
@@ -482,8 +489,8 @@ largest at 5 ohm, where a ratio error counts eleven times.
 
 Away from 30 MHz the resonator's reactance grows to -1505 ohm at 10 MHz and
 +604 ohm at 50 MHz, and the effective phase between the rf and LO paths
-moves the reading by X tan(p). The error at 10 ohm reaches 45% at tt and
-178% at slow_cold at 50 MHz (section 7 gives the causes).
+moves the reading by X tan(p). The error at 10 ohm reaches 112% at tt and
+214% at fast_hot at 50 MHz (section 7 gives the causes).
 
 .. image:: model_frequency.png
 
@@ -492,9 +499,11 @@ moves the reading by X tan(p). The error at 10 ohm reaches 45% at tt and
 
 A coupled sensor off its resonance makes Z_TX reactive at the excitation
 frequency. The curve moves C_TX so that X runs from -49 to +51 ohm at
-30 MHz. The error is close to X tan(p) / R_TX, with p the effective phase
-of -0.41 deg at tt, +0.80 deg at slow_cold and -0.94 deg at fast_hot, so a
-reading of 10 ohm at X = 50 ohm errs by up to 8.4%.
+30 MHz. The error is close to X tan(p) / R_TX, with p the effective phase,
+which ``make phase`` puts at -0.79 deg at tt, +0.43 deg at slow_cold and
+-1.31 deg at fast_hot with every block drawn, so a reading of 10 ohm at
+X = 50 ohm errs by up to 11.6%. The phase is re-centred once the macro is
+extracted as one cell (section 10).
 
 .. image:: model_reactance.png
 
@@ -504,10 +513,11 @@ reading of 10 ohm at X = 50 ohm errs by up to 8.4%.
 Temperature is swept from -20 to 85 C at the corner's supply, and the supply
 from 3.0 to 3.6 V at the corner's temperature, with the process and
 passives of the corner and the calibration held from 27 C and 3.3 V. The
-error stays within 0.24% of reading. The effective phase reached -1.36 deg
-at ff, -20 C and 3.6 V on the design before the noise work (``make
-crossings``, not rerun since), above the 1 degree aim of the design plan, which
-moves a reading off resonance (section 5.3) but not the rows at X = 1.1 ohm.
+error stays within 0.18% of reading. The effective phase reaches -1.67 deg
+at ff, -20 C and 3.6 V with bcs passives and +0.14 deg at ss, 85 C and
+3.0 V with wcs passives (``make phase``, every block drawn), beyond the
+1 degree aim of the design plan, which moves a reading off resonance
+(section 5.3) but not the rows at X = 1.1 ohm.
 
 .. image:: model_drift.png
 
@@ -879,15 +889,196 @@ design.
 8 Layout
 ========
 
-The core is drawn by layout/bamir_core.py with the kit's PCells, as a
-mirror-symmetric pair of channels about the reference axis. Quad and rf
-pairs are common-centroid, and loads and CM-sense resistors are
-interdigitated with dummies. The area reported by ``signoff run
-signoff/bamir_core.toml`` is 55,482 um2 with the multipliers' resistor
-loads, DRC has zero errors and LVS matches. The picture is written by layout/plot.py
-from the GDS.
+8.1 Drawn blocks
+----------------
 
-.. image:: bamir_core_layout.png
+Every block of the readout is drawn, each by a short KLayout script of its
+own in layout/ with the kit's PCells, and layout/draw.py holds the helpers
+that every script repeats (rectangles, vias, PCells, labels and guard
+rings). ``make layout`` writes each GDS and its picture into build/gds. Each
+block is extracted by ``signoff run`` with capacitance only, its parallel
+fingers are merged by bamir/fingers.py, and every row of the readout
+simulates the extracted netlists of all four cells. The blocks are given in
+the following table. Areas are the cells' area_um2 figures, and the DRC and
+LVS results come from the CI run of section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 44 20
+
+   * - Cell
+     - Area
+     - Used
+     - Matching
+     - Planted LVS fault
+   * - bamir_core
+     - AREA_CORE um2
+     - 1
+     - The two channels mirrored about the centre line. Quad and rf pairs
+       common-centroid, loads and CM-sense resistors interdigitated with
+       dummies. The LO dummy copies the quads' shape, orientation and order
+       beside them, so lo1p and lo1n carry 143.5 and 148.4 fF against 143.5
+       and 145.7 fF on lop and lon.
+     - a crossed quad gate
+   * - bamir_s2d
+     - AREA_S2D um2
+     - 2
+     - The splitter's source side and drain side mirror images, R_D and R_S
+       interdigitated about the splitter between vss dummies, the coupling
+       capacitors as matched pairs on equal routes, both crossbars drawn
+       alike. lop and lon carry 14.23 and 14.56 fF.
+     - the PMOS LO crossbar's gates on pol and pol_n exchanged
+   * - bamir_ref
+     - AREA_REF um2
+     - 1
+     - The K = 4 core pair as units of two fingers, common-centroid in the
+       order bbabbbbabb between dummies, the PMOS mirror row symmetric about
+       its centre, the vcm_ref divider units interdigitated so that the upper
+       and lower halves share one centroid. XC6 is two units within MIM.g.
+     - the XM1 and XM2 units swapped
+   * - bamir_mfb
+     - AREA_MFB um2
+     - 2
+     - The p and n halves mirror images. C1 is eight 59.9 um units in a ring
+       about the 2 x 2 array of 30.97 um C2 units, C1 of the p half at the
+       corners and of the n half at the edges, so both share the array's
+       centroid; the resistor strips of the halves alternate with a dummy at
+       each end. One Metal5 vss sheet covers what lies under the C1 units.
+     - C2's plates routed by array half
+
+The drawn blocks come to AREA_SUM um2 (the core, two converters, the
+reference and two filter networks), or AREA_SUM_MM2 mm2 of devices and their
+own wiring against the macro goal of 0.2 mm2. The floorplan of section 8.2
+places them in a box of 626 x 420 um, 0.263 mm2 before a supply ring, which
+is over the goal: the box holds 18 um routing gaps beside the core and the
+converters, a 40 um strip under each filter network and a free corner of
+159 x 190 um above the second filter network. The
+macro is assembled and extracted as one cell after this layout; the goal is
+judged on that cell.
+
+The drawn blocks are shown below, from layout/plot.py.
+
+.. image:: bamir_blocks.png
+
+8.2 Floorplan
+-------------
+
+The blocks stand as in the following sketch (not to scale, coordinates in
+um, y upwards, the core's centre line at x = 0). The converters stand above
+the core, the Vin converter over channel 1 and the Vout converter, mirrored,
+over channel 2, so that each rf pair runs straight down into its multiplier.
+Each filter network stands beside its channel's OTA, turned so that its
+ports face the core.
+
+::
+
+           x = -313      -173 -154       -9  9         154              313
+    y = 420 +----------------------------------------------------------------+
+            |  top channel (y 408 to 420): lop lon, lo1p lo1n, Metal4 pairs  |
+    y = 408 +-----------+  +------------+  +------------+                    |
+            | bamir_ref |  | bamir_s2d  |  | bamir_s2d  |                    |
+            |    R0     |  | Vin, R0    |  | Vout, MY   |       free         |
+    y = 315 |           |  +------------+  +------------+                    |
+            |           |  lower channel (y 295 to 315): rf pairs, bias      |
+    y = 295 |           | +------------------------------+                   |
+    y = 252 +-----------+ |                              |                   |
+    y = 230 +-----------+ |          bamir_core          | +-----------+     |
+            | bamir_mfb |=|  channel 1  |x=0| channel 2  |=| bamir_mfb |     |
+            | 1, R90    | |                              | | 2, mirror |     |
+    y = 40  +-----------+ |                              | +-----------+     |
+    y = 0   +-------------+------------------------------+-------------------+
+           x = -313    -123 -105                    105  123              313
+
+The nets between the blocks run as in the following table. Lines are
+0.3 um wide at 1.0 um spacing, or at 1.2 um where they continue the core's
+centre tracks. Every rf and LO pair runs between vss shields. bamir_top
+carries a capacitor to vss for each net and one for each pair of neighbours,
+from the kit's Magic extraction rules for the middle one of five such lines
+(Metal3 39.2 aF per um to each neighbour at 1.0 um, 32.5 aF at 1.2 um and
+13 to 15 aF to the substrate; Metal4 49.5 aF per um to each neighbour at
+1.0 um and 9.4 aF to the substrate), with a shield counted as vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 40 13 13
+
+   * - Nets
+     - Length
+     - Route
+     - To vss
+     - Pair
+   * - lop lon, lo1p lo1n
+     - 200 um
+     - 85 um Metal4 in the top channel, 93 um Metal3 down the gap between
+       the converters, 20 um Metal3 among the core's centre tracks
+     - 12.75 and 13.40 fF
+     - 4.21 fF
+   * - rf1p rf1n, rf2p rf2n
+     - 95 um
+     - 35 um Metal4 in the lower channel, 55 um Metal3 down the core's
+       side, a 5 um stub
+     - 5.14 fF
+     - 3.89 fF
+   * - sum, ls, fb, vdc pairs
+     - 40 to 195 um
+     - Metal3 pairs in the gap beside the core
+     - 2.10 to 10.22 fF
+     - 1.57 to 5.29 fF
+   * - en en_n vbp vbn vcm_ref
+     - 200 um
+     - Metal4 in the lower channel, in the order vss en en_n vss vbp vbn
+       vcm_ref vss
+     - 1.88 to 14.28 fF
+     - 9.90 fF
+   * - rel_n en_n vbp vcm_lo vcm_hi
+     - 500 um
+     - Metal4 and Metal3 to both converters, in the order vss rel_n en_n
+       vss vbp vcm_lo vcm_hi vss
+     - 4.70 to 41.23 fF
+     - 24.75 fF
+   * - pol pol_n
+     - 450 um
+     - a pair between vss shields from their pins
+     - 26.51 fF
+     - 22.28 fF
+   * - vin, vout
+     - 72 um
+     - TopMetal1 from the pins to each converter's input plate
+     - 2.0 fF
+     -
+
+8.3 Coupling between the channels
+---------------------------------
+
+A capacitance between the rf nets of the two channels adds a term to the
+ratio that the calibration at 20 ohm cannot remove. ``make crosstalk`` (on
+commit 8016e69) runs the readout at tt as built and with 20 fF added in
+bamir_top between two nets, each in a copy of the tree. The shifts of the
+reading errors are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - 20 fF between
+     - Shift at 10 ohm
+     - Shift at 30 ohm
+     - Largest coupling for 0.05%
+   * - rf1p and rf2p
+     - +0.730%
+     - -0.295%
+     - 1.37 fF
+   * - lop and rf1p
+     - -0.094%
+     - +0.040%
+     - 10.6 fF
+
+Without the added capacitors the errors are +0.104% at 10 ohm and -0.010%
+at 30 ohm. In the floorplan the rf pairs of the two channels stand more
+than 170 um apart, and lop more than 90 um from rf1p, with vss shields
+between them. bamir_top therefore holds no capacitor between these nets.
+What remains of it is measured once the macro is extracted as one cell;
+the limits above hold for it.
 
 9 Verification
 ==============
@@ -935,18 +1126,30 @@ the command in the following table.
      - ``make wake-plot``
    * - Readout after a wake-up and mode changes, section 3.1
      - ``make wake-readout`` and ``make mode-changes``
-   * - Layout picture and area, section 8
-     - ``make layout`` and ``signoff run signoff/bamir_core.toml``
+   * - Layout pictures, section 8.1
+     - ``make layout``
+   * - Areas, DRC and LVS of the drawn blocks, section 8.1
+     - ``signoff run`` on signoff/bamir_core.toml, bamir_s2d.toml,
+       bamir_ref.toml and bamir_mfb.toml
+   * - Coupling between the channels, section 8.3
+     - ``make crosstalk``
+   * - Effective phase, sections 5.3 and 5.4
+     - ``make phase`` and ``make crossings``
 
 10 Open items
 =============
 
 The stretch rows band_error and noise_sigma are unmet. They gate nothing and
-are printed by every run. noise_sigma reads 0.176 ohm at fast_hot after
-three recorded attempts (section 5.7), and band_error 178% at slow_cold
+are printed by every run. noise_sigma reads NOISE_FH ohm at fast_hot after
+three recorded attempts (section 5.7), and band_error BAND_SC at slow_cold
 (section 7). Block targets of the design plan that no row holds, and that
 are missed, are recorded in the design review table: the converter gain,
-the filter f0 at the bcs crossings and the filter output offset on a share
-of channels (section 5.9). The effective phase is re-centred once the
-converters are drawn. There is no logic, so there is no logic testbench,
-reset test or OpenROAD flow.
+the filter f0 at the ss, -20 C and bcs crossing and the filter output
+offset on a share of channels (section 5.9). Every block is drawn, but the
+macro is not yet assembled and extracted as one cell: the floorplan's box
+of 0.263 mm2 is over the 0.2 mm2 goal (section 8.1), the coupling between
+the channels rests on the floorplan's spacing (section 8.3), and the
+effective phase, which reaches -1.31 deg at fast_hot and -1.67 deg at ff,
+-20 C and 3.6 V with the blocks drawn, is re-centred on that extraction.
+There is no logic, so there is no logic testbench, reset test or OpenROAD
+flow.

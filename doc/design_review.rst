@@ -396,30 +396,57 @@ With a single capacitor from cmid to ground the peaking was 11 dB (case M2).
 -----------------------------------------------
 
 ``make phase`` calibrates at 20 ohm and resonance, then reads 20 ohm with
-C_TX moved so that X is +10 and -10 ohm at 30 MHz, with the core extracted.
-A phase error p between the paths reads R + X tan(p), so
-p = atan((R(+X) - R(-X)) / 2X). The figures are given in the following
-table. The target is 1 degree or less.
+C_TX moved so that X is +10 and -10 ohm at 30 MHz. A phase error p between
+the paths reads R + X tan(p), so p = atan((R(+X) - R(-X)) / 2X). It runs at
+tt, slow_cold and fast_hot, and at the two crossings that D1 names: ff at
+-20 C and 3.6 V with bcs passives (fast_cold_3v6) and ss at 85 C and 3.0 V
+with wcs passives (slow_hot_3v0). The figures are given in the following
+table, before drawing (commit 1f1262b, the core drawn and the other blocks
+schematic) and with every block drawn and bamir_top's wire capacitors
+(commit 8016e69). The target is 1 degree or less.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Reading at X = +10 ohm
-     - Reading at X = -10 ohm
-     - Effective phase
+     - Reading at X = +10 ohm, drawn
+     - Reading at X = -10 ohm, drawn
+     - Effective phase, drawn
+     - Effective phase, before drawing
    * - tt
-     - 20.062 ohm
-     - 19.923 ohm
+     - 20.123 ohm
+     - 19.847 ohm
+     - -0.79 deg
      - -0.40 deg
    * - slow_cold
-     - 19.857 ohm
-     - 20.114 ohm
-     - +0.74 deg
+     - 19.899 ohm
+     - 20.050 ohm
+     - +0.43 deg
+     - +0.81 deg
    * - fast_hot
-     - 20.151 ohm
-     - 19.853 ohm
-     - -0.85 deg
+     - 20.224 ohm
+     - 19.766 ohm
+     - -1.31 deg
+     - -0.94 deg
+   * - fast_cold_3v6
+     - 20.264 ohm
+     - 19.683 ohm
+     - -1.67 deg
+     - -1.34 deg
+   * - slow_hot_3v0
+     - 19.991 ohm
+     - 20.041 ohm
+     - +0.14 deg
+     - +0.65 deg
+
+Drawing moved the phase by -0.32 to -0.50 degree at every point, within
+the 0.2 to 0.6 degree that case D2 expects from the LO wiring; no run has
+separated the converters' own LO nodes from the 200 um LO pairs. The spread
+over the five points stays 2.1 degrees, which case D1 puts down to a LO
+delay that does not track the rf lag. fast_hot and fast_cold_3v6 now miss
+the 1 degree target; the phase is re-centred on the macro extracted as one
+cell. The crossbar widths below were chosen by the same run on an earlier
+design, with only the core drawn.
 
 The LO crossbar NMOS width sets the LO lag. The same run at other widths
 gave the following phases (tt, slow_cold, fast_hot): 2 um +0.31, +1.74 and
@@ -655,10 +682,11 @@ Every run meets both targets: the largest filter offset is 38.9 mV
 -------------
 
 ``make crossings`` runs each block testbench and the function testbench at
-four crossings of the ranges, with the core extracted: slow_cold at 3.6 V
-(ss, -20 C, wcs passives), fast_hot at 3.0 V (ff, 85 C, bcs passives), ss
-at -20 C and 3.0 V with bcs passives, and ff at 85 C and 3.6 V with wcs
-passives. The figures are given in the following table.
+four crossings of the ranges: slow_cold at 3.6 V (ss, -20 C, wcs passives),
+fast_hot at 3.0 V (ff, 85 C, bcs passives), ss at -20 C and 3.0 V with bcs
+passives, and ff at 85 C and 3.6 V with wcs passives. The figures are given
+in the following table, from its run on commit 8016e69 with every block
+drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -673,58 +701,63 @@ passives. The figures are given in the following table.
      - Filter f0
      - Uncalibrated error at 20 ohm
    * - ss, -20 C, 3.6 V, wcs
-     - 100.0% (10.7 uA)
-     - 0.677
-     - 0.28 deg
-     - 0.083%
-     - 77.4 deg (2 pF)
-     - 63.9 deg (10 pF)
-     - 0.85 MHz
-     - 0.36%
+     - 100.0% (10.6 uA)
+     - 0.644
+     - 0.02 deg
+     - 0.058%
+     - 77.2 deg (2 pF)
+     - 64.2 deg (10 pF)
+     - 0.81 MHz
+     - 0.01%
    * - ff, 85 C, 3.0 V, bcs
-     - 100.0% (18.9 uA)
-     - 0.653
-     - 0.23 deg
-     - 0.013%
-     - 74.4 deg (2 pF)
-     - 60.5 deg (10 pF)
-     - 1.25 MHz
-     - 0.52%
+     - 100.0% (18.8 uA)
+     - 0.616
+     - 0.03 deg
+     - 0.014%
+     - 72.7 deg (2 pF)
+     - 60.6 deg (10 pF)
+     - 1.19 MHz
+     - 0.25%
    * - ss, -20 C, 3.0 V, bcs
-     - 100.0% (14.5 uA)
-     - 0.660
-     - 0.22 deg
-     - 0.056%
-     - 74.3 deg (2 pF)
-     - 60.7 deg (10 pF)
-     - 1.27 MHz
-     - 0.02%
+     - 99.99% (14.4 uA)
+     - 0.622
+     - 0.02 deg
+     - 0.042%
+     - 73.2 deg (2 pF)
+     - 60.6 deg (10 pF)
+     - 1.21 MHz
+     - 0.26%
    * - ff, 85 C, 3.6 V, wcs
      - 100.0% (13.6 uA)
-     - 0.676
-     - 0.30 deg
-     - 0.049%
-     - 77.3 deg (2 pF)
-     - 63.7 deg (10 pF)
-     - 0.84 MHz
-     - 0.73%
+     - 0.643
+     - 0.03 deg
+     - 0.037%
+     - 76.4 deg (2 pF)
+     - 63.8 deg (10 pF)
+     - 0.80 MHz
+     - 0.35%
 
 Every block works at every crossing, and the rows that these testbenches
-hold are met there. The converter's splitter went into triode at the ff,
-85 C and 3.0 V crossing before its resistors were resized, so that case
-stays as the row error_fast_hot_low_supply of signoff/bamir.toml. f0 above
-the 1.2 MHz target at the bcs crossings is the case of BAMIR design
-failures, section 4.4; the attenuation at 60 MHz that the bound protects
-stays at 64.8 dB or more.
+hold are met there. The multiplier linearity bench lost its operating point
+at the first crossing until it was given the supply-ramp fallback of the
+other testbenches (BAMIR design failures, item 10.13); that crossing was
+then run again alone. The converter's splitter went into triode
+at the ff, 85 C and 3.0 V crossing before its resistors were resized, so
+that case stays as the row error_fast_hot_low_supply of signoff/bamir.toml.
+f0 above the 1.2 MHz target at the ss, -20 C and bcs crossing is the case
+of BAMIR design failures, section 4.4; the attenuation at 60 MHz that the
+bound protects is 62.0 dB there. Before drawing (only the core drawn, on
+the design before the noise work) the rf gain was 0.653 to 0.677 and f0
+reached 1.27 MHz at the same crossing.
 
 4.8 Block gains
 ---------------
 
 Converter gains to the rf and LO pins at 30 MHz, including the coupling and
 crossbar loss, and the phase difference between the two rf paths are given
-in the following table (``make block-gains``, core extracted). The
-level-shifter gain into the filter comes from the ota testbench of the CI
-run recorded in the README, section 4.
+in the following table (``make block-gains`` on commit 8016e69, every block
+drawn). The level-shifter gain into the filter comes from the ota
+testbench of the CI run recorded in the README, section 4.
 
 .. list-table::
    :header-rows: 1
@@ -736,27 +769,30 @@ run recorded in the README, section 4.
      - rf path phase difference
      - Level shifter
    * - tt
-     - 0.669
-     - 0.552
-     - 0.579
-     - 0.26 deg
-     - 0.825
+     - 0.634
+     - 0.528
+     - 0.533
+     - 0.02 deg
+     - LS_TT
    * - slow_cold
-     - 0.672
-     - 0.562
-     - 0.589
-     - 0.28 deg
-     - 0.815
+     - 0.640
+     - 0.539
+     - 0.544
+     - 0.02 deg
+     - LS_SC
    * - fast_hot
-     - 0.663
-     - 0.537
-     - 0.565
-     - 0.23 deg
-     - 0.833
+     - 0.625
+     - 0.511
+     - 0.517
+     - 0.03 deg
+     - LS_FH
 
 The converter gain misses the 0.72 target of the plan (BAMIR design
-failures, section 2.4). The gain cancels in the channel ratio, and the
-multiplier's larger conversion gain makes up the signal.
+failures, section 2.4). The previous record of this table, with only the
+core drawn, gave 0.663 to 0.672. The gain cancels in the channel ratio, and
+the multiplier's larger conversion gain makes up the signal. With the dummy
+drawn as a copy of the quads it stands for, its LO gain lies within 1.2% of
+the Vout converter's, against 4.9% in that record.
 
 4.9 Simulator tolerance
 -----------------------
@@ -859,11 +895,13 @@ supply ramps (benches/mode_ramp.sp), pol and pol_n swapped while en is low
 followed by a wake-up and a reading, and en dropped during an excitation
 and raised again followed by a reading (benches/mode_sequence.sp). ``make
 wake-readout`` reads 10 and 30 ohm at tt, slow_cold and fast_hot, each after
-its own wake-up, with the calibration of continuous operation held. Both
-were run once on the design at 88d80c3, with the core extracted, and every
-run printed its figure. ``make wake-readout`` was run again on the design
-with resistor loads, which reads 0.065%, 0.210% and 0.225% at tt,
-slow_cold and fast_hot. Neither is part of CI.
+its own wake-up, with the calibration of continuous operation held.
+``make mode-changes`` was run on commit 8016e69 with every block drawn and
+extracted, and every run printed its figure; the figures of its first run,
+on the design at 88d80c3 with only the core drawn, follow in brackets.
+``make wake-readout`` was last run on the design with resistor loads and
+only the core drawn, and reads 0.065%, 0.210% and 0.225% at tt, slow_cold
+and fast_hot. Neither is part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -874,44 +912,38 @@ slow_cold and fast_hot. Neither is part of CI.
      - fast_hot
    * - en rises at 0, excitation at 2 us, en falls at 6 us: supply current
        from 9 to 10 us, at 3.0 and 3.6 V
-     - 15.6, 20.1 nA
-     - 26.4, 35.2 nA
-     - 16.3, 23.8 nA
+     - 13.2, 16.9 nA (15.6, 20.1)
+     - 24.5, 32.0 nA (26.4, 35.2)
+     - 14.7, 22.1 nA (16.3, 23.8)
    * - en low through a 1 us and a 1 ms supply ramp: supply current after
        the ramp
-     - 0.45, 0.24 nA
-     - 0.26, 0.08 nA
-     - 12.1, 11.8 nA
+     - 0.46, 0.23 nA (0.45, 0.24)
+     - 0.28, 0.08 nA (0.26, 0.08)
+     - 12.0, 11.8 nA (12.1, 11.8)
    * - The same ramps: highest vbn, the reference not started
-     - 50, 30 mV
-     - 53, 37 mV
-     - 46, 20 mV
+     - 58, 29 mV (50, 30)
+     - 64, 41 mV (53, 37)
+     - 50, 16 mV (46, 20)
    * - pol and pol_n swapped at 1 us while asleep, en rises at 3 us,
        excitation at 5 us: reading at 8 us against its final value
-     - 0.090%
-     - 0.097%
-     - 0.066%
+     - 0.040% (0.090%)
+     - 0.077% (0.097%)
+     - 0.058% (0.066%)
    * - en falls at 4 us during an excitation that runs on, and rises at
        6 us: reading at 11 us against its final value
-     - 3.23%
-     - 2.44%
-     - 0.80%
-   * - Readout after a wake-up (``make wake-readout``), error at 10 and
-       30 ohm, calibration of continuous operation held, design at 88d80c3
-     - 0.057%
-     - 0.171%
-     - 0.197%
+     - 0.016% (3.23%)
+     - 0.29% (2.44%)
+     - 0.043% (0.80%)
 
-The supply current stays at most 35 nA after en falls and 12 nA through
-both ramps, against the 1 uA of powerdown_current, and vbn stays below
-53 mV, so the reference does not start while en is low (case P5). A pol
-swap while asleep costs nothing. The fifth run shows why the controller
-must restart the excitation at least 2 us after en rises: an excitation
-left running through the wake-up reaches the converters while they are
-still clamped, and the reading 5 us after en rises is up to 3.2% off its
-final value. The datasheet (section 3.1) states the rule. The readout after
-a wake-up stays within 0.2% at every corner, beside 0.19% for
-error_corners in continuous operation.
+The supply current stays at most 32 nA after en falls and 12 nA through
+both ramps, against the 1 uA of powerdown_current, and vbn stays at most
+64 mV, so the reference does not start while en is low (case P5). A pol
+swap while asleep costs nothing. An excitation left running through the
+wake-up reached the converters while they were still clamped, and on the
+design at 88d80c3 the reading 5 us after en rose was up to 3.2% off its
+final value. On commit 8016e69 it is 0.29% at most; no run has separated
+the share of the noise work from that of the drawing. The rule that the excitation starts 2 us after en rises
+stays, since the wake-up rows are judged under it (datasheet, section 3.1).
 
 4.13 Noise records
 ------------------
@@ -935,7 +967,7 @@ The readout with its drawn core, model and datasheet was read against the
 specification (cases R4), and the power-down and noise plan was read by a
 reviewer who had no part in it (cases P). The cases, their fixes and the
 runs that cover them are given in the following table. R4.4 stays open
-until the converters are drawn.
+until the macro is extracted as one cell.
 
 .. list-table::
    :header-rows: 1
@@ -975,8 +1007,10 @@ until the converters are drawn.
      - The effective phase reaches -1.36 degrees at ff, -20 C and 3.6 V.
      - moderate
      - Re-centre the phase with the converters drawn.
-     - Open: ``make phase`` and the reactance sweep of ``make model-records``
-       once the converters are drawn.
+     - Open. With every block drawn ``make phase`` reads -0.79, +0.43 and
+       -1.31 degrees at tt, slow_cold and fast_hot, and -1.67 degrees at
+       ff, -20 C and 3.6 V (section 4.4). The phase is re-centred on the
+       macro extracted as one cell (case D2).
    * - R4.5
      - The mismatch evidence is ten samples, and case M1 rests on analysis.
      - moderate
@@ -1029,3 +1063,78 @@ until the converters are drawn.
      - Done: en_n comes from en in bamir_ref, and en held low through both
        supply ramps in ``make mode-changes`` keeps the supply current at
        most 12 nA and vbn at most 53 mV (section 4.12).
+
+6 Review of the drawing plan
+============================
+
+The plan for drawing the converter, the reference and the MFB network was
+read against the design, and five cases were found (D1 to D5). The cases,
+their fixes and the runs that cover them are given in the following table.
+D1, the re-centring of D2 and the macro's area of D3 are judged on the
+macro extracted as one cell, and D5 on the modes that a pressure reading
+needs, both after this drawing; they stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - An rppd delay in the LO path does not track the rf lag, which
+       follows n U_T / Iu, so the phase moves by about 0.9 degree across
+       the corners and crossings.
+     - serious
+     - A LO delay that scales as n U_T / Iu, or less tail capacitance.
+     - Open. ``make phase`` now runs five points, tt, slow_cold, fast_hot,
+       ff at -20 C and 3.6 V with bcs passives, and ss at 85 C and 3.0 V
+       with wcs passives (section 4.4). With every block drawn the phase
+       spans -1.67 to +0.43 degrees, 2.1 degrees, against 2.2 degrees
+       before; the delay is not yet changed.
+   * - D2
+     - The phase would be re-centred on wire estimates that the drawn
+       macro does not keep, and coupling between the channels' rf nets is
+       an error that the calibration cannot remove.
+     - serious
+     - Wire and coupling capacitors in bamir_top from the floorplan, rf and
+       LO pairs shielded by vss, the phase re-centred on the extracted
+       macro.
+     - Partly done. bamir_top carries the floorplan's capacitors
+       (datasheet, section 8.2). ``make crosstalk`` moves the error at
+       10 ohm by +0.730% with 20 fF between rf1p and rf2p and by -0.094%
+       with 20 fF between lop and rf1p, so 0.05% allows 1.37 and 10.6 fF,
+       and the floorplan puts vss shields and more than 90 um between each
+       pair. With the blocks drawn the phase moved by -0.32 to -0.50
+       degree (section 4.4). Re-centring waits for the extracted macro.
+   * - D3
+     - The area was counted from the devices, and one MIM device may not
+       exceed 5,625 um2 (MIM.g).
+     - serious
+     - Capacitors as unit arrays within MIM.g; the area goal stays.
+     - Done for the blocks: each C1 is eight 59.9 um units and XC6 two
+       45 x 71.1 um units. The blocks' area_um2 figures add up to
+       AREA_SUM um2, and the floorplan's box is 0.263 mm2 against 0.2 mm2
+       (datasheet, section 8.1). Open for the assembled macro.
+   * - D4
+     - CI time, finger count, the LO dummy's row and the circuit faults.
+     - serious
+     - Fingers merged in every extraction, configurations side by side, the
+       LO dummy drawn in the core, faults aimed at LVS, the circuit faults
+       moved into the layout scripts.
+     - Done. Every block is extracted and finger-merged by bamir/fingers.py,
+       and ``make check`` runs the five configurations side by side
+       (CI_TIME). The LO dummy is drawn beside the quads and held by the
+       core's LVS. Each new configuration plants an LVS fault, and
+       ref_no_startup and mfb_short_riso patch the layout script with the
+       schematic and are built by ``make extract`` (BAMIR design failures,
+       item 10.10); each still fails its row in the CI run.
+   * - D5
+     - A single-polarity mode or a sweep off resonance would break the
+       error rows.
+     - serious
+     - No single-polarity mode; a sweep gets its own phase target or a
+       measured phase.
+     - Open, for the modes of a pressure reading.

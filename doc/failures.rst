@@ -701,3 +701,13 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    Metal2 before it meets its Metal4 line. The gate keeps 0.6 fF, which
    still moves the LO pair by about 0.12 mV at 5 us. A Metal3 vss strip over
    the bus under the plate took only 0.09 fF of it and was not kept.
+
+10.13 Multiplier linearity bench without the ramp fallback
+   With every block drawn, benches/mixer_lin.sp lost its operating point at
+   the crossing of ss, -20 C and 3.6 V with wcs passives (``make
+   crossings``): Newton, gmin and source stepping failed, and ngspice's own
+   transient start stopped on a step too small, with the reference's nodes
+   at NaN. Unlike the testbenches of item 9.2, this bench had no fallback
+   of its own. It now falls back to the same transient from a 1 us supply
+   ramp, with which the run converged at that crossing. Its gain is a
+   half-difference of the two polarities, so the fallback's offset cancels.

@@ -17,10 +17,11 @@ cancels in the ratio. Every bias comes from a constant-gm reference.
 
 ## 1 Block diagram
 
-The signal path and the bias lines are shown below. The two multipliers,
-level shifters and filter OTAs are one drawn cell, bamir_core, mirrored
-about its centre line. The reference, the converters, the LO dummy load and
-the MFB networks stay schematic.
+The signal path and the bias lines are shown below. Every block is drawn.
+The two multipliers, level shifters, filter OTAs and the LO dummy load are
+one cell, bamir_core, mirrored about its centre line; the reference
+(bamir_ref), the converter (bamir_s2d, used twice) and the MFB network
+(bamir_mfb, used twice) are cells of their own.
 
 ```
  50 ohm        L_TX  C_TX  R_TX
@@ -28,10 +29,11 @@ the MFB networks stay schematic.
           |                          |
           |                         R_L 50 ohm
      bamir_s2d (in)             bamir_s2d (out) <-- pol, pol_n, en_n, rel_n
-   rf |    lo -> dummy           rf |    lo
-      |                             |     +--------------------+
- +----|-----------------------------|-----|--------------------|---+
- |    v          bamir_core         v     |                    |   |
+   rf |    lo1                   rf |    lo
+      |     |                       |     +--------------------+
+ +----|-----|-----------------------|-----|--------------------|---+
+ |    v     +-> bamir_lo_dummy      v     |                    |   |
+ |    |          bamir_core         |     |                    |   |
  |  bamir_mixer <-- lo -------------|-----+                    |   |
  |    |  rf = vin, lo = vout    bamir_mixer <-- lo ------------+   |
  |    |                             |  rf = vout, lo = vout        |
@@ -60,17 +62,37 @@ in cells/, with the reason for each size beside the device.
 | multiplier | cells/bamir_mixer.spice | vdd vss rfp rfn lop lon outp outn vbp |
 | level shifter | cells/bamir_ls.spice | vdd vss inp inn outp outn vbn en_n |
 | filter OTA | cells/bamir_ota.spice | vdd vss inp inn outp outn cmp cmn vcm_ref vbn vbp en en_n |
-| drawn core | cells/bamir_core.spice | vdd vss vbn vbp vcm_ref lop lon rf1p rf1n rf2p rf2n ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n out1p out1n out2p out2n cm1p cm1n cm2p cm2n en en_n |
+| drawn core | cells/bamir_core.spice | vdd vss vbn vbp vcm_ref lop lon lo1p lo1n rf1p rf1n rf2p rf2n ls1p ls1n ls2p ls2n sum1p sum1n sum2p sum2n out1p out1n out2p out2n cm1p cm1n cm2p cm2n en en_n |
 | MFB network | cells/bamir_mfb.spice | vss inp inn sump sumn fbp fbn vdcp vdcn |
 | top | cells/bamir_top.spice | vdd vss vin vout pol pol_n en vdc1p vdc1n vdc2p vdc2n |
 
 The core's OTA outputs (outNp, outNn) and CM-sense inputs (cmNp, cmNn) are
 separate ports, which the top level ties together, so a loop probe can sit
-between them. The core is drawn by layout/bamir_core.py (`make layout`,
-55,482 um2). The picture below is build/gds/bamir_core.png, which
-layout/plot.py writes from the GDS, copied into doc/.
+between them. The core's lo1p and lo1n are the Vin converter's LO outputs,
+which load the LO dummy drawn beside the quads.
 
-![bamir_core layout](doc/bamir_core_layout.png)
+Each cell is drawn by its own script, layout/bamir_core.py, bamir_s2d.py,
+bamir_ref.py and bamir_mfb.py, and layout/draw.py holds the helpers they
+share (`make layout`). Their areas are given in the following table, from
+the CI run of section 4. Each has DRC with zero errors and LVS matched in
+that run. The floorplan, the nets between the blocks and their capacitors
+in cells/bamir_top.spice are given in the datasheet, section 8.
+
+| Cell | Used | Area |
+|---|---|---|
+| bamir_core | 1 | AREA_CORE um2 |
+| bamir_s2d | 2 | AREA_S2D um2 |
+| bamir_ref | 1 | AREA_REF um2 |
+| bamir_mfb | 2 | AREA_MFB um2 |
+| all blocks | | AREA_SUM um2, against the macro goal of 200,000 um2 |
+
+The floorplan places the blocks in a box of 626 x 420 um, 0.263 mm2, which
+is over the goal (datasheet, section 8.1); the macro is assembled and
+extracted as one cell after this drawing. The picture below is
+build/gds/bamir_blocks.png, which layout/plot.py writes from the GDS,
+copied into doc/.
+
+![drawn blocks](doc/bamir_blocks.png)
 
 The top pins are listed in the following table.
 
@@ -147,6 +169,32 @@ work are those of the CI run on 88d80c3, from the model's two LO extremes.
 The model now averages the LO period, which reads 0.215 ohm for the same
 design at fast_hot (datasheet, section 5.7).
 
+Drawing the converters, the reference and the filter networks moved the
+thin figures as given in the following table, each at tt, slow_cold and
+fast_hot. "Before" is commit 1f1262b, with only the core drawn, and
+"drawn" is commit 8016e69 with every block drawn and bamir_top's wire and
+coupling capacitors; both come from `signoff sim signoff/bamir.toml wake
+energy` at the three corners and from `make phase`.
+
+| Figure | Limit or target | Before | Drawn |
+|---|---|---|---|
+| wake_release | at most 2 us | 1.459, 1.789, 1.183 us | 1.493, 1.830, 1.212 us |
+| energy_per_reading (row at tt only) | at most 65 nJ | 64.62, 44.69, 97.66 nJ | 63.35, 43.79, 95.75 nJ |
+| wake_settling | at most 0.1% | 0.0028, 0.0143, 0.0344% | 0.0093, 0.0590, 0.0440% |
+| wake_lo_balance | at most 0.5 mV | 0.165, 0.247, 0.060 mV | 0.314, 0.413, 0.105 mV |
+| effective phase | 1 degree, plan | -0.40, +0.81, -0.94 deg | -0.79, +0.43, -1.31 deg |
+| effective phase, ff -20 C 3.6 V bcs and ss 85 C 3.0 V wcs | 1 degree, plan | -1.34, +0.65 deg | -1.67, +0.14 deg |
+
+Drawing delays the clamp release by 29 to 41 ns, of which the reference's
+own ndly node is about 20 ns at slow_cold (BAMIR design failures, item
+10.11); it stays 170 ns inside the 2 us there, so the delay's RC is
+unchanged. The
+energy fell by 1.3 nJ at tt, and no change added
+supply current. The drawn converters load their LO and splitter nodes
+with the rel_n line's coupling, which moves wake_lo_balance and
+wake_settling (item 10.12); both stay within their limits. The phase is
+re-centred on the macro extracted as one cell.
+
 Block targets of the plan that no row holds are recorded in
 doc/design_review.rst, section 4. They are met except for three: the
 converter gain is 0.65 to 0.68 against 0.72 to 0.80, f0 of the filter
@@ -180,8 +228,8 @@ Two commands do all set-up:
     make readout    # whole circuit at tt: calibrated readings at 10 and 30 ohm
     make check      # pytest, then signoff run on each configuration in signoff/
 
-Both draw the core and extract it first. The testbenches simulate the
-extracted core with its parallel fingers merged by bamir/fingers.py, because
+Both draw every cell and extract it first. The testbenches simulate each
+extracted cell with its parallel fingers merged by bamir/fingers.py, because
 Magic writes every finger as a device of its own.
 
 Other targets are listed in the following table. Their results are recorded
@@ -190,8 +238,8 @@ in doc/design_review.rst, section 4.
 | Target | Function |
 |---|---|
 | make gmid | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/gmid |
-| make layout | bamir_core GDS and PNG into build/gds |
-| make extract | Magic's netlist of the core and its finger-merged copy into build/extracted |
+| make layout | GDS and PNG of each drawn cell, and the sheet of all four, into build/gds |
+| make extract | Magic's netlist of each drawn cell and its finger-merged copy into build/extracted |
 | make mixer-linearity | multiplier conversion gain against rf amplitude at each corner |
 | make block-gains | converter gains and rf and LO path phases at each corner |
 | make mixer-cm | peaking of the multiplier's output common mode at each corner |
@@ -212,6 +260,7 @@ in doc/design_review.rst, section 4.
 | make wake-plot | filter outputs and supply current through a wake-up and both polarities, for the datasheet |
 | make wake-readout | readout at 10 and 30 ohm, each reading after its own wake-up, calibration of continuous operation held |
 | make mode-changes | en rising and falling at 3.0 and 3.6 V, en low through the supply ramps, pol moved while asleep and en dropped during an excitation |
+| make crosstalk | readout at tt as built and with 20 fF between rf1p and rf2p, and between lop and rf1p, each in a copy, and the shift of each error |
 
 ## 4 Verification time
 
