@@ -33,12 +33,19 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which is shown
-# whole once all have ended.
+# whole once all have ended. A readout or model command runs its ngspice runs
+# one after another (BAMIR_WORKERS=1), and each configuration gets a share of
+# the cores (-j), so that about as many runs go at once as there are cores:
+# 24 copies of one readout run at once on 8 cores took 29% more CPU time
+# each than 8 copies. bamir holds most of the work, and each other
+# configuration runs on one core.
+BAMIR_CORES := 7
+
 signoff: extract
 	@mkdir -p build/logs; runs=""; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  name=$$(basename $$config .toml); cores=1; [ $$name != bamir ] || cores=$(BAMIR_CORES); \
+	  BAMIR_WORKERS=1 signoff run -j $$cores $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	failed=""; for run in $$runs; do wait $${run%%:*} || failed="$$failed $${run#*:}"; done; \
 	for run in $$runs; do cat build/logs/$${run#*:}.log; done; \
@@ -340,9 +347,14 @@ noise-breakdown: $(PYTHON)
 # ---------------------------------------------------------------- layout
 # Every script in layout/ named after a cell draws that cell.
 DRAWN   := $(sort $(basename $(notdir $(wildcard layout/bamir_*.py))))
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes a module to the temporary folder under a
+# fixed name and deletes it once loaded, so KLayout runs started together, as
+# the fault builds of configurations side by side are, can lose it to each
+# other. Each tree's runs get a temporary folder of their own.
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
+	@mkdir -p build/tmp
 	@for cell in $(DRAWN); do echo "draw $$cell"; $(KLAYOUT) -r layout/$$cell.py || exit 1; done
 	klayout -zz -r layout/plot.py
 

@@ -711,3 +711,22 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    of its own. It now falls back to the same transient from a 1 us supply
    ramp, with which the run converged at that crossing. Its gain is a
    half-difference of the two polarities, so the fallback's offset cancels.
+
+10.14 Fault build lost the kit's PCell module
+   In the first CI run with every block drawn, the build of the level
+   shifters' drain-switch fault stopped in the kit's PCell library, which
+   could not find /tmp/bondpad_code_pre.py: the library writes each
+   preprocessed module to the temporary folder under a fixed name and
+   deletes it once loaded, and the fault builds of five configurations run
+   side by side started KLayout at the same time. The fault was counted as
+   not caught, and bamir failed. ``make layout`` now gives KLayout a
+   temporary folder inside its own tree (build/tmp).
+
+10.15 CI at the edge of its CPU budget
+   The same run took 27 min of wall time and 199.8 CPU minutes on 8 cores,
+   against 30 min and 200. The five configurations each ran with all eight
+   cores and each readout with four ngspice runs at once, so up to about 25
+   runs shared the cores, and 24 copies of one readout run at once took 29%
+   more CPU time each than 8 copies (42.5 s against 33 s). ``make signoff``
+   now runs each readout's and model's runs one after another and gives
+   bamir seven cores and each other configuration one.
