@@ -176,7 +176,7 @@ The controller must keep to the timing in the following table.
      - 1.83 us
    * - Supply current with en low (powerdown_current)
      -
-     - 0.001 nA at slow_cold, 0.15 nA at tt
+     - 0.0006 nA at slow_cold, 0.15 nA at tt
      - 12 nA at fast_hot
    * - Excitation start after en rises
      - 2 us
@@ -203,12 +203,12 @@ rerun with every block drawn).
 4 Electrical characteristics
 ============================
 
-Every row of both sign-off configurations is given in the following table,
+Every row of the five sign-off configurations is given in the following table,
 with its limit and its worst figure over the row's corners. Rows name tt,
 slow_cold and fast_hot unless the row is restricted, and error_mismatch
 covers five fixed-seed mismatch samples at slow_cold and fast_hot each. The
-view is extracted (the drawn core from its extracted, finger-merged netlist,
-the other blocks as schematic transistors) or model. Errors are in percent
+view is extracted (every drawn block from its extracted, finger-merged
+netlist, with the wire and coupling capacitors of bamir_top) or model. Errors are in percent
 of reading, after the calibration of section 6 at 27 C and 3.3 V, held at
 the corner. The figures come from the CI run recorded in section 9.
 
@@ -223,17 +223,17 @@ the corner. The figures come from the CI run recorded in section 9.
      - View
    * - function_typical, uncalibrated error at 20 ohm
      - <= 10%
-     - 0.34%
+     - 0.091%
      - tt
      - extracted
    * - function_corners
      - <= 10%
-     - 0.46%
+     - 0.27%
      - fast_hot
      - extracted
    * - error_typical, 10 and 30 ohm
      - <= 1.5%
-     - 0.097%
+     - 0.104%
      - tt
      - extracted
    * - error_corners
@@ -243,18 +243,18 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - error_mismatch
      - <= 3%
-     - 0.47%
-     - fast_hot, sample 1
+     - 0.24%
+     - fast_hot, sample 3
      - extracted
    * - error_fast_hot_low_supply, fast_hot at 3.0 V
      - <= 3%
-     - 0.24%
+     - 0.20%
      - fast_hot, 3.0 V
      - extracted
    * - settling at 3 us
      - <= 0.1%
-     - 0.0030%
-     - fast_hot
+     - 0.0035%
+     - slow_cold
      - extracted
    * - output_common_mode, 10 to 50 MHz
      - <= 50 mV
@@ -263,32 +263,32 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - ota_pm_differential, 1 and 20 pF
      - >= 55 deg
-     - 75.9 deg
+     - 75.0 deg
      - fast_hot, 1 pF
      - extracted
    * - ota_pm_common_mode, 1 and 20 pF
      - >= 50 deg
-     - 64.2 deg
+     - 64.0 deg
      - fast_hot, 20 pF
      - extracted
    * - ota_pm_differential_between_loads, 2, 5 and 10 pF
      - >= 55 deg
-     - 74.3 deg
+     - 73.5 deg
      - fast_hot, 2 pF
      - extracted
    * - ota_pm_common_mode_between_loads, 2, 5 and 10 pF
      - >= 50 deg
-     - 61.3 deg
+     - 61.1 deg
      - fast_hot, 10 pF
      - extracted
    * - reference_startup, 1 us and 1 ms ramps
      - 95 to 105%
-     - 99.998%
+     - 99.9985%
      - tt, 1 us
      - extracted
    * - supply_current
      - <= 3.8 mA
-     - 2.43 mA
+     - 2.40 mA
      - tt
      - extracted
    * - powerdown_current, en low
@@ -298,55 +298,70 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - wake_settling, 5 us after en rises
      - <= 0.1%
-     - 0.034%
-     - fast_hot
+     - 0.059%
+     - slow_cold
      - extracted
    * - wake_lo_balance, 5 and 8 us after en rises
      - <= 0.5 mV
-     - 0.25 mV
+     - 0.41 mV
      - slow_cold
      - extracted
    * - wake_release, clamp release after en rises
      - <= 2 us
-     - 1.79 us
+     - 1.83 us
      - slow_cold
      - extracted
    * - enable_startup
      - 95 to 105%
-     - 99.998%
+     - 99.9985%
      - tt
-     - schematic
+     - extracted
    * - energy_per_reading, wake-up and both polarities
      - <= 65 nJ
-     - 64.6 nJ
+     - 63.3 nJ
      - tt
      - extracted
    * - model_agreement, 10 and 30 ohm
      - <= 1%
-     - 0.086%
+     - 0.058%
      - slow_cold
      - model and extracted
    * - band_error, 10 and 50 MHz (stretch)
      - <= 5%
-     - 178%, unmet
-     - slow_cold, 50 MHz
+     - 214%, unmet
+     - fast_hot, 50 MHz
      - model
    * - noise_sigma, 20 ohm (stretch, estimate)
      - <= 0.1 ohm
-     - 0.176 ohm, unmet
+     - 0.197 ohm, unmet
      - fast_hot
      - model
    * - bamir_core: ota_pm_differential, 1 and 20 pF
      - >= 55 deg
-     - 75.9 deg
+     - 76.0 deg
      - fast_hot, 1 pF
+     - extracted
+   * - bamir_s2d: error_corners, converters drawn
+     - <= 3%
+     - 0.24%
+     - fast_hot
+     - extracted
+   * - bamir_ref: reference_startup, 1 us and 1 ms ramps
+     - 95 to 105%
+     - 99.9985%
+     - tt, 1 us
+     - extracted
+   * - bamir_mfb: settling at 3 us
+     - <= 0.1%
+     - 0.0035%
+     - slow_cold
      - extracted
 
 The six power-down rows are the design's own, after the targets of the
 design plan. wake_lo_balance, missed after three recorded attempts, is met
 by a fourth (BAMIR design failures, item 9.7). The power-down current at fast_hot splits into the
-core (6.2 nA), each converter (2.1 nA), the reference (1.5 nA) and the LO
-dummy load (0.03 nA), as printed by the powerdown testbench.
+core with its LO dummy load (6.2 nA), each converter (2.1 nA) and the
+reference (1.5 nA), as printed by the powerdown testbench.
 
 The two between-loads rows and error_fast_hot_low_supply are the design's
 own. The between-loads rows hold the loads between the locked 1 and 20 pF,
@@ -367,65 +382,67 @@ carry no offset, so the offset drift is zero there.
      - slow_cold
      - fast_hot
    * - Converter rf gain (Vin)
-     - 0.669
-     - 0.672
-     - 0.663
+     - 0.634
+     - 0.640
+     - 0.625
    * - Converter LO gain
-     - 0.552
-     - 0.562
-     - 0.537
+     - 0.528
+     - 0.539
+     - 0.510
    * - Converter input capacitance on Vout
-     - 0.094 pF
-     - 0.093 pF
-     - 0.096 pF
+     - 0.144 pF
+     - 0.144 pF
+     - 0.145 pF
    * - Multiplier conversion gain, channel 1 (1/V)
-     - 12.1
-     - 13.9
-     - 10.1
+     - 12.2
+     - 14.1
+     - 10.0
    * - Multiplier phase between rf and LO paths
-     - 6.41 deg
-     - 7.05 deg
-     - 5.76 deg
+     - 6.67 deg
+     - 7.31 deg
+     - 6.01 deg
    * - Level shifter gain
-     - 0.825
-     - 0.815
-     - 0.833
+     - 0.789
+     - 0.781
+     - 0.793
    * - Filter DC gain
-     - 2.165
-     - 2.166
-     - 2.164
+     - 2.361
+     - 2.361
+     - 2.359
    * - Filter attenuation at 2f (60 MHz)
-     - 83.5 dB
-     - 87.1 dB
-     - 79.3 dB
+     - 80.1 dB
+     - 83.6 dB
+     - 76.3 dB
    * - Channel 1 signal at 20 ohm, calibration point
-     - 228.9 mV
-     - 235.6 mV
-     - 218.8 mV
+     - 217.6 mV
+     - 226.1 mV
+     - 205.4 mV
    * - Effective phase at the calibration point
-     - -0.40 deg
-     - +0.34 deg
-     - -0.90 deg
+     - -0.79 deg
+     - -0.05 deg
+     - -1.30 deg
    * - Effective phase at the corner
-     - -0.40 deg
-     - +0.72 deg
-     - -0.84 deg
+     - -0.79 deg
+     - +0.44 deg
+     - -1.31 deg
    * - Phase drift after calibration
      - 0.00 deg
-     - +0.38 deg
-     - +0.06 deg
+     - +0.49 deg
+     - 0.00 deg
    * - Model reading error, 10 and 30 ohm
-     - 0.053%
-     - 0.088%
-     - 0.170%
+     - 0.071%
+     - 0.127%
+     - 0.184%
    * - Output noise per channel (estimate)
-     - 268 uV
-     - 230 uV
-     - 318 uV
+     - 235 uV
+     - 200 uV
+     - 279 uV
 
 The multiplier's own phase is balanced by the converters' rf and LO path
-phases, so the effective phase stays within 1 degree. The model's effective
-phase agrees with ``make phase`` within 0.03 degree at each corner.
+phases. With every block drawn the effective phase is -1.31 deg at
+fast_hot, beyond the 1 degree aim, and is re-centred on the macro extracted
+as one cell (section 10). The model's effective phase agrees with ``make
+phase`` within 0.01 degree at each corner.
 
 5 Typical performance curves
 ============================
@@ -525,9 +542,9 @@ at ff, -20 C and 3.6 V with bcs passives and +0.14 deg at ss, 85 C and
 ----------------------------
 
 Both filter outputs after the excitation starts at 20 ohm, whole circuit
-with the core extracted (settle testbench, ``make curves``). The error at
-3 us is at most 0.0030% (fast_hot, settling row of the CI run), and after
-about 2.5 us only the 2f ripple remains.
+with every block extracted (settle testbench, ``make curves`` on commit
+5c9cf5e). The error at 3 us is at most 0.0035% (slow_cold, settling row of
+the CI run), and after about 2.5 us only the 2f ripple remains.
 
 .. image:: filter_settling.png
 
@@ -535,9 +552,10 @@ about 2.5 us only the 2f ripple remains.
 -----------------------------
 
 Differential and CMFB loop gain of the filter OTA from the Tian probe of the
-ota testbench, core extracted, at 1 and 20 pF on each output
-(``make curves``). The lowest margins are 75.9 deg (differential, fast_hot,
-1 pF) and 64.2 deg (CMFB, fast_hot, 20 pF), as in the CI run.
+ota testbench, every block extracted, at 1 and 20 pF on each output
+(``make curves`` on commit 5c9cf5e). The lowest margins are 75.0 deg
+(differential, fast_hot, 1 pF) and 64.0 deg (CMFB, fast_hot, 20 pF), as in
+the CI run.
 
 .. image:: ota_loop.png
 
@@ -550,8 +568,9 @@ A patch can average n readings, which divides the noise power by n and
 multiplies the energy by n, so a design change is judged by sigma^2 E, the
 product of the noise power and the energy per reading. The model prints
 both at each corner. The figures at 20 ohm are given in the following table,
-from the model with the core extracted, before the noise work (``signoff
-sim signoff/bamir.toml model`` on commit 255e8fd) and as built (CI run of
+from the model before the noise work with the core extracted (``signoff
+sim signoff/bamir.toml model`` on commit 255e8fd), after it with only the
+core drawn (CI run on 143863d) and with every block drawn (CI run of
 section 9). E is the quiescent supply current over 8 us.
 
 .. list-table::
@@ -559,28 +578,40 @@ section 9). E is the quiescent supply current over 8 us.
 
    * - Corner
      - sigma before
-     - sigma as built
-     - E as built
+     - sigma, core drawn
+     - sigma, all drawn
+     - E, all drawn
      - sigma^2 E before
-     - sigma^2 E as built
+     - sigma^2 E, core drawn
+     - sigma^2 E, all drawn
    * - tt
      - 0.147 ohm
      - 0.118 ohm
-     - 64.2 nJ
+     - 0.130 ohm
+     - 63.5 nJ
      - 1.40 ohm^2 nJ
      - 0.89 ohm^2 nJ
+     - 1.08 ohm^2 nJ
    * - slow_cold
      - 0.109 ohm
      - 0.086 ohm
-     - 44.1 nJ
+     - 0.094 ohm
+     - 43.7 nJ
      - 0.53 ohm^2 nJ
      - 0.33 ohm^2 nJ
+     - 0.39 ohm^2 nJ
    * - fast_hot
      - 0.215 ohm
      - 0.176 ohm
-     - 97.9 nJ
+     - 0.197 ohm
+     - 96.8 nJ
      - 4.59 ohm^2 nJ
      - 3.04 ohm^2 nJ
+     - 3.75 ohm^2 nJ
+
+With every block drawn the converters' rf gain fell from 0.663 to 0.672 to
+0.625 to 0.640 and their LO gain from 0.537 to 0.562 to 0.510 to 0.539, and
+sigma rose by 10 to 12%; no run has separated the share of each.
 
 noise_sigma stays unmet at fast_hot. Each channel's output noise as built
 splits as given in the following table, in percent of the reading-weighted
@@ -684,8 +715,9 @@ impedance rises as their current falls (BAMIR design failures, items 9.5
 and 9.6). The design keeps attempt 2, with 400k bias resistors on the
 converters' rf lines, which bring wake_settling back, and a 400k resistor
 across each converter's LO pair, which meets wake_lo_balance. The
-multiplier's flatness as built is 0.054%, 0.091% and 0.015% at tt,
-slow_cold and fast_hot (``make mixer-linearity``, core extracted). No lever
+multiplier's flatness is 0.038%, 0.060% and 0.011% at tt, slow_cold and
+fast_hot with every block drawn (``make mixer-linearity`` on commit
+5c9cf5e), against 0.054%, 0.091% and 0.015% with only the core drawn. No lever
 adds current, so the energy per reading stays under its target. Reaching
 0.1 ohm at fast_hot would need the quads' noise roughly halved again, which
 the flatness target and the converter's LO swing do not allow at this
@@ -697,10 +729,10 @@ current.
 -------------------------------
 
 The filter outputs and the supply current through one reading are shown
-below, from the energy testbench at tt with the core extracted (``make
-wake-plot``). en rises at 0, the excitation starts at 2 us at 20 ohm, the
+below, from the energy testbench at tt with every block extracted (``make
+wake-plot`` on commit 5c9cf5e). en rises at 0, the excitation starts at 2 us at 20 ohm, the
 first polarity is read at 5 us, pol and pol_n swap there and the second
-polarity is read at 8 us. The supply charge over the 8 us is 64.6 nJ at
+polarity is read at 8 us. The supply charge over the 8 us is 63.3 nJ at
 3.3 V, inrush included, against the 65 nJ target.
 
 .. image:: wake_readout.png
@@ -850,13 +882,13 @@ channels. The kit's rppd and rhigh make exactly their thermal noise in
 .noise (``make resistor-noise`` gives 4kTR within 0.02% at each corner).
 The energy of a reading is taken as the quiescent supply current times vdd
 over the 8 us from en rising to the second reading, which leaves out the
-inrush. At tt it is 64.18 nJ, against 64.62 nJ with the inrush from the
+inrush. At tt it is 63.45 nJ, against 63.35 nJ with the inrush from the
 energy testbench (both from the CI run of section 9). Section 5.7 gives the noise figures.
 
 band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
 50 MHz X = +604 ohm, so an effective phase p between the rf and LO paths
 moves a reading by X tan(p). At 10 ohm and 10 MHz the 5% limit allows
-0.02 degree, where the design holds 1 degree at 30 MHz. The converters'
+0.02 degree, where the design holds about 1 degree at 30 MHz. The converters'
 input capacitance on Vout moves the reading by -X w C_in R_L, which is
 +4.4% at 10 MHz. The three attempts recorded by ``make band-attempts`` in
 doc/attempts/band_error_1.txt to band_error_3.txt are given in the
@@ -864,7 +896,9 @@ following table, from its run on the design with resistor loads and the
 core extracted. The converters' rf and LO bias resistors set high-pass
 corners near 0.15 and 0.2 MHz, whose phases part at 10 MHz, so their values
 are chosen together (BAMIR design failures, item 9.6). The second and third are model variants that are not in the
-design.
+design. With every block drawn, band_error as built reads 112%, 115% and
+214% at tt, slow_cold and fast_hot (CI run of section 9); the attempts were
+not run again.
 
 .. list-table::
    :header-rows: 1
@@ -895,12 +929,15 @@ design.
 Every block of the readout is drawn, each by a short KLayout script of its
 own in layout/ with the kit's PCells, and layout/draw.py holds the helpers
 that every script repeats (rectangles, vias, PCells, labels and guard
-rings). ``make layout`` writes each GDS and its picture into build/gds. Each
-block is extracted by ``signoff run`` with capacitance only, its parallel
-fingers are merged by bamir/fingers.py, and every row of the readout
-simulates the extracted netlists of all four cells. The blocks are given in
-the following table. Areas are the cells' area_um2 figures, and the DRC and
-LVS results come from the CI run of section 9.
+rings). ``make layout`` writes each GDS and its picture into build/gds.
+``make extract`` extracts each block with ``signoff extract``, capacitance
+only, and bamir/fingers.py merges its parallel fingers; every row of the
+readout simulates the extracted netlists of all four cells. In the CI run
+of section 9 each cell had no DRC violation and matched LVS: the core with
+108 devices and 31 ports, the converter 41 and 14, the reference 47 and 10
+and the filter network 20 and 9, with 3600, 959, 1226 and 673 fF of wiring
+extracted. The blocks are given in the following table, with the cells'
+area_um2 figures from that run.
 
 .. list-table::
    :header-rows: 1
@@ -912,7 +949,7 @@ LVS results come from the CI run of section 9.
      - Matching
      - Planted LVS fault
    * - bamir_core
-     - AREA_CORE um2
+     - 62,122 um2
      - 1
      - The two channels mirrored about the centre line. Quad and rf pairs
        common-centroid, loads and CM-sense resistors interdigitated with
@@ -921,7 +958,7 @@ LVS results come from the CI run of section 9.
        and 145.7 fF on lop and lon.
      - a crossed quad gate
    * - bamir_s2d
-     - AREA_S2D um2
+     - 13,465 um2
      - 2
      - The splitter's source side and drain side mirror images, R_D and R_S
        interdigitated about the splitter between vss dummies, the coupling
@@ -929,7 +966,7 @@ LVS results come from the CI run of section 9.
        alike. lop and lon carry 14.23 and 14.56 fF.
      - the PMOS LO crossbar's gates on pol and pol_n exchanged
    * - bamir_ref
-     - AREA_REF um2
+     - 21,815 um2
      - 1
      - The K = 4 core pair as units of two fingers, common-centroid in the
        order bbabbbbabb between dummies, the PMOS mirror row symmetric about
@@ -937,7 +974,7 @@ LVS results come from the CI run of section 9.
        and lower halves share one centroid. XC6 is two units within MIM.g.
      - the XM1 and XM2 units swapped
    * - bamir_mfb
-     - AREA_MFB um2
+     - 35,910 um2
      - 2
      - The p and n halves mirror images. C1 is eight 59.9 um units in a ring
        about the 2 x 2 array of 30.97 um C2 units, C1 of the p half at the
@@ -946,14 +983,13 @@ LVS results come from the CI run of section 9.
        each end. One Metal5 vss sheet covers what lies under the C1 units.
      - C2's plates routed by array half
 
-The drawn blocks come to AREA_SUM um2 (the core, two converters, the
-reference and two filter networks), or AREA_SUM_MM2 mm2 of devices and their
+The drawn blocks come to 182,687 um2 (the core, two converters, the
+reference and two filter networks), or 0.183 mm2 of devices and their
 own wiring against the macro goal of 0.2 mm2. The floorplan of section 8.2
 places them in a box of 626 x 420 um, 0.263 mm2 before a supply ring, which
 is over the goal: the box holds 18 um routing gaps beside the core and the
 converters, a 40 um strip under each filter network and a free corner of
-159 x 190 um above the second filter network. The
-macro is assembled and extracted as one cell after this layout; the goal is
+159 x 190 um above the second filter network. The macro is assembled and extracted as one cell after this layout; the goal is
 judged on that cell.
 
 The drawn blocks are shown below, from layout/plot.py.
@@ -1084,12 +1120,12 @@ the limits above hold for it.
 ==============
 
 CI runs ``.ci/run`` on a clean clone, which builds the gm/ID tables, runs
-pytest, draws and extracts the core and runs ``signoff run`` on
-signoff/bamir.toml and signoff/bamir_core.toml. The figures of sections 4
-and 7 come from its run on commit 143863d with an empty HOME, which took
-704 s from the tables to the end of the checks and 85 CPU minutes for the
-whole run on 8 cores. It ended in SIGNOFF PASS for both configurations,
-with signoff/pending empty. Each figure of this datasheet is rerun by
+pytest, draws and extracts every cell and runs ``signoff run`` on
+signoff/bamir.toml, bamir_core.toml, bamir_s2d.toml, bamir_ref.toml and
+bamir_mfb.toml side by side. The figures of sections 4, 7 and 8.1 come from
+its run on commit 5c9cf5e with an empty HOME, which took 1379 s (22 min 59 s) and
+152 CPU minutes for the whole run on 8 cores. It ended in SIGNOFF PASS
+for all five configurations, with signoff/pending empty. Each figure of this datasheet is rerun by
 the command in the following table.
 
 .. list-table::
@@ -1140,8 +1176,8 @@ the command in the following table.
 =============
 
 The stretch rows band_error and noise_sigma are unmet. They gate nothing and
-are printed by every run. noise_sigma reads NOISE_FH ohm at fast_hot after
-three recorded attempts (section 5.7), and band_error BAND_SC at slow_cold
+are printed by every run. noise_sigma reads 0.197 ohm at fast_hot after
+three recorded attempts (section 5.7), and band_error 214% at fast_hot
 (section 7). Block targets of the design plan that no row holds, and that
 are missed, are recorded in the design review table: the converter gain,
 the filter f0 at the ss, -20 C and bcs crossing and the filter output

@@ -257,20 +257,24 @@ work then gave the multipliers resistor loads, halved the MFB network's
 impedance and shortened the converters' rf and LO bias time constants. Of
 the runs below, the multiplier linearity at the three corners (section
 4.1), the readout after a wake-up (section 4.12) and the noise records
-(section 4.13) were made again on that design.
-The others, the crossings included, were not rerun and hold the design
-before it.
+(section 4.13) were made again on that design. With every block drawn
+and extracted, the multiplier linearity (section 4.1), the multiplier
+output common mode (section 4.3), the effective phase (section 4.4), the
+crossings (section 4.7), the block gains (section 4.8) and the mode
+changes (section 4.12) were made again, each naming its commit. The
+others were not rerun and hold the design they name.
 
 4.1 Multiplier linearity
 ------------------------
 
-The conversion gain of channel 1's multiplier in the extracted core, behind
-two converters, with the LO at 71.4 mV and the bias from bamir_ref, is given
-in the following table (``make mixer-linearity`` at the three corners on
-the design with resistor loads, and ``make crossings`` at the four
-crossings on the design before it). Each gain is the half-difference
-of the two LO polarities divided by the rf amplitude. The target is 0.1%
-flatness from 62.5 to 100 mV.
+The conversion gain of channel 1's multiplier, behind two converters, with
+the LO at 71.4 mV and the bias from bamir_ref, every block drawn and
+extracted, is given in the following table (``make mixer-linearity`` at the
+three corners on commit 5c9cf5e, and ``make crossings`` at the four
+crossings on commit 8016e69, the first crossing run again alone with the
+fallback of BAMIR design failures, item 10.13). Each gain is the
+half-difference of the two LO polarities divided by the rf amplitude. The
+target is 0.1% flatness from 62.5 to 100 mV.
 
 .. list-table::
    :header-rows: 1
@@ -282,52 +286,53 @@ flatness from 62.5 to 100 mV.
      - 100 mV
      - Flatness
    * - tt
-     - 1.2861
-     - 1.2859
-     - 1.2857
-     - 1.2854
-     - 0.054%
+     - 1.1789
+     - 1.1788
+     - 1.1787
+     - 1.1784
+     - 0.038%
    * - slow_cold
-     - 1.5127
-     - 1.5124
-     - 1.5119
-     - 1.5113
-     - 0.091%
+     - 1.3997
+     - 1.3995
+     - 1.3993
+     - 1.3988
+     - 0.060%
    * - fast_hot
-     - 1.0168
-     - 1.0168
-     - 1.0167
-     - 1.0167
-     - 0.015%
+     - 0.92246
+     - 0.92243
+     - 0.92240
+     - 0.92236
+     - 0.011%
    * - ss, -20 C, 3.6 V, wcs
-     - 1.53745
-     - 1.53719
-     - 1.53681
-     - 1.53618
-     - 0.083%
+     - 1.4299
+     - 1.4297
+     - 1.4295
+     - 1.4291
+     - 0.058%
    * - ff, 85 C, 3.0 V, bcs
-     - 0.99016
-     - 0.99013
-     - 0.99009
-     - 0.99004
-     - 0.013%
+     - 0.88470
+     - 0.88466
+     - 0.88462
+     - 0.88457
+     - 0.014%
    * - ss, -20 C, 3.0 V, bcs
-     - 1.30806
-     - 1.30791
-     - 1.30768
-     - 1.30733
-     - 0.056%
+     - 1.1940
+     - 1.1939
+     - 1.1938
+     - 1.1935
+     - 0.042%
    * - ff, 85 C, 3.6 V, wcs
-     - 1.19636
-     - 1.19623
-     - 1.19605
-     - 1.19577
-     - 0.049%
+     - 1.1014
+     - 1.1013
+     - 1.1012
+     - 1.1010
+     - 0.037%
 
-The target is met at every corner and crossing, the worst being 0.087% at
-slow_cold. The gain now falls slightly with amplitude, where the first cut's
-rose by 0.17 to 0.35% (case R3.3). The crossings were run at the same
-0.25 ns step as the corners (BAMIR design failures, section 5.10).
+The target is met at every corner and crossing, the worst being 0.060% at
+slow_cold, against 0.091% with only the core drawn. The gain falls slightly
+with amplitude, where the first cut's rose by 0.17 to 0.35% (case R3.3).
+The crossings were run at the same 0.25 ns step as the corners (BAMIR
+design failures, section 5.10).
 
 4.2 CMFB loop with weakened compensation
 ----------------------------------------
@@ -369,10 +374,13 @@ loads, at every corner of the same run.
 
 ``make mixer-cm`` drives the rf inputs of channel 1 of the extracted core in
 common mode and prints the common-mode gain to its multiplier outputs at
-1 MHz and the peak of that gain from 100 kHz to 1 GHz against it. About
-3 dB of the peak comes from the drive itself, which rises to 10 MHz
-through the source capacitance. The PMOS loads are diodes for the common mode through
-cmid, and the peaking shows the damping of that loop.
+1 MHz and the peak of that gain from 100 kHz to 1 GHz against it. Before
+the noise work the multipliers had PMOS loads, diodes for the common mode
+through cmid, and the peaking showed the damping of that loop; about 3 dB
+of it came from the drive, which rose to 10 MHz through the source
+capacitance. The figures are given in the following table, with every block drawn and extracted (commit
+5c9cf5e) and, in brackets, on the design before the noise work, whose
+multipliers still had PMOS loads.
 
 .. list-table::
    :header-rows: 1
@@ -381,16 +389,18 @@ cmid, and the peaking shows the damping of that loop.
      - Gain at 1 MHz
      - Peaking
    * - tt
-     - 0.411
-     - 2.70 dB
+     - 2.83 (0.411)
+     - 0.28 dB (2.70 dB)
    * - slow_cold
-     - 0.410
-     - 2.49 dB
+     - 2.79 (0.410)
+     - 0.37 dB (2.49 dB)
    * - fast_hot
-     - 0.410
-     - 2.93 dB
+     - 2.87 (0.410)
+     - 0.21 dB (2.93 dB)
 
 With a single capacitor from cmid to ground the peaking was 11 dB (case M2).
+The noise work gave the multipliers rppd loads to vdd in place of the PMOS
+loads and cmid, and the peaking is now below 0.4 dB.
 
 4.4 Effective phase between the rf and LO paths
 -----------------------------------------------
@@ -773,19 +783,19 @@ testbench of the CI run recorded in the README, section 4.
      - 0.528
      - 0.533
      - 0.02 deg
-     - LS_TT
+     - 0.789
    * - slow_cold
      - 0.640
      - 0.539
      - 0.544
      - 0.02 deg
-     - LS_SC
+     - 0.781
    * - fast_hot
      - 0.625
      - 0.511
      - 0.517
      - 0.03 deg
-     - LS_FH
+     - 0.793
 
 The converter gain misses the 0.72 target of the plan (BAMIR design
 failures, section 2.4). The previous record of this table, with only the
@@ -1116,7 +1126,7 @@ needs, both after this drawing; they stay open.
      - Capacitors as unit arrays within MIM.g; the area goal stays.
      - Done for the blocks: each C1 is eight 59.9 um units and XC6 two
        45 x 71.1 um units. The blocks' area_um2 figures add up to
-       AREA_SUM um2, and the floorplan's box is 0.263 mm2 against 0.2 mm2
+       182,687 um2, and the floorplan's box is 0.263 mm2 against 0.2 mm2
        (datasheet, section 8.1). Open for the assembled macro.
    * - D4
      - CI time, finger count, the LO dummy's row and the circuit faults.
@@ -1125,12 +1135,17 @@ needs, both after this drawing; they stay open.
        LO dummy drawn in the core, faults aimed at LVS, the circuit faults
        moved into the layout scripts.
      - Done. Every block is extracted and finger-merged by bamir/fingers.py,
-       and ``make check`` runs the five configurations side by side
-       (CI_TIME). The LO dummy is drawn beside the quads and held by the
-       core's LVS. Each new configuration plants an LVS fault, and
+       and ``make check`` runs the five configurations side by side, each
+       with a share of the cores (BAMIR design failures, item 10.15). The
+       CI run on commit 5c9cf5e took 22 min 59 s of wall time and 152 CPU
+       minutes, against 30 min and 200; the run before it took 27 min and
+       199.8 CPU minutes with every configuration on all cores. The LO
+       dummy is drawn beside the quads and held by the core's LVS. Each new
+       configuration plants an LVS fault, and LVS caught each in that run.
        ref_no_startup and mfb_short_riso patch the layout script with the
        schematic and are built by ``make extract`` (BAMIR design failures,
-       item 10.10); each still fails its row in the CI run.
+       item 10.10); they failed reference_startup (1.1e-8% at slow_cold)
+       and ota_pm_differential (51.9 deg at tt, 20 pF) in that run.
    * - D5
      - A single-polarity mode or a sweep off resonance would break the
        error rows.

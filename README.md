@@ -80,11 +80,11 @@ in cells/bamir_top.spice are given in the datasheet, section 8.
 
 | Cell | Used | Area |
 |---|---|---|
-| bamir_core | 1 | AREA_CORE um2 |
-| bamir_s2d | 2 | AREA_S2D um2 |
-| bamir_ref | 1 | AREA_REF um2 |
-| bamir_mfb | 2 | AREA_MFB um2 |
-| all blocks | | AREA_SUM um2, against the macro goal of 200,000 um2 |
+| bamir_core | 1 | 62,122 um2 |
+| bamir_s2d | 2 | 13,465 um2 |
+| bamir_ref | 1 | 21,815 um2 |
+| bamir_mfb | 2 | 35,910 um2 |
+| all blocks | | 182,687 um2, against the macro goal of 200,000 um2 |
 
 The floorplan places the blocks in a box of 626 x 420 um, 0.263 mm2, which
 is over the goal (datasheet, section 8.1); the macro is assembled and
@@ -114,7 +114,7 @@ nodes stay clamped to their bias lines until rel_n falls, 1.2 to 1.8 us
 later, which an rppd and cap_cmim delay in bamir_ref sets. The excitation
 must be off while en is low and start no earlier than 2 us after en rises,
 and each reading is taken 3 us after the excitation starts. A reading then
-takes 64.6 nJ at tt, wake-up included (energy testbench, the CI run of section 4). The datasheet (section 3.1) gives the timing.
+takes 63.3 nJ at tt, wake-up included (energy testbench, the CI run of section 4). The datasheet (section 3.1) gives the timing.
 
 The calibration coefficients are held off chip, since BAMIR has no logic.
 For the same reason there is no logic testbench, reset test or OpenROAD
@@ -122,52 +122,68 @@ flow. The datasheet is doc/datasheet.rst.
 
 ## 2 Results
 
-Every row of both configurations is given in the following table, which
-agrees with the datasheet (doc/datasheet.rst, section 4). The figures come
-from `signoff run` on each configuration in the CI run recorded in section
-4, which simulates the drawn core from its extracted, finger-merged netlist
-and the other blocks as schematic transistors. Each figure is the worst over
-the row's corners: tt, slow_cold and fast_hot unless the row names one, and
-for error_mismatch five fixed-seed samples at slow_cold and fast_hot each.
-The column before the noise work comes from the CI run on 88d80c3.
+Every row of the five configurations is given in the following table,
+which agrees with the datasheet (doc/datasheet.rst, section 4). The figures
+come from `signoff run` on each configuration in the CI run recorded in
+section 4, which simulates every block from its extracted, finger-merged
+netlist with the wire and coupling capacitors of cells/bamir_top.spice.
+Each figure is the worst over the row's corners: tt, slow_cold and fast_hot
+unless the row names one, and for error_mismatch five fixed-seed samples at
+slow_cold and fast_hot each. The last column before the status comes from
+the CI run on 143863d, with only the core drawn.
 
-| Row | Limit | As built | Before the noise work | Status |
+| Row | Limit | Every block drawn | Only the core drawn | Status |
 |---|---|---|---|---|
-| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.34%, tt | 0.41%, tt | met |
-| function_corners | at most 10% | 0.46%, fast_hot | 0.51%, fast_hot | met |
-| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.097%, tt | 0.064%, tt | met |
-| error_corners | at most 3% | 0.24%, fast_hot | 0.19%, fast_hot | met |
-| error_mismatch | at most 3% | 0.47%, fast_hot sample 1 | 0.61%, fast_hot sample 3 | met |
-| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.24%, fast_hot at 3.0 V | 0.19%, fast_hot at 3.0 V | met |
-| settling, 3 us after the excitation starts | at most 0.1% | 0.0030%, fast_hot | 0.0039%, tt | met |
-| output_common_mode, 10 to 50 MHz | at most 50 mV | 7.2 mV, fast_hot, 30 MHz | 5.9 mV, fast_hot, 30 MHz | met |
-| ota_pm_differential, 1 and 20 pF | at least 55 deg | 75.9 deg, fast_hot, 1 pF | 76.8 deg, fast_hot, 1 pF | met |
-| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.2 deg, fast_hot, 20 pF | 64.3 deg, fast_hot, 20 pF | met |
-| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 74.3 deg, fast_hot, 2 pF | 74.9 deg, fast_hot, 2 pF | met |
-| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.3 deg, fast_hot, 10 pF | 61.2 deg, fast_hot, 10 pF | met |
-| reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.998%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
-| supply_current | at most 3.8 mA | 2.43 mA, tt | 2.45 mA, tt | met |
+| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.091%, tt | 0.34%, tt | met |
+| function_corners | at most 10% | 0.27%, fast_hot | 0.46%, fast_hot | met |
+| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.104%, tt | 0.097%, tt | met |
+| error_corners | at most 3% | 0.24%, fast_hot | 0.24%, fast_hot | met |
+| error_mismatch | at most 3% | 0.24%, fast_hot sample 3 | 0.47%, fast_hot sample 1 | met |
+| error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.20%, fast_hot at 3.0 V | 0.24%, fast_hot at 3.0 V | met |
+| settling, 3 us after the excitation starts | at most 0.1% | 0.0035%, slow_cold | 0.0030%, fast_hot | met |
+| output_common_mode, 10 to 50 MHz | at most 50 mV | 7.2 mV, fast_hot, 30 MHz | 7.2 mV, fast_hot, 30 MHz | met |
+| ota_pm_differential, 1 and 20 pF | at least 55 deg | 75.0 deg, fast_hot, 1 pF | 75.9 deg, fast_hot, 1 pF | met |
+| ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.0 deg, fast_hot, 20 pF | 64.2 deg, fast_hot, 20 pF | met |
+| ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 73.5 deg, fast_hot, 2 pF | 74.3 deg, fast_hot, 2 pF | met |
+| ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.1 deg, fast_hot, 10 pF | 61.3 deg, fast_hot, 10 pF | met |
+| reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.9985%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
+| supply_current | at most 3.8 mA | 2.40 mA, tt | 2.43 mA, tt | met |
 | powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | 0.012 uA, fast_hot | met |
-| wake_settling, 5 us after en rises | at most 0.1% | 0.034%, fast_hot | 0.076%, slow_cold | met |
-| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.25 mV, slow_cold | 0.83 mV, tt | met |
-| wake_release, clamp release after en rises | at most 2 us | 1.79 us, slow_cold | 1.79 us, slow_cold | met |
-| enable_startup, reference from en | 95 to 105% | 99.998%, tt | 99.998%, tt | met |
-| energy_per_reading, wake-up and both polarities | at most 65 nJ | 64.6 nJ, tt | 64.8 nJ, tt | met |
-| bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 75.9 deg, fast_hot, 1 pF | 76.8 deg, fast_hot, 1 pF | met |
-| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.086%, slow_cold | 0.063%, slow_cold | met |
-| band_error (stretch, model), 10 and 50 MHz | at most 5% | 178%, slow_cold | 158%, slow_cold | unmet, gates nothing |
-| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.176 ohm, fast_hot | 0.209 ohm, fast_hot | unmet, gates nothing |
+| wake_settling, 5 us after en rises | at most 0.1% | 0.059%, slow_cold | 0.034%, fast_hot | met |
+| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.41 mV, slow_cold | 0.25 mV, slow_cold | met |
+| wake_release, clamp release after en rises | at most 2 us | 1.83 us, slow_cold | 1.79 us, slow_cold | met |
+| enable_startup, reference from en | 95 to 105% | 99.9985%, tt | 99.998%, tt | met |
+| energy_per_reading, wake-up and both polarities | at most 65 nJ | 63.3 nJ, tt | 64.6 nJ, tt | met |
+| bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.0 deg, fast_hot, 1 pF | 75.9 deg, fast_hot, 1 pF | met |
+| bamir_s2d: error_corners, converters drawn | at most 3% | 0.24%, fast_hot | not built | met |
+| bamir_ref: reference_startup, reference drawn, 1 us and 1 ms ramps | 95 to 105% | 99.9985%, tt, 1 us ramp | not built | met |
+| bamir_mfb: settling, filter networks drawn | at most 0.1% | 0.0035%, slow_cold | not built | met |
+| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.058%, slow_cold | 0.086%, slow_cold | met |
+| band_error (stretch, model), 10 and 50 MHz | at most 5% | 214%, fast_hot | 178%, slow_cold | unmet, gates nothing |
+| noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.197 ohm, fast_hot | 0.176 ohm, fast_hot | unmet, gates nothing |
 
 The two between-loads rows, error_fast_hot_low_supply and the six power-down
 rows are the project's own. The first two hold the loads between the locked
 1 and 20 pF, where Riso puts the lowest margin, and the third holds the
 crossing of the ff process, 85 C and 3.0 V, where the converter once
-failed. The drawn core (signoff/bamir_core.toml) has DRC with zero errors
-and LVS matched in the same run, and its planted fault, a crossed quad gate,
-fails LVS. signoff/pending is empty. The noise figures before the noise
-work are those of the CI run on 88d80c3, from the model's two LO extremes.
-The model now averages the LO period, which reads 0.215 ohm for the same
-design at fast_hot (datasheet, section 5.7).
+failed. Each drawn cell has DRC with zero errors and LVS matched in the same
+run, and each cell's configuration plants one slip for LVS to catch: a
+crossed quad gate in the core, the PMOS LO crossbar's gates on pol and
+pol_n exchanged in the converter, the K = 1 and K = 4 units swapped in the
+reference and C2's plates routed by array half in the filter network. LVS
+caught each. The circuit faults of bamir.toml, the reference without its
+start-up leg and a shortened Riso, are built into the layout by `make
+extract` and fail reference_startup (1.1e-8% at slow_cold) and
+ota_pm_differential (51.9 deg at tt, 20 pF). signoff/pending is empty.
+
+band_error and noise_sigma moved with the drawing. The effective phase
+moved by -0.32 to -0.50 degree (below), which the frequency sweep's large
+reactance turns into the larger band_error. The drawn converters' gain fell
+from 0.663 to 0.672 to 0.625 to 0.640 and their LO gain from 0.537 to 0.562
+to 0.510 to 0.539 (doc/design_review.rst, section 4.8), and the model's
+reading sigma rose with them: sigma^2 E is now 1.08, 0.39 and 3.75 ohm^2 nJ
+at tt, slow_cold and fast_hot, against 0.89, 0.33 and 3.04. No run has
+separated the share of each gain from that of the wiring.
 
 Drawing the converters, the reference and the filter networks moved the
 thin figures as given in the following table, each at tt, slow_cold and
@@ -196,25 +212,28 @@ wake_settling (item 10.12); both stay within their limits. The phase is
 re-centred on the macro extracted as one cell.
 
 Block targets of the plan that no row holds are recorded in
-doc/design_review.rst, section 4. They are met except for three: the
-converter gain is 0.65 to 0.68 against 0.72 to 0.80, f0 of the filter
-reaches 1.25 MHz at fast_hot and 1.27 MHz at the crossing of ss, -20 C and
-bcs passives against 1.2 MHz, and the filter output offset target of 50 mV
-is missed by 4 of 50 channel outputs at each of slow_cold and fast_hot
-(`make mismatch-record`, at most 63 mV). The multiplier is flat within
-0.091% from 62.5 to 100 mV rf (`make mixer-linearity`), and the model puts
-the effective phase between the rf and LO paths at -0.41, +0.80 and -0.94
-degrees at tt, slow_cold and fast_hot. The design review cases and the runs
-that cover them are in doc/design_review.rst, and the failures met during
-design are in doc/failures.rst.
+doc/design_review.rst, section 4. They are met except for three: the drawn
+converter's gain is 0.62 to 0.64 over the corners and crossings against
+0.72 to 0.80, f0 of the filter reaches 1.21 MHz at the crossing of ss,
+-20 C and bcs passives against 1.2 MHz (1.19 MHz at fast_hot), and the
+filter output offset target of 50 mV was missed by 4 of 50 channel outputs
+at each of slow_cold and fast_hot (`make mismatch-record`, at most 63 mV,
+with only the core drawn; not rerun). With every block drawn the multiplier
+is flat within 0.060% from 62.5 to 100 mV rf (`make mixer-linearity`) and
+within 0.058% at the four crossings (`make crossings`). The model puts the effective phase between the rf and LO paths
+at -0.79, +0.44 and -1.31 degrees at tt, slow_cold and fast_hot, as `make
+phase` reads it. The design review cases and the runs that cover them are
+in doc/design_review.rst, and the failures met during design are in
+doc/failures.rst.
 
 Three noise attempts are recorded in doc/attempts (`make noise-attempts`).
 The design keeps the multipliers' resistor loads and the MFB network at half
-its impedance, which bring the reading sigma at 20 ohm from 0.215 to
+its impedance, which brought the reading sigma at 20 ohm from 0.215 to
 0.176 ohm at fast_hot and sigma^2 E from 4.59 to 3.04 ohm^2 nJ with no
-added current. The third attempt, less quad current, reached 0.122 ohm on
-the schematic but compressed the multiplier by 0.21% and is not kept
-(datasheet, section 5.7).
+added current, with only the core drawn; with every block drawn it reads
+0.197 ohm and 3.75 ohm^2 nJ. The third attempt, less quad current, reached
+0.122 ohm on the schematic but compressed the multiplier by 0.21% and is
+not kept (datasheet, section 5.7).
 
 ## 3 Use
 
@@ -265,17 +284,28 @@ in doc/design_review.rst, section 4.
 ## 4 Verification time
 
 CI runs `.ci/run`, which installs the Python packages into .venv, builds the
-gm/ID tables, runs pytest, draws and extracts the core and runs `signoff
-run` on both configurations. Its last run, on a clean clone of 143863d with
-an empty HOME, took 704 s of wall time (11 min 44 s) from `make gmid` to the
-end of `make check`, and 720 s (12 min) and 85 CPU minutes for the whole of
-`.ci/run` on 8 cores. It ended in SIGNOFF PASS for both bamir and
-bamir_core, with signoff/pending empty and the lock compared. The stretch
-rows band_error and noise_sigma were printed as missed and gate nothing.
-The Results table in section 2 comes from that run. The operating points
-of all testbenches start from the enable levels at a pivot tolerance of
-1e-18 (doc/failures.rst, items 8.8 and 8.10), and fall back to a transient
-from a supply ramp where Newton, gmin and source stepping fail (item 9.2).
+gm/ID tables, runs pytest, draws and extracts every cell and runs `signoff
+run` on the five configurations side by side: bamir with seven cores and
+bamir_core, bamir_s2d, bamir_ref and bamir_mfb with one each, every
+readout's runs one after another (doc/failures.rst, item 10.15). Its last
+run, on a clean clone of 5c9cf5e with an empty HOME, took 1366 s (22 min 46 s)
+of wall time from `make gmid` to the end of `make check`, and 1379 s (22 min 59 s)
+and 152 CPU minutes for the whole of `.ci/run` on 8 cores. It ended in
+SIGNOFF PASS for all five configurations, with signoff/pending empty and
+the lock compared. The stretch rows band_error and noise_sigma were printed
+as missed and gate nothing. The Results table in section 2 comes from that
+run. The run before it, on 9ca4de9, failed: a fault build lost the kit's
+PCell module to another KLayout run (item 10.14), and it took 27 min and
+199.8 CPU minutes.
+
+The operating points of all testbenches start from the enable levels at a
+pivot tolerance of 1e-18 (doc/failures.rst, items 8.8 and 8.10). The
+readout, power-down, wake, energy, enable, start-up, operating-point,
+mode_enable, mode_sequence, model front-end and linearity testbenches fall
+back to a transient from a supply ramp where
+Newton, gmin and source stepping fail (items 9.2 and 10.13); the others
+take ngspice's own transient start, which signoff notes where it was used
+(function, settle and cm in the last run).
 
 The transient testbenches integrate with the trapezoidal method at a 0.5 ns
 maximum step, which reads an ideal readout exactly (BAMIR design failures,
