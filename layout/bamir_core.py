@@ -31,28 +31,14 @@ layout, top = new_layout("bamir_core")
 half = layout.create_cell("bamir_core_half")
 sheet = Sheet(layout, half)
 rect, wire, via, pcell = sheet.rect, sheet.wire, sheet.via, sheet.pcell
-
-
-def centres(device, layer, x):
-    shapes = device.shapes(layout.layer(*LAYERS[layer])).each()
-    return sorted(x + shape.dbox.center().x for shape in shapes)
+bus, buses, centres = sheet.bus, sheet.buses, sheet.centres
 
 
 # ---------------------------------------------------------------- buses and trunks
 # A bus is [net, y, x1, x2, width] on Metal2, drawn last once trunks and ports
 # have stretched it. Trunks are vertical Metal3 lines in a channel outside the
 # rows, wide and with double cuts for the supplies.
-buses = []
 trunks = {}
-
-
-def bus(net, y, x, width=0.4):
-    for entry in buses:
-        if entry[0] == net and abs(entry[1] - y) < 1e-6:
-            entry[2], entry[3], entry[4] = min(entry[2], x), max(entry[3], x), max(entry[4], width)
-            return entry
-    buses.append([net, y, x, x, width])
-    return buses[-1]
 
 
 def trunk(net, entries, reach=(), x=None):

@@ -14,6 +14,7 @@ OUT = "build/gds/bamir_s2d.gds"
 layout, top = new_layout("bamir_s2d")
 sheet = Sheet(layout, top)
 rect, wire, via, pcell = sheet.rect, sheet.wire, sheet.via, sheet.pcell
+bus, buses, centres = sheet.bus, sheet.buses, sheet.centres
 
 # ---------------------------------------------------------------- floorplan
 # The source side of the splitter is drawn on the left and the drain side on
@@ -35,17 +36,7 @@ SPLIT_Y  = 60.7                                                 # XM1 and R_D, R
 LO_ROW   = 79.6                                                 # LO crossbar devices
 SPINES   = {"vss": 0.5, "vdd": 1.2, "rel_n": 1.9}               # in from the cell edge
 
-buses, lines, cuts, reach = [], {}, [], {}
-
-
-def bus(net, y, x, width=0.4):
-    """Metal2 bus of net at y, stretched to reach x."""
-    for entry in buses:
-        if entry[0] == net and abs(entry[1] - y) < 1e-6:
-            entry[2], entry[3], entry[4] = min(entry[2], x), max(entry[3], x), max(entry[4], width)
-            return entry
-    buses.append([net, y, x, x, width])
-    return buses[-1]
+lines, cuts, reach = {}, [], {}
 
 
 def line(net, y, *xs):
@@ -55,11 +46,6 @@ def line(net, y, *xs):
     lines[y] = net
     for x in xs:
         via(x, y, 2, 4)
-
-
-def centres(device, layer, x):
-    shapes = device.shapes(layout.layer(*LAYERS[layer])).each()
-    return sorted(x + shape.dbox.center().x for shape in shapes)
 
 
 def footprint(kind, ws, l, ng):

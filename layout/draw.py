@@ -37,6 +37,22 @@ class Sheet:
 
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
+        self.buses = []
+
+    def bus(self, net, y, x, width=0.4):
+        """Metal2 bus of net at y, stretched to reach x; a script draws
+        self.buses, entries [net, y, x1, x2, width], once all are stretched."""
+        for entry in self.buses:
+            if entry[0] == net and abs(entry[1] - y) < 1e-6:
+                entry[2], entry[3], entry[4] = min(entry[2], x), max(entry[3], x), max(entry[4], width)
+                return entry
+        self.buses.append([net, y, x, x, width])
+        return self.buses[-1]
+
+    def centres(self, device, layer, x):
+        """x of the centres of a device's shapes on layer, placed at x."""
+        shapes = device.shapes(self.layout.layer(*LAYERS[layer])).each()
+        return sorted(x + shape.dbox.center().x for shape in shapes)
 
     def rect(self, layer, x1, y1, x2, y2, cell=None, datatype=None):
         number, kind = LAYERS[layer]
