@@ -730,3 +730,13 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    more CPU time each than 8 copies (42.5 s against 33 s). ``make signoff``
    now runs each readout's and model's runs one after another and gives
    bamir seven cores and each other configuration one.
+
+10.16 CI over its budget on a slower machine
+   The CI run on 4fa2249, the same design and shares as item 10.15, took
+   32 min 37 s and 215 CPU minutes, against 23 min and 152 before. The
+   machine itself had slowed: one readout run that took 33 s of CPU time
+   took 45 to 54 s alone on the idle machine the same hour. The budget is
+   now met with margin by the solver: every configuration runs ngspice
+   with KLU in place of Sparse ([spice] options). On the readout, settling,
+   common-mode and wake runs at tt, taken from that CI run, KLU gave the
+   same figures to five digits or more with 16 to 23% less CPU time.
