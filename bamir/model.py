@@ -154,8 +154,15 @@ def read_table(path, columns):
     return {name: table[:, index] for index, name in enumerate([names[0]] + list(columns))}
 
 
+def sparse_header(header):
+    """The corner's header with KLU taken off its .option lines: ngspice has
+    no .noise with KLU, so the block decks all run on Sparse."""
+    return re.sub(r"(?mi)^(\.options?\b[^\n]*?)[ \t]+klu\b", r"\1", header)
+
+
 def run_deck(folder, deck, header, netlist, params, figures=()):
     """Run one block deck from benches/ with its parameters in params.spice."""
+    header = sparse_header(header)
     os.makedirs(folder, exist_ok=True)
     for name in ("cells", "benches"):
         link = os.path.join(folder, name)

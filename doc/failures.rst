@@ -735,8 +735,10 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    The CI run on 4fa2249, the same design and shares as item 10.15, took
    32 min 37 s and 215 CPU minutes, against 23 min and 152 before. The
    machine itself had slowed: one readout run that took 33 s of CPU time
-   took 45 to 54 s alone on the idle machine the same hour. The budget is
-   now met with margin by the solver: every configuration runs ngspice
-   with KLU in place of Sparse ([spice] options). On the readout, settling,
-   common-mode and wake runs at tt, taken from that CI run, KLU gave the
-   same figures to five digits or more with 16 to 23% less CPU time.
+   took 45 to 54 s alone on the idle machine the same hour. Every
+   configuration now runs ngspice with KLU in place of Sparse ([spice]
+   options). On the readout, settling, common-mode and wake runs at tt,
+   taken from that CI run, KLU gave the same figures to five digits or
+   more with 16 to 23% less CPU time. ngspice has no .noise with KLU, which
+   stopped the model's block runs in the first CI run with it (1b8bc9d), so
+   the model takes KLU off its header and runs on Sparse.

@@ -294,3 +294,9 @@ def test_supply_read_from_header():
         model_bench.supply_of("* run\n.temp 85\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.supply_of(".param vdd=3.0\n.param vdd=3.6\n")
+
+
+def test_block_decks_run_on_sparse():
+    header = ".option seed=1 klu\n.temp 27\n.param vdd=3.3\n"
+    assert model.sparse_header(header) == ".option seed=1\n.temp 27\n.param vdd=3.3\n"
+    assert model.sparse_header(".option seed=1\n") == ".option seed=1\n"
