@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_cold fast_hot
 
 .PHONY: all setup gmid readout check test signoff mixer-linearity block-gains \
-        tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings model-records \
+        tolerance cmfb-weak op-margins mixer-cm single-polarity phase crossings wake-crossings model-records \
         band-attempts noise-attempts noise-breakdown mismatch-record model-fault resistor-noise curves wake-plot wake-readout mode-changes crosstalk layout extract clean
 
 all: gmid
@@ -186,6 +186,17 @@ crossings: extract
 	    echo "crossings: $$bench printed $$figure in $$printed of $$runs runs"; failed="$$failed $$bench"; fi; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossings: failed:$$failed"; exit 1; }
+
+# The wake testbench at 85 C and 3.0 V with the ff, tt and ss processes, the
+# first with bcs and the last with wcs passives. Every run must print its
+# settling error.
+wake-crossings: extract
+	@mkdir -p build
+	@signoff sim -j 3 --out build/wake_crossings benches/crossings.toml wake \
+	  --corner fast_hot_3v0,typical_hot_3v0,slow_hot_3v0 --at vdd=3.0 > build/wake_crossings.log 2>&1 || true
+	@cat build/wake_crossings.log
+	@[ $$(grep -c '^wake .* error_pct=[-0-9]' build/wake_crossings.log) -eq 3 ] || \
+	  { echo "wake-crossings: a corner printed no settling error"; exit 1; }
 
 # Model sweeps of R_TX, frequency, X, temperature and supply at each corner,
 # and the datasheet curves drawn from them. The curves need all three corners.

@@ -16,14 +16,15 @@ OUT = "build/gds/bamir_ref.gds"
 # drawn against one right edge, with the trunks in a channel right of both.
 # The divider and the delay resistor sit at the band's right end and the
 # release inverters at the right end of their rows, so vcm_ref and ndly stay
-# short. The capacitors cover the rest.
+# short; the vcm_hi boost leg's trunks stand first in the channel, away from
+# the bias lines. The capacitors cover the rest.
 ROW_X     = 1.0
 ROW_GAP   = 1.5
 WELL_GAP  = 3.0                                                  # PMOS row to NMOS row
 STRIP_GAP = 1.0                                                  # between resistor strips
 SUPPLY    = ("vdd", "vss")
-TRUNKS    = ["ndly", "ncharge", "nrel1", "ndiv", "nrel2", "en", "rel_n", "en_n", "nstart", "vcm_lo",
-             "vcm_hi", "vbn", "vbp", "ncore", "ntail", "nquad", "vss", "vdd"]
+TRUNKS    = ["nboost", "nb", "nbg", "rel", "ndly", "ncharge", "nrel1", "ndiv", "nrel2", "en", "rel_n", "en_n",
+             "nstart", "vcm_lo", "vcm_hi", "vbn", "vbp", "ncore", "ntail", "nquad", "vss", "vdd"]
 
 layout, top = new_layout("bamir_ref")
 sheet = Sheet(layout, top)
@@ -129,6 +130,13 @@ switch_n = [
     unit("n", 1, 4.0, 1, "ndly", "nrel1", "vss"),     # XM31
     unit("n", 1, 0.45, 1, "en_n", "ndly", "vss"),     # XM30
 ]
+# the vcm_hi boost's switches and the rel inverter left of the release chain,
+# and two units of the boost diode XM40 (below) at the row's left end
+switch_n = [
+    unit("n", 1, 0.45, 1, "rel_n", "rel", "vss"),     # XM44
+    unit("n", 1, 0.45, 1, "rel", "nb", "vss"),        # XM41
+    unit("n", 4, 0.45, 1, "nrel1", "nb", "vcm_hi"),   # XM42
+] + switch_n
 switch_p = [
     unit("p", 4, 0.4, 1, "en", "en_n", "vdd"),        # XM21
     unit("p", 1, 0.4, 1, "en", "vbp", "vdd"),         # XM23
@@ -138,6 +146,12 @@ switch_p = [
     unit("p", 2, 0.4, 1, "nrel1", "nrel2", "vdd"),    # XM34
     unit("p", 2, 4.0, 1, "ndly", "nrel1", "vdd"),     # XM32
 ]
+switch_p = [
+    unit("p", 2, 0.4, 1, "rel_n", "rel", "vdd"),      # XM45
+    unit("p", 2, 0.4, 1, "rel_n", "nbg", "vdd"),      # XM39
+    unit("p", 2, 0.4, 1, "nrel2", "nbg", "vbp"),      # XM38
+    unit("p", 5, 0.4, 2, "nrel2", "nb", "vcm_hi"),    # XM43
+] + switch_p
 
 # ---------------------------------------------------------------- start-up
 supply_switch = [unit("p", 1, 0.4, 1, "en_n", "nsup", "vdd")]       # XM24
@@ -149,11 +163,15 @@ startup = [
 
 # ---------------------------------------------------------------- mirrors
 # XM3 and XM4 side by side as a b b a, the replica sources XM10 and XM8 at
-# the ends, and a dummy at each end of the row.
+# the ends, and a dummy at each end of the row. The boost source XM37, five
+# units of XM10's, has a row of its own above, so that its gate bus, which
+# steps by 1.2 V at the release, runs beside no bias line.
 XM3, XM4 = (unit("p", 8, 2, 2, "vbp", drain, "vdd") for drain in ("vbp", "vbn"))
 XM8, XM10 = (unit("p", 8, 2, 2, "vbp", drain, "vdd") for drain in ("vcm_lo", "vcm_hi"))
+XM37 = unit("p", 8, 2, 2, "nbg", "nb", "vdd")
 p_dummy = dummy("p", 8, 2, 1, "vdd")
 mirror_units = [p_dummy, XM10, XM3, XM4, XM4, XM3, XM10, XM8, p_dummy]
+boost_p_units = [p_dummy] + [XM37] * 5 + [p_dummy]
 
 # ---------------------------------------------------------------- core
 # XM1 (K = 1) and XM2 (K = 4) in units of two fingers, common-centroid as
@@ -165,23 +183,33 @@ n_dummy = dummy("n", 2, 2, 1, "vss")
 core_units = [dummy("n", 6, 0.5, 1, "vss"), XM9, XM9, n_dummy]
 core_units += [{"a": XM1, "b": XM2}[name] for name in "bbabbbbabb"] + [n_dummy] + startup
 
-# ---------------------------------------------------------------- vcm_hi diode
+# ---------------------------------------------------------------- vcm_hi diodes
+# The boost diode XM40 is ten units of XM11's: two rows of four below it and
+# two units in the free left end of the switch_n row.
 XM11 = unit("n", 5, 1, 20, "vcm_hi", "vcm_hi", "nquad")
+XM40 = unit("n", 5, 1, 20, "nb", "nb", "nboost")
 quad_dummy = dummy("n", 5, 1, 1, "vss")
 quad_units = [quad_dummy, XM11, XM11, XM11, XM11, quad_dummy]
+boost_units = [quad_dummy] + [XM40] * 4 + [quad_dummy]
+switch_n = [quad_dummy, XM40, XM40, quad_dummy] + switch_n
 
 # ---------------------------------------------------------------- row table
 #        name        units                  buses below, supply last     gate buses above     tie      gap below
 ROWS = (
-    ("switch_n", switch_n, ["nrel2", "vbn", "nrel1", "vcm_lo", "rel_n", "nstart", "ndly", "vcm_hi", "en_n", "vss"],
-     ["nrel1", "en_n", "nrel2", "en", "ndly"], "ptap1", WELL_GAP),
-    ("switch_p", switch_p, ["nrel2", "vbp", "nrel1", "ndiv", "rel_n", "ncharge", "en_n", "vdd"],
-     ["nrel1", "en_n", "nrel2", "en", "ndly"], "ntap1", ROW_GAP),
+    ("switch_n", switch_n, ["nrel2", "vbn", "nrel1", "vcm_lo", "rel_n", "nstart", "ndly", "vcm_hi", "en_n", "nb",
+                            "rel", "nboost", "vss"],
+     ["nrel1", "en_n", "nrel2", "en", "ndly", "rel", "rel_n", "nb"], "ptap1", WELL_GAP),
+    ("switch_p", switch_p, ["nrel2", "ndiv", "nrel1", "en_n", "rel_n", "ncharge", "rel", "nbg", "nb", "vcm_hi", "vbp",
+                            "vdd"],
+     ["nrel1", "en_n", "nrel2", "en", "ndly", "rel_n"], "ntap1", ROW_GAP),
     ("pull_up", supply_switch + pull_up, ["nstart", "nsup", "vdd"], ["vbn", "en_n"], "ntap1", ROW_GAP),
+    ("boost_p", boost_p_units, ["nb", "vdd"], ["nbg"], "ntap1", ROW_GAP),
     ("mirror", mirror_units, ["vcm_hi", "vbp", "vbn", "vcm_lo", "vdd"], ["vbp"], "ntap1", WELL_GAP),
     ("core", core_units, ["vbn", "vbp", "nstart", "ncore", "vcm_lo", "ntail", "vss"], ["vbn", "nstart", "vcm_lo"],
      "ptap1", ROW_GAP),
     ("quad", quad_units, ["vcm_hi", "nquad", "vss"], ["vcm_hi"], "ptap1", ROW_GAP),
+    ("boost_a", boost_units, ["nb", "nboost", "vss"], ["nb"], "ptap1", ROW_GAP),
+    ("boost_b", boost_units, ["nb", "nboost", "vss"], ["nb"], "ptap1", ROW_GAP),
 )
 ROW_UNITS = [entry[1] for entry in ROWS]
 
@@ -189,19 +217,21 @@ ROW_UNITS = [entry[1] for entry in ROWS]
 # Every resistor is drawn as series strips from one bottom line, joined by
 # Metal2 bridges above and below the strips by turns, on two levels so that
 # the bridges of interleaved resistors can overlap. Terminal buses run under
-# the band. The divider's inner nodes share levels with the delay resistor's
-# nets, which lie right of the divider.
+# the band, the boost leg's nboost last, below vss and beside no other line.
+# The divider's inner nodes share levels with the delay resistor's nets,
+# which lie right of the divider.
 #              w      l     strips
 RES_SIZES = {
     "R1":      (1.0,  30.0,   2),                 # XR1A to XR1D
     "XR8":     (2.0,  27.5,   4),
     "XR9":     (4.0,  45.0,   5),
+    "XR12":    (4.0,  45.0,   2),
     "divider": (0.5,  50.0,   4),                 # XR2 to XR7
     "XR10":    (0.5,  48.0,  10),
 }
 BAND_TOP = max(length for _, length, _ in RES_SIZES.values())
 BELOW = [["ncore"], ["ntail"], ["nquad"], ["ndiv"], ["vcm_ref"], ["ntop", "ndly"], ["nmid", "ncharge"],
-         ["nlow"], ["nbot"], ["vss"]]
+         ["nlow"], ["nbot"], ["vss"], ["nboost"]]
 band_below = {net: -2.4 - 0.7 * index for index, nets in enumerate(BELOW) for net in nets}
 band_above = {"vss": BAND_TOP + 2.4}
 
@@ -246,7 +276,7 @@ divider_nodes = {"XR2": ("ndiv", "ntop"), "XR3": ("ntop", "nmid"), "XR4": ("nmid
 divider_ends = {name: divider_nodes[name] for pair in divider_pairs for name in pair}
 
 arrays = [("R1", r1_order, r1_ends), ("XR8", ["XR8"] * 4, {"XR8": ("ntail", "vss")}),
-          ("XR9", ["XR9"] * 5, {"XR9": ("nquad", "vss")}),
+          ("XR9", ["XR9"] * 5, {"XR9": ("nquad", "vss")}), ("XR12", ["XR12"] * 2, {"XR12": ("nboost", "vss")}),
           ("divider", divider_order, {**divider_ends, **DUMMIES}),
           ("XR10", ["XR10"] * 10, {"XR10": ("ncharge", "ndly")})]
 band_width = sum(len(order) * (RES_SIZES[group][0] + STRIP_GAP) for group, order, _ in arrays) + len(arrays) - 1
@@ -268,10 +298,10 @@ for name, units, below, above, tie, gap in ROWS:
 lines = {name: row["levels"] for name, row in rows.items()}
 
 # wells
-pmos_rows = [rows[name] for name in ("switch_p", "pull_up", "mirror")]
+pmos_rows = [rows[name] for name in ("switch_p", "pull_up", "boost_p", "mirror")]
 rect("NWell", min(row["start"] for row in pmos_rows) - 1.0, lines["mirror"][("sd", "vdd")][1] - 1.5,
      RIGHT + 1.0, rows["switch_p"]["y"] + rows["switch_p"]["height"] + 1.0)
-for group in (["switch_n"], ["switch_p", "pull_up", "mirror", "core", "quad"]):
+for group in (["switch_n"], ["switch_p", "pull_up", "boost_p", "mirror", "core", "quad", "boost_a", "boost_b"]):
     first, last = rows[group[0]], rows[group[-1]]
     rect("ThickGateOx", min(rows[name]["start"] for name in group) - 1.0, last["bottom"] - 0.2,
          RIGHT + 1.0, first["y"] + first["height"] + 1.0)
@@ -285,8 +315,9 @@ for index, net in enumerate(TRUNKS):
 lines["band"] = {("sd", net): entry for net, entry in band.items()}
 lines["band_top"] = {("sd", "vss"): band_vss_above[0]}
 TAPS = {
-    "vss":     [("band", "sd"), ("band_top", "sd"), ("switch_n", "sd"), ("core", "sd"), ("quad", "sd")],
-    "vdd":     [("switch_p", "sd"), ("pull_up", "sd"), ("mirror", "sd")],
+    "vss":     [("band", "sd"), ("band_top", "sd"), ("switch_n", "sd"), ("core", "sd"), ("quad", "sd"),
+                ("boost_a", "sd"), ("boost_b", "sd")],
+    "vdd":     [("switch_p", "sd"), ("pull_up", "sd"), ("boost_p", "sd"), ("mirror", "sd")],
     "vbn":     [("switch_n", "sd"), ("pull_up", "gate"), ("mirror", "sd"), ("core", "sd"), ("core", "gate")],
     "vbp":     [("switch_p", "sd"), ("mirror", "sd"), ("mirror", "gate"), ("core", "sd")],
     "en":      [("switch_n", "gate"), ("switch_p", "gate")],
@@ -294,7 +325,7 @@ TAPS = {
                 ("pull_up", "gate")],
     "nstart":  [("switch_n", "sd"), ("pull_up", "sd"), ("core", "sd"), ("core", "gate")],
     "vcm_lo":  [("switch_n", "sd"), ("mirror", "sd"), ("core", "sd"), ("core", "gate")],
-    "vcm_hi":  [("switch_n", "sd"), ("mirror", "sd"), ("quad", "sd"), ("quad", "gate")],
+    "vcm_hi":  [("switch_n", "sd"), ("switch_p", "sd"), ("mirror", "sd"), ("quad", "sd"), ("quad", "gate")],
     "ncore":   [("band", "sd"), ("core", "sd")],
     "ntail":   [("band", "sd"), ("core", "sd")],
     "nquad":   [("band", "sd"), ("quad", "sd")],
@@ -303,7 +334,12 @@ TAPS = {
     "ndly":    [("band", "sd"), ("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "gate")],
     "nrel1":   [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("switch_p", "gate")],
     "nrel2":   [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("switch_p", "gate")],
-    "rel_n":   [("switch_n", "sd"), ("switch_p", "sd")],
+    "rel_n":   [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("switch_p", "gate")],
+    "rel":     [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd")],
+    "nbg":     [("switch_p", "sd"), ("boost_p", "gate")],
+    "nb":      [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("boost_p", "sd"), ("boost_a", "sd"),
+                ("boost_a", "gate"), ("boost_b", "sd"), ("boost_b", "gate")],
+    "nboost":  [("band", "sd"), ("switch_n", "sd"), ("boost_a", "sd"), ("boost_b", "sd")],
 }
 for net, taps in TAPS.items():
     trunk(net, [lines[row][(side, net)] for row, side in taps])
@@ -311,21 +347,26 @@ for net, taps in TAPS.items():
 # ---------------------------------------------------------------- capacitors
 # Each capacitor is one rectangle of its schematic area, and XC6 two equal
 # units (MIM.g). XC6 stands over the right half of the rows with its top
-# plate landing on the end of the ndly trunk, XC1 over the channel, and the
-# others over the left end of the band and rows. None stands over the
-# divider, the delay resistor or an ndly line. A top plate lands 1.2 um out
-# from its capacitor on a trunk or bus of its net, which keeps the landing's
-# Metal5 clear of the bottom plate. A neighbour must then stand 3.8 um off,
-# because TopMetal1 needs 1.64 um of space (TM1.b).
-#           x       y        w      l
+# plate landing on the ndly trunk, its top edge on the switch_p row's ndly
+# gate bus and its bottom plate reaching the vss trunk; XC1 stands over the
+# channel between the vbn and vss trunks, and the others over the left end
+# of the band and rows, XC4 down to the quad row's vss bus. None stands over
+# the divider or the delay resistor. A top plate lands 1.2 um out from its
+# capacitor on a trunk or bus of its net, which keeps the landing's Metal5
+# clear of the bottom plate. A neighbour must then stand 3.8 um off, because
+# TopMetal1 needs 1.64 um of space (TM1.b).
+XC6_TOP  = lines["switch_p"][("gate", "ndly")][1] + 0.1
+XC6_LEFT = trunks["vss"] + 1.1 - 2 * 45.0 - 1.0
+QUAD_VSS = lines["quad"][("sd", "vss")][1]
+#           x                           y                  w      l
 CAPS = {
-    "XC6A": (48.3, -102.1,  45.0,  71.1),
-    "XC6B": (94.3, -102.1,  45.0,  71.1),
-    "XC1":  (123.13, -26.4, 16.47, 78.7),
-    "XC2":  (0.6,    -4.39, 62.8,  20.64),
-    "XC3":  (79.0,  -28.5,  18.0,  18.0),
-    "XC4":  (0.6,  -102.1,  45.9,  44.12),
-    "XC5":  (0.6,    20.05, 62.8,  32.25),
+    "XC6A": (XC6_LEFT,                  XC6_TOP - 71.1,    45.0,  71.1),
+    "XC6B": (XC6_LEFT + 46.0,           XC6_TOP - 71.1,    45.0,  71.1),
+    "XC1":  (trunks["vss"] + 1.4 - 16.47, -26.4,           16.47, 78.7),
+    "XC2":  (0.6,                       -4.39,             62.8,  20.64),
+    "XC3":  (79.0,                      -28.5,             18.0,  18.0),
+    "XC4":  (0.6,                       QUAD_VSS - 0.5,    45.9,  44.12),
+    "XC5":  (0.6,                       20.05,             62.8,  32.25),
 }
 for name, (x, y, w, l) in CAPS.items():
     pcell("cmim", x, y, w=f"{w:g}u", l=f"{l:g}u")
@@ -354,7 +395,9 @@ via(LEFT["vbp"], ends["vbp"], 3, 5)
 for net, row, side in (("vcm_lo", "core", "gate"), ("vbp", "mirror", "gate"), ("vdd", "pull_up", "sd"),
                        ("vcm_hi", "quad", "gate")):
     trunk(net, [lines[row][(side, net)]], reach=[ends[net]], x=LEFT[net])
-via(edge("XC4", "left") + 20.0, lines["quad"][("sd", "vss")][1], 2, 5)
+bus("vss", QUAD_VSS, edge("XC4", "left") + 20.0)
+via(edge("XC4", "left") + 20.0, QUAD_VSS, 2, 5)
+bus("vss", band_vss_above[0][1], edge("XC5", "left") + 10.0)
 via(edge("XC5", "left") + 10.0, band_vss_above[0][1], 2, 5)
 
 # XC6 units and XC3 share one vss plate

@@ -304,13 +304,24 @@ for net, level in (("vss", replica_sd["vss"]), ("en_n", replica_gates["en_n"]), 
     entry = bus(net, level, 0.0)
     line(net, level, entry[2], entry[3])
 
-# XM13's gate leaves the plate of XC1 on Metal2 and meets its Metal4 line
-# outside it. A rel_n line across the cell put 3 fF on the gate, and its
-# step at the release unbalanced the LO pair through the splitter.
+# XM13's gate leaves the plate of XC1 on Metal2 and runs on under XC2, as a
+# narrow Metal2 line under vss on Metal3 and Metal4, to the left rel_n spine.
+# A rel_n line across the cell put 3 fF on the gate, and its step at the
+# release unbalanced the LO pair through the splitter; a rel_n Metal4 line
+# under XC2 put 3.7 fF on rf_pos, whose step at the release left the rf
+# common mode relaxing through the first reading.
 GATE_EXIT = -(XC1_MIM[0] / 2 + 1.5)
-bus("rel_n", replica_gates["rel_n"], GATE_EXIT)
-line("rel_n", replica_gates["rel_n"], GATE_EXIT)
-reach[replica_gates["rel_n"]] = GATE_EXIT
+REL_SPINE = -(EDGE - SPINES["rel_n"])
+REL_Y = replica_gates["rel_n"]
+bus("rel_n", REL_Y, GATE_EXIT)
+wire("Metal2", GATE_EXIT, REL_Y, REL_SPINE, REL_Y, 0.2)
+via(REL_SPINE, REL_Y, 2, 3)
+SHIELD_END = REL_SPINE + 1.0
+wire("Metal3", GATE_EXIT, REL_Y, SHIELD_END, REL_Y, 0.6)
+for x in (GATE_EXIT, (GATE_EXIT + SHIELD_END) / 2, SHIELD_END):
+    via(x, REL_Y, 3, 4)
+line("vss", REL_Y)
+reach[REL_Y] = GATE_EXIT
 
 # ---------------------------------------------------------------- splitter
 # XM1 between R_S and R_D, each split in two 7u segments: the array reads
