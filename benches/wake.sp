@@ -16,9 +16,9 @@ X1   vdd 0 vdc1p vdc1n vdc2p vdc2n bamir_bench rtx=20 en_start=0 enable=1 delay=
 save v(vdd) v(vdc1p) v(vdc1n) v(vdc2p) v(vdc2n) v(x1.xtop.rel_n) v(x1.xtop.xs2d_out.lo_pos) v(x1.xtop.xs2d_out.lo_neg)
 * Newton, gmin and source stepping, then a transient from a supply ramp
 optran 1 1 1 10n 3u 1u
-tran 0.5n 32u 0 0.5n
+tran 0.5n 22u 0 0.5n
 let last = length(time) - 1
-if abs(time[last] - 32u) > 1n
+if abs(time[last] - 22u) > 1n
   echo "wake: run stopped at $&time[last]"
   quit 1
 end
@@ -34,7 +34,7 @@ end
 
 * ---------------------------------------------------------------- settling
 * The final value is the mean over the last 0.5 us, a whole number of 2f
-* periods, 30 us after the excitation starts, where the outputs have stopped
+* periods, 20 us after the excitation starts, where the outputs have stopped
 * moving: the LO common mode relaxes through its 1 Mohm bias resistors with
 * about 3 us.
 let d1 = v(vdc1p) - v(vdc1n)
@@ -43,8 +43,8 @@ let final1 = 1e30
 let final2 = 1e30
 let at1 = 1e30
 let at2 = 1e30
-meas tran final1 avg d1 from=31.5u to=32u
-meas tran final2 avg d2 from=31.5u to=32u
+meas tran final1 avg d1 from=21.5u to=22u
+meas tran final2 avg d2 from=21.5u to=22u
 meas tran at1 find d1 at=5u
 meas tran at2 find d2 at=5u
 if abs(final1) > 1e29 or abs(final2) > 1e29 or abs(at1) > 1e29 or abs(at2) > 1e29

@@ -95,19 +95,22 @@ XM36  rel_n   nrel2   vdd     vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1  as=1.36p  a
 * joins it until the release, so vcm_hi settles three times as fast and the
 * LO nodes are released at their bias. The leg is a replica at the same
 * current density, ten quad devices over two of XR9's five strips, so it
-* holds vcm_hi at its own level and leaves it there when it goes. It leaves
-* vcm_hi at nrel2, before rel_n releases the clamps; its gate then goes to
-* vdd at rel_n and its diode to vss at rel, so vbp is never kicked and no
-* node of the leg floats.
+* holds vcm_hi at its own level and leaves it there when it goes. A PMOS
+* alone joins it, on rel, which stays high in every operating point with en
+* high: switched on nrel2, or with an NMOS beside it, the leg made the
+* operating point of most testbenches fail gmin and source stepping. Its
+* gate leaves vbp at nrel2 and goes to vdd at rel_b, after the leg has left
+* vcm_hi at rel, so neither vbp nor vcm_hi is kicked and no node floats.
 XM37  nb      nbg     vdd     vdd  sg13_hv_pmos w=80u  l=2u   ng=10  as=27.2p  ad=27.2p  ps=166.8u  pd=166.8u   ; 10 Iu, five XM10 halves
 XM38  nbg     nrel2   vbp     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; vbp to the leg's gate while clamped
-XM39  nbg     rel_n   vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; leg off once released
+XM39  nbg     rel_b   vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; leg off once disconnected
 XM40  nb      nb      nboost  vss  sg13_hv_nmos w=1000u l=1u   ng=200 as=340p   ad=340p   ps=2136u   pd=2136u    ; ten quad devices
 XR12  nboost  vss     vss  rppd w=4u l=90u b=0                                                                 ; 0.4 XR9, two of its strips
-XM41  nb      rel     vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    ; diode held off once released
-XM42  nb      nrel1   vcm_hi  vss  sg13_hv_nmos w=4u   l=0.45u ng=1   as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u    ; joins vcm_hi while clamped
-XM43  nb      nrel2   vcm_hi  vdd  sg13_hv_pmos w=10u  l=0.4u  ng=2   as=3.4p   ad=3.4p   ps=21.36u  pd=21.36u   ; with XM42, off at nrel2
-XM44  rel     rel_n   vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    ; rel, one stage after rel_n
-XM45  rel     rel_n   vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XM41  nb      rel     vss     vss  sg13_hv_nmos w=1u   l=2u    ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    ; diode held off once released, slow beside XM42
+XM42  nb      rel     vcm_hi  vdd  sg13_hv_pmos w=10u  l=0.4u  ng=2   as=3.4p   ad=3.4p   ps=21.36u  pd=21.36u   ; joins vcm_hi while clamped, 1.5 V of gate drive
+XM43  rel     rel_n   vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    ; rel, one stage after rel_n
+XM44  rel     rel_n   vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XM45  rel_b   rel     vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1   as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u    ; rel_b, one stage after rel
+XM46  rel_b   rel     vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 
 .ends bamir_ref

@@ -23,7 +23,7 @@ ROW_GAP   = 1.5
 WELL_GAP  = 3.0                                                  # PMOS row to NMOS row
 STRIP_GAP = 1.0                                                  # between resistor strips
 SUPPLY    = ("vdd", "vss")
-TRUNKS    = ["nboost", "nb", "nbg", "rel", "ndly", "ncharge", "nrel1", "ndiv", "nrel2", "en", "rel_n", "en_n",
+TRUNKS    = ["nboost", "nb", "nbg", "rel_b", "rel", "ndly", "ncharge", "nrel1", "ndiv", "nrel2", "en", "rel_n", "en_n",
              "nstart", "vcm_lo", "vcm_hi", "vbn", "vbp", "ncore", "ntail", "nquad", "vss", "vdd"]
 
 layout, top = new_layout("bamir_ref")
@@ -133,9 +133,9 @@ switch_n = [
 # the vcm_hi boost's switches and the rel inverter left of the release chain,
 # and two units of the boost diode XM40 (below) at the row's left end
 switch_n = [
-    unit("n", 1, 0.45, 1, "rel_n", "rel", "vss"),     # XM44
-    unit("n", 1, 0.45, 1, "rel", "nb", "vss"),        # XM41
-    unit("n", 4, 0.45, 1, "nrel1", "nb", "vcm_hi"),   # XM42
+    unit("n", 1, 0.45, 1, "rel_n", "rel", "vss"),     # XM43
+    unit("n", 1, 2.0, 1, "rel", "nb", "vss"),         # XM41
+    unit("n", 1, 0.45, 1, "rel", "rel_b", "vss"),     # XM45
 ] + switch_n
 switch_p = [
     unit("p", 4, 0.4, 1, "en", "en_n", "vdd"),        # XM21
@@ -147,10 +147,11 @@ switch_p = [
     unit("p", 2, 4.0, 1, "ndly", "nrel1", "vdd"),     # XM32
 ]
 switch_p = [
-    unit("p", 2, 0.4, 1, "rel_n", "rel", "vdd"),      # XM45
-    unit("p", 2, 0.4, 1, "rel_n", "nbg", "vdd"),      # XM39
+    unit("p", 2, 0.4, 1, "rel_n", "rel", "vdd"),      # XM44
+    unit("p", 2, 0.4, 1, "rel_b", "nbg", "vdd"),      # XM39
+    unit("p", 2, 0.4, 1, "rel", "rel_b", "vdd"),      # XM46
     unit("p", 2, 0.4, 1, "nrel2", "nbg", "vbp"),      # XM38
-    unit("p", 5, 0.4, 2, "nrel2", "nb", "vcm_hi"),    # XM43
+    unit("p", 5, 0.4, 2, "rel", "nb", "vcm_hi"),      # XM42
 ] + switch_p
 
 # ---------------------------------------------------------------- start-up
@@ -197,11 +198,11 @@ switch_n = [quad_dummy, XM40, XM40, quad_dummy] + switch_n
 #        name        units                  buses below, supply last     gate buses above     tie      gap below
 ROWS = (
     ("switch_n", switch_n, ["nrel2", "vbn", "nrel1", "vcm_lo", "rel_n", "nstart", "ndly", "vcm_hi", "en_n", "nb",
-                            "rel", "nboost", "vss"],
+                            "rel", "rel_b", "nboost", "vss"],
      ["nrel1", "en_n", "nrel2", "en", "ndly", "rel", "rel_n", "nb"], "ptap1", WELL_GAP),
-    ("switch_p", switch_p, ["nrel2", "ndiv", "nrel1", "en_n", "rel_n", "ncharge", "rel", "nbg", "nb", "vcm_hi", "vbp",
-                            "vdd"],
-     ["nrel1", "en_n", "nrel2", "en", "ndly", "rel_n"], "ntap1", ROW_GAP),
+    ("switch_p", switch_p, ["nrel2", "ndiv", "nrel1", "en_n", "rel_n", "ncharge", "rel", "rel_b", "nbg", "nb", "vcm_hi",
+                            "vbp", "vdd"],
+     ["nrel1", "en_n", "nrel2", "en", "ndly", "rel_n", "rel", "rel_b"], "ntap1", ROW_GAP),
     ("pull_up", supply_switch + pull_up, ["nstart", "nsup", "vdd"], ["vbn", "en_n"], "ntap1", ROW_GAP),
     ("boost_p", boost_p_units, ["nb", "vdd"], ["nbg"], "ntap1", ROW_GAP),
     ("mirror", mirror_units, ["vcm_hi", "vbp", "vbn", "vcm_lo", "vdd"], ["vbp"], "ntap1", WELL_GAP),
@@ -335,7 +336,8 @@ TAPS = {
     "nrel1":   [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("switch_p", "gate")],
     "nrel2":   [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("switch_p", "gate")],
     "rel_n":   [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("switch_p", "gate")],
-    "rel":     [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd")],
+    "rel":     [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("switch_p", "gate")],
+    "rel_b":   [("switch_n", "sd"), ("switch_p", "sd"), ("switch_p", "gate")],
     "nbg":     [("switch_p", "sd"), ("boost_p", "gate")],
     "nb":      [("switch_n", "sd"), ("switch_n", "gate"), ("switch_p", "sd"), ("boost_p", "sd"), ("boost_a", "sd"),
                 ("boost_a", "gate"), ("boost_b", "sd"), ("boost_b", "gate")],

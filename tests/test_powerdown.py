@@ -86,7 +86,7 @@ def test_wake_final_value_is_taken_late(tmp_path):
     # A 2 us last section leaves C exp(-t / 2 us) of the step, with C from
     # the three 0.1 us sections, 1 / (1 - 0.05) each, and from channel 2's
     # squared resonator envelope (50 ns), as in SLOW_RESIDUE_PCT. Against a
-    # final value 30 us after the excitation starts, 5 us reads 27.0%;
+    # final value 20 us after the excitation starts, 5 us reads 27.0%;
     # against one 8 us after it, 25.4%.
     tau, envelope = 2.0, 0.05
     residue = (1 / (1 - 0.1 / tau)) ** 3 * (1 + 2 / (tau / envelope - 1) - 1 / (2 * tau / envelope - 1))
@@ -94,7 +94,7 @@ def test_wake_final_value_is_taken_late(tmp_path):
     def response(t):
         return 1 - residue * math.exp(-t / tau)
 
-    expected = 100 * (response(30) - response(3)) / response(30)
+    expected = 100 * (response(20) - response(3)) / response(20)
     figures, code = run_deck(tmp_path, "wake", {"standin_tau": "2u", "standin_offset1": 0, "standin_offset2": 0})
     assert code == 0
     assert figures["error_pct"] == pytest.approx(expected, rel=0.02)
