@@ -33,8 +33,9 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which is shown
-# whole once all have ended. A readout or model command runs its ngspice runs
-# one after another (BAMIR_WORKERS=1), and each configuration gets a share of
+# whole once all have ended. A readout command runs its ngspice runs one
+# after another (BAMIR_WORKERS=1; bamir.toml gives the model and agreement
+# commands two at a time), and each configuration gets a share of
 # the cores (-j), so that about as many runs go at once as there are cores:
 # 24 copies of one readout run at once on 8 cores took 29% more CPU time
 # each than 8 copies. bamir holds most of the work, and each other

@@ -92,6 +92,8 @@ Bin    olin   0      v = 0.5*(v(sum1p)+v(sum1n)) - 0.5*v(olac) + 0.5*v(olsv)
 .control
 set wr_singlescale
 set wr_vecnames
+* Newton, gmin and source stepping, then a transient from a supply ramp
+optran 1 1 1 10n 3u 1u
 
 * differential loop
 alter @Vprp[acmag] = 1
