@@ -157,8 +157,12 @@ coupling node is therefore clamped to its bias line (the splitter gate to
 its bias node, the rf nodes to vcm_lo, the LO nodes to vcm_hi, each pair
 also shorted) while en is low and until rel_n falls after en rises. rel_n is
 timed by an rppd and cap_cmim delay inside bamir_ref, so the controller needs
-no second pin. The vcm_hi leg runs at 4 Iu, so that it charges the LO
-coupling capacitors while the converters are clamped.
+no second pin. The vcm_hi leg runs at 4 Iu, and while the converters are
+clamped a second replica leg of 10 Iu joins it, so that vcm_hi has charged
+the LO coupling capacitors and settled at its level before the earliest
+release (ff, 85 C, 3.0 V with bcs passives) and the LO nodes are released
+at their bias. The second leg leaves vcm_hi one inverter after rel_n falls
+and is then switched off.
 
 The controller must keep to the timing in the following table.
 
@@ -171,13 +175,13 @@ The controller must keep to the timing in the following table.
      - Typ
      - Max
    * - Clamp release after en rises (wake_release)
-     - 1.21 us
-     - 1.49 us
-     - 1.83 us
+     - 1.22 us
+     - 1.50 us
+     - 1.84 us
    * - Supply current with en low (powerdown_current)
      -
-     - 0.0006 nA at slow_cold, 0.15 nA at tt
-     - 12 nA at fast_hot
+     - 0.0006 nA at slow_cold, 0.16 nA at tt
+     - 13 nA at fast_hot
    * - Excitation start after en rises
      - 2 us
      - 2 us
@@ -189,7 +193,14 @@ The controller must keep to the timing in the following table.
 
 The excitation must be off while en is low and start again no earlier than
 2 us after en rises, the condition under which the wake-up rows of section
-4 are judged. An excitation left running while en fell at 4 us and rose at
+4 are judged. At 85 C and 3.0 V both filter outputs are within 0.013%,
+0.034% and 0.098% of their final values 3 us after such an excitation
+starts, with the ff process and bcs passives, tt, and ss with wcs passives
+(``make wake-crossings`` on commit 0645151, final value 20 us after the
+excitation starts); the first is the row wake_settling_fast_hot_low_supply
+of section 4. The last has 2% of margin: there the release comes latest,
+0.11 us before the excitation, and the rf coupling nodes are still relaxing
+towards vcm_lo at the reading (BAMIR design failures, item 8.11). An excitation left running while en fell at 4 us and rose at
 6 us gave a reading 5 us later that was 0.016%, 0.29% and 0.043% off its
 final value at tt, slow_cold and fast_hot (``make mode-changes`` on commit
 8016e69, design review section 4.12), and 0.80% to 3.2% on the design
@@ -223,7 +234,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - View
    * - function_typical, uncalibrated error at 20 ohm
      - <= 10%
-     - 0.091%
+     - 0.095%
      - tt
      - extracted
    * - function_corners
@@ -233,7 +244,7 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - error_typical, 10 and 30 ohm
      - <= 1.5%
-     - 0.104%
+     - 0.102%
      - tt
      - extracted
    * - error_corners
@@ -243,8 +254,8 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - error_mismatch
      - <= 3%
-     - 0.24%
-     - fast_hot, sample 3
+     - 0.50%
+     - fast_hot, sample 4
      - extracted
    * - error_fast_hot_low_supply, fast_hot at 3.0 V
      - <= 3%
@@ -253,8 +264,8 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - settling at 3 us
      - <= 0.1%
-     - 0.0035%
-     - slow_cold
+     - 0.0028%
+     - fast_hot
      - extracted
    * - output_common_mode, 10 to 50 MHz
      - <= 50 mV
@@ -283,8 +294,8 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - reference_startup, 1 us and 1 ms ramps
      - 95 to 105%
-     - 99.9985%
-     - tt, 1 us
+     - 99.9999%
+     - fast_hot, 1 us ramp
      - extracted
    * - supply_current
      - <= 3.8 mA
@@ -293,42 +304,47 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - powerdown_current, en low
      - <= 1 uA
-     - 0.012 uA
+     - 0.013 uA
      - fast_hot
      - extracted
    * - wake_settling, 5 us after en rises
      - <= 0.1%
-     - 0.059%
+     - 0.077%
      - slow_cold
+     - extracted
+   * - wake_settling_fast_hot_low_supply, fast_hot at 3.0 V
+     - <= 0.1%
+     - 0.013%
+     - fast_hot, 3.0 V
      - extracted
    * - wake_lo_balance, 5 and 8 us after en rises
      - <= 0.5 mV
-     - 0.41 mV
+     - 0.26 mV
      - slow_cold
      - extracted
    * - wake_release, clamp release after en rises
      - <= 2 us
-     - 1.83 us
+     - 1.84 us
      - slow_cold
      - extracted
    * - enable_startup
      - 95 to 105%
-     - 99.9985%
-     - tt
+     - 99.9999%
+     - fast_hot
      - extracted
    * - energy_per_reading, wake-up and both polarities
      - <= 65 nJ
-     - 63.3 nJ
+     - 63.8 nJ
      - tt
      - extracted
    * - model_agreement, 10 and 30 ohm
      - <= 1%
-     - 0.058%
+     - 0.066%
      - slow_cold
      - model and extracted
    * - band_error, 10 and 50 MHz (stretch)
      - <= 5%
-     - 214%, unmet
+     - 213%, unmet
      - fast_hot, 50 MHz
      - model
    * - noise_sigma, 20 ohm (stretch, estimate)
@@ -348,20 +364,22 @@ the corner. The figures come from the CI run recorded in section 9.
      - extracted
    * - bamir_ref: reference_startup, 1 us and 1 ms ramps
      - 95 to 105%
-     - 99.9985%
-     - tt, 1 us
+     - 99.9999%
+     - fast_hot, 1 us ramp
      - extracted
    * - bamir_mfb: settling at 3 us
      - <= 0.1%
-     - 0.0035%
-     - slow_cold
+     - 0.0028%
+     - fast_hot
      - extracted
 
-The six power-down rows are the design's own, after the targets of the
-design plan. wake_lo_balance, missed after three recorded attempts, is met
-by a fourth (BAMIR design failures, item 9.7). The power-down current at fast_hot splits into the
-core with its LO dummy load (6.2 nA), each converter (2.1 nA) and the
-reference (1.5 nA), as printed by the powerdown testbench.
+The seven power-down rows are the design's own, after the targets of the
+design plan; wake_settling_fast_hot_low_supply holds wake_settling at the
+ff process, 85 C and 3.0 V, where the clamps are released earliest.
+wake_lo_balance, missed after three recorded attempts, is met by a fourth
+(BAMIR design failures, item 9.7). The power-down current at fast_hot
+splits into the core with its LO dummy load (6.2 nA), each converter
+(2.1 nA) and the reference (2.5 nA), as printed by the powerdown testbench.
 
 The two between-loads rows and error_fast_hot_low_supply are the design's
 own. The between-loads rows hold the loads between the locked 1 and 20 pF,
@@ -399,7 +417,7 @@ carry no offset, so the offset drift is zero there.
      - 10.0
    * - Multiplier phase between rf and LO paths
      - 6.67 deg
-     - 7.31 deg
+     - 7.30 deg
      - 6.01 deg
    * - Level shifter gain
      - 0.789
@@ -414,25 +432,25 @@ carry no offset, so the offset drift is zero there.
      - 83.6 dB
      - 76.3 dB
    * - Channel 1 signal at 20 ohm, calibration point
-     - 217.6 mV
+     - 217.5 mV
      - 226.1 mV
-     - 205.4 mV
+     - 205.3 mV
    * - Effective phase at the calibration point
      - -0.79 deg
      - -0.05 deg
      - -1.30 deg
    * - Effective phase at the corner
      - -0.79 deg
-     - +0.44 deg
-     - -1.31 deg
+     - +0.42 deg
+     - -1.30 deg
    * - Phase drift after calibration
      - 0.00 deg
-     - +0.49 deg
+     - +0.46 deg
      - 0.00 deg
    * - Model reading error, 10 and 30 ohm
-     - 0.071%
-     - 0.127%
-     - 0.184%
+     - 0.070%
+     - 0.114%
+     - 0.185%
    * - Output noise per channel (estimate)
      - 235 uV
      - 200 uV
@@ -543,8 +561,9 @@ at ff, -20 C and 3.6 V with bcs passives and +0.14 deg at ss, 85 C and
 
 Both filter outputs after the excitation starts at 20 ohm, whole circuit
 with every block extracted (settle testbench, ``make curves`` on commit
-5c9cf5e). The error at 3 us is at most 0.0035% (slow_cold, settling row of
-the CI run), and after about 2.5 us only the 2f ripple remains.
+5c9cf5e). The error at 3 us was at most 0.0035% (slow_cold) there and is
+0.0028% (fast_hot) in the settling row of the CI run of section 9, and
+after about 2.5 us only the 2f ripple remains.
 
 .. image:: filter_settling.png
 
@@ -596,7 +615,7 @@ section 9). E is the quiescent supply current over 8 us.
      - 0.109 ohm
      - 0.086 ohm
      - 0.094 ohm
-     - 43.7 nJ
+     - 43.8 nJ
      - 0.53 ohm^2 nJ
      - 0.33 ohm^2 nJ
      - 0.39 ohm^2 nJ
@@ -604,10 +623,16 @@ section 9). E is the quiescent supply current over 8 us.
      - 0.215 ohm
      - 0.176 ohm
      - 0.197 ohm
-     - 96.8 nJ
+     - 107.6 nJ
      - 4.59 ohm^2 nJ
      - 3.04 ohm^2 nJ
-     - 3.75 ohm^2 nJ
+     - 4.17 ohm^2 nJ
+
+At fast_hot the model takes the supply current from its front-end run of
+the straight polarity, whose operating point fell back to the transient
+start in the CI run of section 9 and draws 3.74 mA in its state at 3 us.
+The reversed run of the same deck converged and draws 3.36 mA, which gives
+96.8 nJ and 3.75 ohm^2 nJ.
 
 With every block drawn the converters' rf gain fell from 0.663 to 0.672 to
 0.625 to 0.640 and their LO gain from 0.537 to 0.562 to 0.510 to 0.539, and
@@ -730,9 +755,9 @@ current.
 
 The filter outputs and the supply current through one reading are shown
 below, from the energy testbench at tt with every block extracted (``make
-wake-plot`` on commit 5c9cf5e). en rises at 0, the excitation starts at 2 us at 20 ohm, the
+wake-plot`` on commit 0645151). en rises at 0, the excitation starts at 2 us at 20 ohm, the
 first polarity is read at 5 us, pol and pol_n swap there and the second
-polarity is read at 8 us. The supply charge over the 8 us is 63.3 nJ at
+polarity is read at 8 us. The supply charge over the 8 us is 63.8 nJ at
 3.3 V, inrush included, against the 65 nJ target.
 
 .. image:: wake_readout.png
@@ -853,17 +878,17 @@ in the following table (agreement testbench of the CI run).
      - Model 30 ohm
      - Worst difference
    * - slow_cold
-     - 9.984
-     - 9.992
+     - 9.983
+     - 9.990
      - 29.961
-     - 29.974
-     - 0.086%
+     - 29.966
+     - 0.066%
    * - fast_hot
      - 10.024
-     - 10.020
-     - 30.025
-     - 30.024
-     - 0.049%
+     - 10.019
+     - 30.019
+     - 30.021
+     - 0.052%
 
 Noise is an estimate, because the multiplier is time-varying and ngspice has
 no periodic noise analysis. The multipliers, level shifters, filters and
@@ -882,7 +907,7 @@ channels. The kit's rppd and rhigh make exactly their thermal noise in
 .noise (``make resistor-noise`` gives 4kTR within 0.02% at each corner).
 The energy of a reading is taken as the quiescent supply current times vdd
 over the 8 us from en rising to the second reading, which leaves out the
-inrush. At tt it is 63.45 nJ, against 63.35 nJ with the inrush from the
+inrush. At tt it is 63.45 nJ, against 63.85 nJ with the inrush from the
 energy testbench (both from the CI run of section 9). Section 5.7 gives the noise figures.
 
 band_error is out of reach. At 10 MHz the resonator has X = -1505 ohm and at
@@ -896,8 +921,8 @@ following table, from its run on the design with resistor loads and the
 core extracted. The converters' rf and LO bias resistors set high-pass
 corners near 0.15 and 0.2 MHz, whose phases part at 10 MHz, so their values
 are chosen together (BAMIR design failures, item 9.6). The second and third are model variants that are not in the
-design. With every block drawn, band_error as built reads 112%, 115% and
-214% at tt, slow_cold and fast_hot (CI run of section 9); the attempts were
+design. With every block drawn, band_error as built reads 112%, 112% and
+213% at tt, slow_cold and fast_hot (CI run of section 9); the attempts were
 not run again.
 
 .. list-table::
@@ -934,8 +959,8 @@ rings). ``make layout`` writes each GDS and its picture into build/gds.
 only, and bamir/fingers.py merges its parallel fingers; every row of the
 readout simulates the extracted netlists of all four cells. In the CI run
 of section 9 each cell had no DRC violation and matched LVS: the core with
-108 devices and 31 ports, the converter 41 and 14, the reference 47 and 10
-and the filter network 20 and 9, with 3600, 959, 1226 and 673 fF of wiring
+108 devices and 31 ports, the converter 41 and 14, the reference 58 and 10
+and the filter network 20 and 9, with 3600, 966, 1874 and 673 fF of wiring
 extracted. The blocks are given in the following table, with the cells'
 area_um2 figures from that run.
 
@@ -966,12 +991,14 @@ area_um2 figures from that run.
        alike. lop and lon carry 14.23 and 14.56 fF.
      - the PMOS LO crossbar's gates on pol and pol_n exchanged
    * - bamir_ref
-     - 21,815 um2
+     - 31,677 um2
      - 1
      - The K = 4 core pair as units of two fingers, common-centroid in the
        order bbabbbbabb between dummies, the PMOS mirror row symmetric about
        its centre, the vcm_ref divider units interdigitated so that the upper
        and lower halves share one centroid. XC6 is two units within MIM.g.
+       The vcm_hi boost leg repeats the units of XM10, XM11 and XR9, and its
+       switched nets run beside no bias line.
      - the XM1 and XM2 units swapped
    * - bamir_mfb
      - 35,910 um2
@@ -983,14 +1010,17 @@ area_um2 figures from that run.
        each end. One Metal5 vss sheet covers what lies under the C1 units.
      - C2's plates routed by array half
 
-The drawn blocks come to 182,687 um2 (the core, two converters, the
-reference and two filter networks), or 0.183 mm2 of devices and their
+The drawn blocks come to 192,549 um2 (the core, two converters, the
+reference and two filter networks), or 0.193 mm2 of devices and their
 own wiring against the macro goal of 0.2 mm2. The floorplan of section 8.2
 places them in a box of 626 x 420 um, 0.263 mm2 before a supply ring, which
 is over the goal: the box holds 18 um routing gaps beside the core and the
 converters, a 40 um strip under each filter network and a free corner of
-159 x 190 um above the second filter network. The macro is assembled and extracted as one cell after this layout; the goal is
-judged on that cell.
+159 x 190 um above the second filter network. The reference, now 152 x
+208 um with the vcm_hi boost leg, no longer fits its place of 140 x 156 um
+in that floorplan; the floorplan and the wire capacitors of bamir_top are
+made again with the macro, which is assembled and extracted as one cell
+after this layout. The goal is judged on that cell.
 
 The drawn blocks are shown below, from layout/plot.py.
 
@@ -1004,7 +1034,8 @@ um, y upwards, the core's centre line at x = 0). The converters stand above
 the core, the Vin converter over channel 1 and the Vout converter, mirrored,
 over channel 2, so that each rf pair runs straight down into its multiplier.
 Each filter network stands beside its channel's OTA, turned so that its
-ports face the core.
+ports face the core. The reference is sketched at its size before the
+vcm_hi boost leg, which it no longer fits (section 8.1).
 
 ::
 
@@ -1123,10 +1154,12 @@ CI runs ``.ci/run`` on a clean clone, which builds the gm/ID tables, runs
 pytest, draws and extracts every cell and runs ``signoff run`` on
 signoff/bamir.toml, bamir_core.toml, bamir_s2d.toml, bamir_ref.toml and
 bamir_mfb.toml side by side. The figures of sections 4, 7 and 8.1 come from
-its run on commit 5c9cf5e with an empty HOME, which took 1379 s (22 min 59 s) and
-152 CPU minutes for the whole run on 8 cores. It ended in SIGNOFF PASS
-for all five configurations, with signoff/pending empty. Each figure of this datasheet is rerun by
-the command in the following table.
+its run on commit 0645151 with an empty HOME, which took 1713 s (28 min
+33 s) and 191.4 CPU minutes for the whole run on 8 cores, with every
+simulation but the model's block decks on the KLU solver. It ended in
+SIGNOFF PASS for all five configurations, with signoff/pending holding only
+the macro, which is not yet assembled. Each figure of this datasheet is
+rerun by the command in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1162,6 +1195,8 @@ the command in the following table.
      - ``make wake-plot``
    * - Readout after a wake-up and mode changes, section 3.1
      - ``make wake-readout`` and ``make mode-changes``
+   * - Wake-up at 85 C and 3.0 V, section 3.1
+     - ``make wake-crossings``
    * - Layout pictures, section 8.1
      - ``make layout``
    * - Areas, DRC and LVS of the drawn blocks, section 8.1
@@ -1177,13 +1212,18 @@ the command in the following table.
 
 The stretch rows band_error and noise_sigma are unmet. They gate nothing and
 are printed by every run. noise_sigma reads 0.197 ohm at fast_hot after
-three recorded attempts (section 5.7), and band_error 214% at fast_hot
-(section 7). Block targets of the design plan that no row holds, and that
+three recorded attempts (section 5.7), and band_error 213% at fast_hot
+(section 7). The wake-up at ss, 85 C and 3.0 V with wcs passives, a
+crossing that no row holds, meets 0.1% with 2% of margin (section 3.1):
+there the rf coupling nodes are still relaxing towards vcm_lo at the
+reading. Block targets of the design plan that no row holds, and that
 are missed, are recorded in the design review table: the converter gain,
 the filter f0 at the ss, -20 C and bcs crossing and the filter output
 offset on a share of channels (section 5.9). Every block is drawn, but the
-macro is not yet assembled and extracted as one cell: the floorplan's box
-of 0.263 mm2 is over the 0.2 mm2 goal (section 8.1), the coupling between
+macro is not yet assembled and extracted as one cell, which signoff/pending
+lists, so the locked row error_corners of the macro is not run: the
+floorplan's box of 0.263 mm2 is over the 0.2 mm2 goal and no longer holds
+the redrawn reference (section 8.1), the coupling between
 the channels rests on the floorplan's spacing (section 8.3), and the
 effective phase, which reaches -1.31 deg at fast_hot and -1.67 deg at ff,
 -20 C and 3.6 V with the blocks drawn, is re-centred on that extraction.

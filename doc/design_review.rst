@@ -944,6 +944,12 @@ and fast_hot. Neither is part of CI.
      - 0.016% (3.23%)
      - 0.29% (2.44%)
      - 0.043% (0.80%)
+   * - ``make wake-crossings`` on 0645151, 85 C and 3.0 V, each column's
+       process and passives: outputs 3 us after the excitation against
+       final value (ff 0.191% on a869102, before the vcm_hi boost)
+     - 0.034%
+     - 0.098%
+     - 0.013%
 
 The supply current stays at most 32 nA after en falls and 12 nA through
 both ramps, against the 1 uA of powerdown_current, and vbn stays at most
@@ -1126,7 +1132,7 @@ needs, both after this drawing; they stay open.
      - Capacitors as unit arrays within MIM.g; the area goal stays.
      - Done for the blocks: each C1 is eight 59.9 um units and XC6 two
        45 x 71.1 um units. The blocks' area_um2 figures add up to
-       182,687 um2, and the floorplan's box is 0.263 mm2 against 0.2 mm2
+       192,549 um2, and the floorplan's box is 0.263 mm2 against 0.2 mm2
        (datasheet, section 8.1). Open for the assembled macro.
    * - D4
      - CI time, finger count, the LO dummy's row and the circuit faults.

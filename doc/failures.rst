@@ -508,6 +508,73 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    2 min 40 s, each with the same figures (wake_lo_balance 0.829051 against
    0.829049 mV, the OTA margins to the printed digit).
 
+8.11 LO nodes released below vcm_hi at 85 C and 3.0 V
+   At ff, 85 C and 3.0 V with bcs passives the clamps let go 1.24 us after
+   en rose, while vcm_hi, which charges the four LO coupling capacitors
+   through the 4 Iu replica leg with a time constant of about 0.37 us, was
+   still 0.11 V short. The LO nodes were left about 0.1 V below it and
+   relaxed through their 1 Mohm bias resistors, and both outputs read 0.185%
+   and 0.191% off the mean over 31.5 to 32 us at 5 us (wake testbench, run
+   to 32 us, every block drawn). The testbench had taken its final value at
+   10 us, on the tail, and ran only at the three corners, which have 3.6 V
+   at 85 C; it now takes it over 21.5 to 22 us, 20 us after the excitation
+   starts, and wake_settling_fast_hot_low_supply holds fast_hot at 3.0 V.
+   The attempts are given in the following table, each from the wake
+   testbench with the other blocks extracted.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - fast_hot, 3.0 V
+        - Other figures
+      * - 1, 8 Iu replica leg on vcm_hi while clamped, switched in its
+          drain (schematic reference)
+        - 0.004%
+        - The drain's step at the release kicked vbp through the leg's
+          gate; LO pair 0.48 mV apart at 5 us at tt, against 0.28 mV
+      * - 2, the same leg switched at its gate, and disconnected before
+          rel_n falls (schematic reference)
+        - 0.0064%
+        - 0.075% at slow_cold and at ss, 85 C, 3.0 V with wcs passives
+      * - 3, a 10 Iu leg, drawn
+        - 0.012%
+        - 0.101% at ss, 85 C, 3.0 V with wcs passives, then 0.094% with
+          the converter's rel_n line shielded (below); the operating points
+          failed (below)
+      * - Kept, attempt 3 joined through a PMOS on rel
+        - 0.013%
+        - 0.098% at ss, 85 C, 3.0 V with wcs passives
+
+   Once the LO side was settled, the rf side set the miss at ss, 85 C and
+   3.0 V, where the release comes last. The converter's rel_n Metal4 line
+   to XM13 ran under XC2 and put 3.7 fF on rf_pos (0.93 fF on rf_neg), and
+   vcm_lo was still about 5 mV short at the release; the rf nodes then
+   relaxed through their 400k bias resistors with about 1.2 us. With that
+   coupling moved to vss in a copy of the extraction the crossing read
+   0.075% instead of 0.101%. The line now runs as a narrow Metal2 line under
+   vss on Metal3 and Metal4, which leaves 1.7 fF. A 4 Iu replica leg on
+   vcm_lo as well read 0.066% (schematic reference) and is not kept. The
+   first drawing of the 10 Iu leg ran its gate bus beside vbp's and its
+   resistor's bus beside nquad's (15 and 19 fF), and the release kicked vbp
+   by 2 mV and vcm_hi by 16 mV; the leg's source now has a row of its own,
+   its resistor's bus lies below vss, and its trunks stand first in the
+   channel.
+
+   With the leg joined to vcm_hi through a transmission gate on nrel1 and
+   nrel2, the CI run failed: the OTA testbench's operating point at
+   slow_cold with 5 pF failed gmin stepping, source stepping and the
+   transient start, and most other runs fell back to the transient start,
+   which took the run to 35 min and 223 CPU minutes. In copies of the
+   extracted reference the operating point converged as before the leg
+   with either the leg's source or its switch left out, or with the switch
+   on rel, which stays high in every operating point with en high. The leg
+   now joins vcm_hi through a PMOS alone on rel, and its gate goes to vdd
+   at rel_b, one inverter later, so that it leaves vcm_hi before its source
+   turns off. The figures of the kept design are from ``make
+   wake-crossings`` on 0645151, with a 1 ns step (item 10.18). At ss,
+   85 C and 3.0 V the row keeps 2% of margin, which the rf side sets.
+
 9 Noise
 =======
 
@@ -742,3 +809,23 @@ headroom item 2.3 were found with ``signoff run signoff/bamir.toml``.
    more with 16 to 23% less CPU time. ngspice has no .noise with KLU, which
    stopped the model's block runs in the first CI run with it (1b8bc9d), so
    the model takes KLU off its header and runs on Sparse.
+
+10.17 Filter fault lost to the OTA testbench's operating point
+   In the CI run on ce1ec3e, with the vcm_hi boost leg drawn, the copy with
+   the shortened Riso could not start the OTA testbench at fast_hot: Newton,
+   gmin and source stepping failed and so did ngspice's own transient start,
+   so ota_pm_differential gave no value and the fault counted as not caught.
+   Without the fault the same runs fell back to the transient start and
+   passed. The OTA testbench now falls back to the transient from a 1 us
+   supply ramp that the other testbenches use; in a copy with the fault it
+   read 51.97 deg at fast_hot with 20 pF, against 55, and without the fault
+   the margins moved by at most 0.002 deg.
+
+10.18 CI at its wall time with the longer wake testbench
+   The same run took 30 min 13 s of wall time and 197.9 CPU minutes on 8
+   cores, against 30 and 200. The four wake runs, now to 22 us, took about
+   4 min each, and the model run at slow_cold, which started behind the
+   readout runs 13 min in, ended last at 27 min. The wake testbench now
+   takes a 1 ns step, which halves its runs and reads the settling error
+   within 0.001% of a 0.5 ns step, and the model and agreement commands run
+   two block runs at a time.

@@ -82,13 +82,15 @@ in cells/bamir_top.spice are given in the datasheet, section 8.
 |---|---|---|
 | bamir_core | 1 | 62,122 um2 |
 | bamir_s2d | 2 | 13,465 um2 |
-| bamir_ref | 1 | 21,815 um2 |
+| bamir_ref | 1 | 31,677 um2 |
 | bamir_mfb | 2 | 35,910 um2 |
-| all blocks | | 182,687 um2, against the macro goal of 200,000 um2 |
+| all blocks | | 192,549 um2, against the macro goal of 200,000 um2 |
 
 The floorplan places the blocks in a box of 626 x 420 um, 0.263 mm2, which
-is over the goal (datasheet, section 8.1); the macro is assembled and
-extracted as one cell after this drawing. The picture below is
+is over the goal (datasheet, section 8.1). The reference, now 152 x 208 um
+with the vcm_hi boost leg, no longer fits its place of 140 x 156 um there;
+the floorplan and bamir_top's wire capacitors are made again with the
+macro, which is assembled and extracted as one cell after this drawing. The picture below is
 build/gds/bamir_blocks.png, which layout/plot.py writes from the GDS,
 copied into doc/.
 
@@ -111,10 +113,12 @@ pulls its gate and bias lines to the rails, the converters' splitters lose
 their bias, the OTAs hold the filter outputs at vss and the level shifters'
 followers lose their drain supply. After en rises the converters' coupling
 nodes stay clamped to their bias lines until rel_n falls, 1.2 to 1.8 us
-later, which an rppd and cap_cmim delay in bamir_ref sets. The excitation
+later, which an rppd and cap_cmim delay in bamir_ref sets; meanwhile a
+second replica leg on vcm_hi settles it before the earliest release, so the
+LO nodes are released at their bias. The excitation
 must be off while en is low and start no earlier than 2 us after en rises,
 and each reading is taken 3 us after the excitation starts. A reading then
-takes 63.3 nJ at tt, wake-up included (energy testbench, the CI run of section 4). The datasheet (section 3.1) gives the timing.
+takes 63.8 nJ at tt, wake-up included (energy testbench, the CI run of section 4). The datasheet (section 3.1) gives the timing.
 
 The calibration coefficients are held off chip, since BAMIR has no logic.
 For the same reason there is no logic testbench, reset test or OpenROAD
@@ -134,47 +138,53 @@ the CI run on 143863d, with only the core drawn.
 
 | Row | Limit | Every block drawn | Only the core drawn | Status |
 |---|---|---|---|---|
-| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.091%, tt | 0.34%, tt | met |
+| function_typical, uncalibrated error at 20 ohm | at most 10% | 0.095%, tt | 0.34%, tt | met |
 | function_corners | at most 10% | 0.27%, fast_hot | 0.46%, fast_hot | met |
-| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.104%, tt | 0.097%, tt | met |
+| error_typical, calibrated error at 10 and 30 ohm | at most 1.5% | 0.102%, tt | 0.097%, tt | met |
 | error_corners | at most 3% | 0.24%, fast_hot | 0.24%, fast_hot | met |
-| error_mismatch | at most 3% | 0.24%, fast_hot sample 3 | 0.47%, fast_hot sample 1 | met |
+| error_mismatch | at most 3% | 0.50%, fast_hot sample 4 | 0.47%, fast_hot sample 1 | met |
 | error_fast_hot_low_supply, fast_hot at 3.0 V | at most 3% | 0.20%, fast_hot at 3.0 V | 0.24%, fast_hot at 3.0 V | met |
-| settling, 3 us after the excitation starts | at most 0.1% | 0.0035%, slow_cold | 0.0030%, fast_hot | met |
+| settling, 3 us after the excitation starts | at most 0.1% | 0.0028%, fast_hot | 0.0030%, fast_hot | met |
 | output_common_mode, 10 to 50 MHz | at most 50 mV | 7.2 mV, fast_hot, 30 MHz | 7.2 mV, fast_hot, 30 MHz | met |
 | ota_pm_differential, 1 and 20 pF | at least 55 deg | 75.0 deg, fast_hot, 1 pF | 75.9 deg, fast_hot, 1 pF | met |
 | ota_pm_common_mode, 1 and 20 pF | at least 50 deg | 64.0 deg, fast_hot, 20 pF | 64.2 deg, fast_hot, 20 pF | met |
 | ota_pm_differential_between_loads, 2, 5 and 10 pF | at least 55 deg | 73.5 deg, fast_hot, 2 pF | 74.3 deg, fast_hot, 2 pF | met |
 | ota_pm_common_mode_between_loads, 2, 5 and 10 pF | at least 50 deg | 61.1 deg, fast_hot, 10 pF | 61.3 deg, fast_hot, 10 pF | met |
-| reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.9985%, tt, 1 us ramp | 99.998%, tt, 1 us ramp | met |
+| reference_startup, 1 us and 1 ms ramps | 95 to 105% | 99.9999%, fast_hot, 1 us ramp | 99.998%, tt, 1 us ramp | met |
 | supply_current | at most 3.8 mA | 2.40 mA, tt | 2.43 mA, tt | met |
-| powerdown_current, en low | at most 1 uA | 0.012 uA, fast_hot | 0.012 uA, fast_hot | met |
-| wake_settling, 5 us after en rises | at most 0.1% | 0.059%, slow_cold | 0.034%, fast_hot | met |
-| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.41 mV, slow_cold | 0.25 mV, slow_cold | met |
-| wake_release, clamp release after en rises | at most 2 us | 1.83 us, slow_cold | 1.79 us, slow_cold | met |
-| enable_startup, reference from en | 95 to 105% | 99.9985%, tt | 99.998%, tt | met |
-| energy_per_reading, wake-up and both polarities | at most 65 nJ | 63.3 nJ, tt | 64.6 nJ, tt | met |
+| powerdown_current, en low | at most 1 uA | 0.013 uA, fast_hot | 0.012 uA, fast_hot | met |
+| wake_settling, 5 us after en rises | at most 0.1% | 0.077%, slow_cold | 0.034%, fast_hot | met |
+| wake_settling_fast_hot_low_supply, fast_hot at 3.0 V | at most 0.1% | 0.013%, fast_hot at 3.0 V | not built | met |
+| wake_lo_balance, 5 and 8 us after en rises | at most 0.5 mV | 0.26 mV, slow_cold | 0.25 mV, slow_cold | met |
+| wake_release, clamp release after en rises | at most 2 us | 1.84 us, slow_cold | 1.79 us, slow_cold | met |
+| enable_startup, reference from en | 95 to 105% | 99.9999%, fast_hot | 99.998%, tt | met |
+| energy_per_reading, wake-up and both polarities | at most 65 nJ | 63.8 nJ, tt | 64.6 nJ, tt | met |
 | bamir_core: ota_pm_differential, drawn core, 1 and 20 pF | at least 55 deg | 76.0 deg, fast_hot, 1 pF | 75.9 deg, fast_hot, 1 pF | met |
 | bamir_s2d: error_corners, converters drawn | at most 3% | 0.24%, fast_hot | not built | met |
-| bamir_ref: reference_startup, reference drawn, 1 us and 1 ms ramps | 95 to 105% | 99.9985%, tt, 1 us ramp | not built | met |
-| bamir_mfb: settling, filter networks drawn | at most 0.1% | 0.0035%, slow_cold | not built | met |
-| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.058%, slow_cold | 0.086%, slow_cold | met |
-| band_error (stretch, model), 10 and 50 MHz | at most 5% | 214%, fast_hot | 178%, slow_cold | unmet, gates nothing |
+| bamir_ref: reference_startup, reference drawn, 1 us and 1 ms ramps | 95 to 105% | 99.9999%, fast_hot, 1 us ramp | not built | met |
+| bamir_mfb: settling, filter networks drawn | at most 0.1% | 0.0028%, fast_hot | not built | met |
+| model_agreement, model against transistors at 10 and 30 ohm | at most 1% | 0.066%, slow_cold | 0.086%, slow_cold | met |
+| band_error (stretch, model), 10 and 50 MHz | at most 5% | 213%, fast_hot | 178%, slow_cold | unmet, gates nothing |
 | noise_sigma (stretch, model estimate), 20 ohm | at most 0.1 ohm | 0.197 ohm, fast_hot | 0.176 ohm, fast_hot | unmet, gates nothing |
 
-The two between-loads rows, error_fast_hot_low_supply and the six power-down
-rows are the project's own. The first two hold the loads between the locked
-1 and 20 pF, where Riso puts the lowest margin, and the third holds the
-crossing of the ff process, 85 C and 3.0 V, where the converter once
-failed. Each drawn cell has DRC with zero errors and LVS matched in the same
+The two between-loads rows, error_fast_hot_low_supply and the seven
+power-down rows are the project's own. The first two hold the loads between
+the locked 1 and 20 pF, where Riso puts the lowest margin, and the third
+and wake_settling_fast_hot_low_supply hold the crossing of the ff process,
+85 C and 3.0 V, where the converter once failed and where the LO nodes were
+once released below vcm_hi. The wake testbench takes its final value 20 us
+after the excitation starts, and took it 8 us after in the column with only
+the core drawn. Each drawn cell has DRC with zero errors and LVS matched in the same
 run, and each cell's configuration plants one slip for LVS to catch: a
 crossed quad gate in the core, the PMOS LO crossbar's gates on pol and
 pol_n exchanged in the converter, the K = 1 and K = 4 units swapped in the
 reference and C2's plates routed by array half in the filter network. LVS
 caught each. The circuit faults of bamir.toml, the reference without its
 start-up leg and a shortened Riso, are built into the layout by `make
-extract` and fail reference_startup (1.1e-8% at slow_cold) and
-ota_pm_differential (51.9 deg at tt, 20 pF). signoff/pending is empty.
+extract` and fail reference_startup (1.3e-8% at slow_cold) and
+ota_pm_differential (51.9 deg at tt, 20 pF). signoff/pending holds one
+row: the macro is not yet assembled, so the locked row error_corners of
+bamir_top is not run.
 
 band_error and noise_sigma moved with the drawing. The effective phase
 moved by -0.32 to -0.50 degree (below), which the frequency sweep's large
@@ -182,7 +192,9 @@ reactance turns into the larger band_error. The drawn converters' gain fell
 from 0.663 to 0.672 to 0.625 to 0.640 and their LO gain from 0.537 to 0.562
 to 0.510 to 0.539 (doc/design_review.rst, section 4.8), and the model's
 reading sigma rose with them: sigma^2 E is now 1.08, 0.39 and 3.75 ohm^2 nJ
-at tt, slow_cold and fast_hot, against 0.89, 0.33 and 3.04. No run has
+at tt, slow_cold and fast_hot, against 0.89, 0.33 and 3.04 (the CI run
+prints 4.17 at fast_hot from an operating point that fell back to the
+transient start; datasheet, section 5.7). No run has
 separated the share of each gain from that of the wiring.
 
 Drawing the converters, the reference and the filter networks moved the
@@ -278,6 +290,7 @@ in doc/design_review.rst, section 4.
 | make curves | OTA loop-gain and filter settling plots for the datasheet |
 | make wake-plot | filter outputs and supply current through a wake-up and both polarities, for the datasheet |
 | make wake-readout | readout at 10 and 30 ohm, each reading after its own wake-up, calibration of continuous operation held |
+| make wake-crossings | wake testbench at 85 C and 3.0 V with the ff, tt and ss processes |
 | make mode-changes | en rising and falling at 3.0 and 3.6 V, en low through the supply ramps, pol moved while asleep and en dropped during an excitation |
 | make crosstalk | readout at tt as built and with 20 fF between rf1p and rf2p, and between lop and rf1p, each in a copy, and the shift of each error |
 
@@ -287,28 +300,36 @@ CI runs `.ci/run`, which installs the Python packages into .venv, builds the
 gm/ID tables, runs pytest, draws and extracts every cell and runs `signoff
 run` on the five configurations side by side: bamir with seven cores and
 bamir_core, bamir_s2d, bamir_ref and bamir_mfb with one each, every
-readout's runs one after another (doc/failures.rst, item 10.15). Its last
-run, on a clean clone of 5c9cf5e with an empty HOME, took 1366 s (22 min 46 s)
-of wall time from `make gmid` to the end of `make check`, and 1379 s (22 min 59 s)
-and 152 CPU minutes for the whole of `.ci/run` on 8 cores. It ended in
-SIGNOFF PASS for all five configurations, with signoff/pending empty and
-the lock compared. The stretch rows band_error and noise_sigma were printed
-as missed and gate nothing. The Results table in section 2 comes from that
-run. The run before it, on 9ca4de9, failed: a fault build lost the kit's
-PCell module to another KLayout run (item 10.14), and it took 27 min and
-199.8 CPU minutes.
+readout's runs one after another and the model's and agreement's two at a
+time (doc/failures.rst, items 10.15 and 10.18), and every simulation but
+the model's block decks on ngspice's KLU solver (item 10.16). Its last run,
+on a clean clone of 0645151 with an empty HOME, took 1699 s (28 min 19 s)
+of wall time from `make gmid` to the end of `make check`, and 1713 s
+(28 min 33 s) and 191.4 CPU minutes for the whole of `.ci/run` on 8 cores.
+It ended in SIGNOFF PASS for all five configurations, with the lock
+compared and signoff/pending holding the row of the macro not yet
+assembled. The stretch rows band_error and noise_sigma were printed as
+missed and gate nothing. The Results table in section 2 comes from that
+run. Three runs before it failed on the way: on 2a57175 the lock check
+failed for want of the macro's locked limits, and the run was stopped; on
+ddc6299 the OTA testbench's operating point failed at slow_cold and most
+others fell back to the transient start, and the run took 35 min and 223
+CPU minutes (item 8.11); on ce1ec3e the filter fault was not caught (item
+10.17), and the run took 30 min 13 s and 197.9 CPU minutes (item 10.18).
 
 The operating points of all testbenches start from the enable levels at a
 pivot tolerance of 1e-18 (doc/failures.rst, items 8.8 and 8.10). The
-readout, power-down, wake, energy, enable, start-up, operating-point,
+readout, power-down, wake, energy, enable, start-up, operating-point, OTA,
 mode_enable, mode_sequence, model front-end and linearity testbenches fall
 back to a transient from a supply ramp where
 Newton, gmin and source stepping fail (items 9.2 and 10.13); the others
 take ngspice's own transient start, which signoff notes where it was used
-(function, settle and cm in the last run).
+(function, settle and cm in the last run, and the OTA testbench, whose
+supply-ramp fallback it notes alike).
 
 The transient testbenches integrate with the trapezoidal method at a 0.5 ns
 maximum step, which reads an ideal readout exactly (BAMIR design failures,
-section 5.4). The readout at tt with the core extracted gave a worst error
-of 0.0660% at reltol 1e-4 and 0.0642% at 1e-5 (`make tolerance`), so CI
-runs at 1e-4.
+section 5.4); the wake testbench, which runs to 22 us, takes a 1 ns step,
+which moves its settling error by at most 0.001%. The readout at tt with
+the core extracted gave a worst error of 0.0660% at reltol 1e-4 and
+0.0642% at 1e-5 (`make tolerance`), so CI runs at 1e-4.
