@@ -202,16 +202,19 @@ thin figures as given in the following table, each at tt, slow_cold and
 fast_hot. "Before" is commit 1f1262b, with only the core drawn, and
 "drawn" is commit 8016e69 with every block drawn and bamir_top's wire and
 coupling capacitors; both come from `signoff sim signoff/bamir.toml wake
-energy` at the three corners and from `make phase`.
+energy` at the three corners and from `make phase`. "Boosted" is the design
+with the vcm_hi boost leg, from the CI run on 0645151 (energy at tt only)
+and `make phase` on that design; its wake testbench takes the final value
+20 us after the excitation starts, the others 8 us after.
 
-| Figure | Limit or target | Before | Drawn |
-|---|---|---|---|
-| wake_release | at most 2 us | 1.459, 1.789, 1.183 us | 1.493, 1.830, 1.212 us |
-| energy_per_reading (row at tt only) | at most 65 nJ | 64.62, 44.69, 97.66 nJ | 63.35, 43.79, 95.75 nJ |
-| wake_settling | at most 0.1% | 0.0028, 0.0143, 0.0344% | 0.0093, 0.0590, 0.0440% |
-| wake_lo_balance | at most 0.5 mV | 0.165, 0.247, 0.060 mV | 0.314, 0.413, 0.105 mV |
-| effective phase | 1 degree, plan | -0.40, +0.81, -0.94 deg | -0.79, +0.43, -1.31 deg |
-| effective phase, ff -20 C 3.6 V bcs and ss 85 C 3.0 V wcs | 1 degree, plan | -1.34, +0.65 deg | -1.67, +0.14 deg |
+| Figure | Limit or target | Before | Drawn | Boosted |
+|---|---|---|---|---|
+| wake_release | at most 2 us | 1.459, 1.789, 1.183 us | 1.493, 1.830, 1.212 us | 1.500, 1.839, 1.218 us |
+| energy_per_reading (row at tt only) | at most 65 nJ | 64.62, 44.69, 97.66 nJ | 63.35, 43.79, 95.75 nJ | 63.85 nJ at tt |
+| wake_settling | at most 0.1% | 0.0028, 0.0143, 0.0344% | 0.0093, 0.0590, 0.0440% | 0.0125, 0.0767, 0.0006% |
+| wake_lo_balance | at most 0.5 mV | 0.165, 0.247, 0.060 mV | 0.314, 0.413, 0.105 mV | 0.231, 0.258, 0.122 mV |
+| effective phase | 1 degree, plan | -0.40, +0.81, -0.94 deg | -0.79, +0.43, -1.31 deg | -0.79, +0.42, -1.31 deg |
+| effective phase, ff -20 C 3.6 V bcs and ss 85 C 3.0 V wcs | 1 degree, plan | -1.34, +0.65 deg | -1.67, +0.14 deg | -1.66, +0.14 deg |
 
 Drawing delays the clamp release by 29 to 41 ns, of which the reference's
 own ndly node is about 20 ns at slow_cold (BAMIR design failures, item
