@@ -140,7 +140,8 @@ single-polarity: extract
 
 # Effective phase between the rf and LO paths, from 20 ohm read at X = +10
 # and -10 ohm with the calibration held, at the three corners and the two
-# crossings of benches/phase.toml.
+# crossings of benches/phase.toml (fast_cold_3v6, and slow_hot_3v0 of
+# benches/crossings.toml).
 PHASE_CORNERS := tt,slow_cold,fast_hot,fast_cold_3v6,slow_hot_3v0
 
 phase: extract

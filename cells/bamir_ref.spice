@@ -97,10 +97,10 @@ XM36  rel_n   nrel2   vdd     vdd  sg13_hv_pmos w=4u   l=0.4u  ng=1  as=1.36p  a
 * current density, ten quad devices over two of XR9's five strips, so it
 * holds vcm_hi at its own level and leaves it there when it goes. A PMOS
 * alone joins it, on rel, which stays high in every operating point with en
-* high: switched on nrel2, or with an NMOS beside it, the leg made the
-* operating point of most testbenches fail gmin and source stepping. Its
-* gate leaves vbp at nrel2 and goes to vdd at rel_b, after the leg has left
-* vcm_hi at rel, so neither vbp nor vcm_hi is kicked and no node floats.
+* high, so the leg keeps out of the testbenches' operating points (BAMIR
+* design failures, item 8.11). Its gate leaves vbp at nrel2 and goes to vdd
+* at rel_b, after the leg has left vcm_hi at rel, so neither vbp nor vcm_hi
+* is kicked and no node floats.
 XM37  nb      nbg     vdd     vdd  sg13_hv_pmos w=80u  l=2u   ng=10  as=27.2p  ad=27.2p  ps=166.8u  pd=166.8u   ; 10 Iu, five XM10 halves
 XM38  nbg     nrel2   vbp     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; vbp to the leg's gate while clamped
 XM39  nbg     rel_b   vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1   as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u    ; leg off once disconnected
