@@ -1158,8 +1158,10 @@ its run on commit 0645151 with an empty HOME, which took 1713 s (28 min
 33 s) and 191.4 CPU minutes for the whole run on 8 cores, with every
 simulation but the model's block decks on the KLU solver. It ended in
 SIGNOFF PASS for all five configurations, with signoff/pending holding only
-the macro, which is not yet assembled. Each figure of this datasheet is
-rerun by the command in the following table.
+the macro, which is not yet assembled. The last run, on commit 6d66376,
+which changes only comments and the corners of ``make phase``, gave every
+row the same figure in 1776 s (29 min 36 s) and 197.2 CPU minutes. Each
+figure of this datasheet is rerun by the command in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -305,15 +305,17 @@ run` on the five configurations side by side: bamir with seven cores and
 bamir_core, bamir_s2d, bamir_ref and bamir_mfb with one each, every
 readout's runs one after another and the model's and agreement's two at a
 time (doc/failures.rst, items 10.15 and 10.18), and every simulation but
-the model's block decks on ngspice's KLU solver (item 10.16). Its last run,
-on a clean clone of 0645151 with an empty HOME, took 1699 s (28 min 19 s)
-of wall time from `make gmid` to the end of `make check`, and 1713 s
-(28 min 33 s) and 191.4 CPU minutes for the whole of `.ci/run` on 8 cores.
-It ended in SIGNOFF PASS for all five configurations, with the lock
-compared and signoff/pending holding the row of the macro not yet
-assembled. The stretch rows band_error and noise_sigma were printed as
-missed and gate nothing. The Results table in section 2 comes from that
-run. Three runs before it failed on the way: on 2a57175 the lock check
+the model's block decks on ngspice's KLU solver (item 10.16). Its run on
+a clean clone of 0645151 with an empty HOME took 1699 s (28 min 19 s) of
+wall time from `make gmid` to the end of `make check`, and 1713 s (28 min
+33 s) and 191.4 CPU minutes for the whole of `.ci/run` on 8 cores. It
+ended in SIGNOFF PASS for all five configurations, with the lock compared
+and signoff/pending holding the row of the macro not yet assembled. The
+stretch rows band_error and noise_sigma were printed as missed and gate
+nothing. The Results table in section 2 comes from that run. The last run,
+on 6d66376, which changes only comments and the corners of make phase,
+gave every row the same figure and took 1776 s (29 min 36 s) and 197.2
+CPU minutes, close to the 30 minutes and 200 CPU minutes of the budget. Three runs before it failed on the way: on 2a57175 the lock check
 failed for want of the macro's locked limits, and the run was stopped; on
 ddc6299 the OTA testbench's operating point failed at slow_cold and most
 others fell back to the transient start, and the run took 35 min and 223
